@@ -379,6 +379,16 @@ proc fundamental {times values omega t1 t2} {
     list [expr {$re * $k}] [expr {$im * $k}]
 }
 
+# Harmonic of the given order against the fundamental, in dBc, over whole periods t1..t2.
+proc harmonic_dbc {times values omega order t1 t2} {
+    set first [cabs [fundamental $times $values $omega $t1 $t2]]
+    if {$first == 0} {
+        fail "no fundamental from $t1 to $t2 s to refer harmonic $order to"
+    }
+    set harmonic [cabs [fundamental $times $values [expr {$order * $omega}] $t1 $t2]]
+    db20 [expr {$harmonic / $first}]
+}
+
 proc window_mean {times values t1 t2} {
     lassign [clip $times $values $t1 $t2] ts vs
     set sum 0.0
@@ -429,13 +439,9 @@ proc running_fourier_at {times values running omega t} {
 
 # COMPRESS
 
-proc measure_compress {path arguments} {
-    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6}]
-    set f0 [number_option $options f0]
-    set rs [number_option $options rs]
-    set rl [number_option $options rl]
-    set psat_in [number_option $options psat 0]
-    set table [read_table $path]
+# Figures of every drive step, over the whole periods in the last half of its plateau.
+proc compress_steps {table f0 rs rl} {
+    set path [dict get $table path]
     set times [time_column $table]
     set vout [column $table vout]
     set vamp [column $table vamp]
@@ -517,8 +523,38 @@ proc measure_compress {path arguments} {
         set pae [expr {($pout - $pin) / $pdc}]
         note [format "step %d: %.3f to %.3f ns, vamp %.5g V, pin %.2f dBm, pout %.2f dBm, gain %.3f dB, pdc %.3f mW, pae %.2f %%" \
             $number [expr {$t1 * 1e9}] [expr {$t_end * 1e9}] $level [dbm $pin] [dbm $pout] $gain_db [expr {$pdc * 1e3}] [expr {$pae * 100}]]
-        lappend steps [dict create pin $pin pout $pout pdc $pdc gain_db $gain_db]
+        lappend steps [dict create number $number t1 $t1 t2 $t_end level $level pin $pin pout $pout pdc $pdc \
+            gain_db $gain_db pae $pae]
     }
+    return $steps
+}
+
+# Psat is read at the step nearest -psat within 0.05 dB, because the bench writes vamp
+# with 5 digits and its 6 dBm step comes out at 5.9999 dBm.
+proc saturation_step {table steps psat_in} {
+    set sat_step {}
+    set nearest {}
+    foreach step $steps {
+        set offset [expr {abs([dbm [dict get $step pin]] - $psat_in)}]
+        if {$offset <= 0.05 && ($nearest eq "" || $offset < $nearest)} {
+            set sat_step $step
+            set nearest $offset
+        }
+    }
+    if {$sat_step eq ""} {
+        fail "[dict get $table path] holds no step at $psat_in dBm available input (within 0.05 dB), so Psat cannot be read"
+    }
+    return $sat_step
+}
+
+proc measure_compress {path arguments} {
+    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6}]
+    set f0 [number_option $options f0]
+    set rs [number_option $options rs]
+    set rl [number_option $options rl]
+    set psat_in [number_option $options psat 0]
+    set table [read_table $path]
+    set steps [compress_steps $table $f0 $rs $rl]
 
     # compression figures
     set gain_ss [dict get [lindex $steps 0] gain_db]
@@ -556,20 +592,7 @@ proc measure_compress {path arguments} {
     set p1db_pdc [expr {$a + $fraction * ([dict get $below pdc] - $a)}]
     set pae_p1db [expr {(pow(10.0, $p1db_pout / 10.0) - pow(10.0, $p1db_pin / 10.0)) * 1e-3 / $p1db_pdc}]
 
-    # Psat is read at the step nearest -psat within 0.05 dB, because the bench writes vamp
-    # with 5 digits and its 6 dBm step comes out at 5.9999 dBm.
-    set sat_step {}
-    set nearest {}
-    foreach step $steps {
-        set offset [expr {abs([dbm [dict get $step pin]] - $psat_in)}]
-        if {$offset <= 0.05 && ($nearest eq "" || $offset < $nearest)} {
-            set sat_step $step
-            set nearest $offset
-        }
-    }
-    if {$sat_step eq ""} {
-        fail "$path holds no step at $psat_in dBm available input (within 0.05 dB), so Psat cannot be read"
-    }
+    set sat_step [saturation_step $table $steps $psat_in]
 
     figure pout_sat_dbm [dbm [dict get $sat_step pout]]
     figure gain_ss_db $gain_ss
@@ -629,6 +652,28 @@ proc stability_mu {s frequency} {
     expr {(1.0 - pow([cabs $s11], 2)) / $denominator}
 }
 
+# Single-ended S matrix at every point of a four-port record, as rows of complex numbers.
+proc four_port_matrices {table} {
+    for {set i 1} {$i <= 4} {incr i} {
+        for {set j 1} {$j <= 4} {incr j} {
+            set element($i$j) [complex_column $table s$i$j]
+        }
+    }
+    set matrices {}
+    for {set index 0} {$index < [dict get $table rows]} {incr index} {
+        set s {}
+        for {set i 1} {$i <= 4} {incr i} {
+            set row {}
+            for {set j 1} {$j <= 4} {incr j} {
+                lappend row [lindex $element($i$j) $index]
+            }
+            lappend s $row
+        }
+        lappend matrices $s
+    }
+    return $matrices
+}
+
 proc measure_sparam {path arguments} {
     set options [parse_options sparam $arguments {f0 10e9 band 1e9,30e9 flat 8e9,12e9}]
     set f0 [number_option $options f0]
@@ -636,11 +681,7 @@ proc measure_sparam {path arguments} {
     lassign [range_option $options flat] flat_low flat_high
     set table [read_table $path]
     set frequencies [frequency_column $table]
-    for {set i 1} {$i <= 4} {incr i} {
-        for {set j 1} {$j <= 4} {incr j} {
-            set element($i$j) [complex_column $table s$i$j]
-        }
-    }
+    set matrices [four_port_matrices $table]
     foreach {name low high} [list band $band_low $band_high flat $flat_low $flat_high] {
         if {[lindex $frequencies 0] > $low + 1.0 || [lindex $frequencies end] < $high - 1.0} {
             fail "$path covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, short of the $name $low to $high Hz"
@@ -654,15 +695,7 @@ proc measure_sparam {path arguments} {
     set flat_least {}
     set in_band 0
     set index 0
-    foreach f $frequencies {
-        set s {}
-        for {set i 1} {$i <= 4} {incr i} {
-            set row {}
-            for {set j 1} {$j <= 4} {incr j} {
-                lappend row [lindex $element($i$j) $index]
-            }
-            lappend s $row
-        }
+    foreach f $frequencies s $matrices {
         set modes [mixed_mode $s]
         set sdd [dict get $modes dd]
         set gain [db20 [cabs [lindex $sdd 1 0]]]
@@ -738,12 +771,9 @@ proc measure_network {path arguments} {
 
 # WAKEUP
 
-proc measure_wakeup {path arguments} {
-    set options [parse_options wakeup $arguments {f0 10e9 t0 10e-9 tol 1}]
-    set f0 [number_option $options f0]
-    set t0 [number_option $options t0 0]
-    set tolerance [number_option $options tol]
-    set table [read_table $path]
+# Tone amplitudes of vdut and vref over the period before each stamp, every quarter period.
+proc wakeup_envelopes {table f0} {
+    set path [dict get $table path]
     set times [time_column $table]
     set dut [column $table vdut]
     set ref [column $table vref]
@@ -751,16 +781,11 @@ proc measure_wakeup {path arguments} {
     set omega [expr {2.0 * $::pi * $f0}]
     set t_start [lindex $times 0]
     set t_stop [lindex $times end]
-    if {$t0 <= $t_start + $period || $t0 >= $t_stop - 4 * $period} {
-        fail "$path runs from $t_start to $t_stop s, which does not hold t0 = $t0 s with a period before it and 4 after"
-    }
 
-    # envelopes over one period, every quarter period
     set running_dut [running_fourier $times $dut $omega]
     set running_ref [running_fourier $times $ref $omega]
     set scale [expr {2.0 / $period}]
-    set stamps {}
-    set ratios {}
+    set envelopes {}
     for {set k 0} {1} {incr k} {
         set t [expr {$t_start + $period * (1.0 + 0.25 * $k)}]
         if {$t > $t_stop} {
@@ -774,6 +799,29 @@ proc measure_wakeup {path arguments} {
         if {$envelope_ref <= 0} {
             fail "$path: the reference output has no tone at [expr {$t * 1e9}] ns"
         }
+        lappend envelopes [list $t $envelope_dut $envelope_ref]
+    }
+    return $envelopes
+}
+
+proc measure_wakeup {path arguments} {
+    set options [parse_options wakeup $arguments {f0 10e9 t0 10e-9 tol 1}]
+    set f0 [number_option $options f0]
+    set t0 [number_option $options t0 0]
+    set tolerance [number_option $options tol]
+    set table [read_table $path]
+    set times [time_column $table]
+    set period [expr {1.0 / $f0}]
+    set t_start [lindex $times 0]
+    set t_stop [lindex $times end]
+    if {$t0 <= $t_start + $period || $t0 >= $t_stop - 4 * $period} {
+        fail "$path runs from $t_start to $t_stop s, which does not hold t0 = $t0 s with a period before it and 4 after"
+    }
+
+    set stamps {}
+    set ratios {}
+    foreach envelope [wakeup_envelopes $table $f0] {
+        lassign $envelope t envelope_dut envelope_ref
         if {$envelope_dut <= 0} {
             set ratio Inf
         } else {
