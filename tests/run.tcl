@@ -1,5 +1,5 @@
 set tests_folder [file dirname [file normalize [info script]]]
-set measure_script [file join [file dirname $tests_folder] scripts measure.tcl]
+set scripts_folder [file join [file dirname $tests_folder] scripts]
 set cases_folder [file join $tests_folder cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-tests-[pid]]
 file mkdir $scratch
@@ -20,13 +20,17 @@ proc check {name body} {
 }
 
 proc measure {args} {
+    run_script measure.tcl {*}$args
+}
+
+proc run_script {name args} {
     set out [file join $::scratch stdout.txt]
     set err [file join $::scratch stderr.txt]
     set code 0
-    if {[catch {exec [info nameofexecutable] $::measure_script {*}$args >$out 2>$err} message options]} {
+    if {[catch {exec [info nameofexecutable] [file join $::scripts_folder $name] {*}$args >$out 2>$err} message options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error "cannot run measure.tcl: $message"
+            error "cannot run $name: $message"
         }
         set code [lindex $status 2]
     }
@@ -119,7 +123,7 @@ proc expect_near {figures name expected tolerance} {
 
 proc expect_failure {result pattern} {
     if {[dict get $result code] == 0} {
-        error "measure passed where it must fail: [string trim [dict get $result stdout]]"
+        error "exited 0 where it must fail: [string trim [dict get $result stdout]]"
     }
     if {[string first " = " [dict get $result stdout]] >= 0} {
         error "measure failed but printed figures: [string trim [dict get $result stdout]]"
