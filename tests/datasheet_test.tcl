@@ -1,0 +1,438 @@
+# HELPERS
+
+proc curves {args} {
+    run_script curves.tcl {*}$args
+}
+
+proc characteristics {args} {
+    run_script characteristics.tcl {*}$args
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Rows of a curve table as dicts keyed by the names of its first line.
+proc read_curve {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    set names [lrange [lindex $lines 0] 1 end]
+    set rows {}
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        set row {}
+        foreach name $names value $line {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc expect_value {row name expected tolerance} {
+    set value [dict get $row $name]
+    if {!(abs($value - $expected) <= $tolerance)} {
+        error "$name = $value, expected $expected within $tolerance in: $row"
+    }
+}
+
+proc expect_no_file {path} {
+    if {[file exists $path]} {
+        error "$path was written by a run that failed"
+    }
+}
+
+# COMPRESS CURVE
+
+# Drive steps of 3 ns (the last 5 ns) on an uneven grid, with the output's second and
+# third harmonics at fixed levels against its fundamental.
+proc harmonic_record {path pins_dbm gains_db pdcs_mw h2_dbc h3_dbc} {
+    set omega [expr {2 * $::pi * 10e9}]
+    set k2 [expr {pow(10, $h2_dbc / 20.0)}]
+    set k3 [expr {pow(10, $h3_dbc / 20.0)}]
+    set count [llength $pins_dbm]
+    set t_stop [expr {3e-9 * ($count - 1) + 5e-9}]
+    set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
+    set rows {}
+    set t 0.0
+    set k 0
+    while {$t <= $t_stop} {
+        set index [expr {min(int($t / 3e-9), $count - 1)}]
+        set pin [lindex $pins_dbm $index]
+        set vamp [expr {sqrt(800.0 * 1e-3 * pow(10, $pin / 10.0))}]
+        set amplitude [expr {sqrt(200.0 * 1e-3 * pow(10, ($pin + [lindex $gains_db $index]) / 10.0))}]
+        set phase [expr {$omega * $t + 0.7}]
+        set vout [expr {$amplitude * (cos($phase) + $k2 * cos(2 * $phase + 1.1) + $k3 * cos(3 * $phase - 0.4))}]
+        set psup [expr {[lindex $pdcs_mw $index] * 1e-3 * (1.0 + 0.2 * cos(2 * $phase))}]
+        lappend rows [list $t $vout $vamp $psup]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
+    }
+    write_table $path {time vout vamp psup} $rows
+}
+
+set harmonic_compress [harmonic_record [scratch_file harmonic_compress.txt] \
+    {-30 -20 0 6} {20 20 16 12} {10 10 40 50} -40 -20]
+
+check "curves compress: steps and harmonics of a known record" {
+    set out [scratch_file compress_curve.dat]
+    set result [curves compress $::harmonic_compress $out]
+    if {[dict get $result code] != 0} {
+        error "curves failed: [dict get $result stderr]"
+    }
+    set rows [read_curve $out]
+    if {[llength $rows] != 4} {
+        error "expected 4 steps, got [llength $rows]"
+    }
+    foreach row $rows pin {-30 -20 0 6} gain {20 20 16 12} pdc {10 10 40 50} {
+        expect_value $row pin_dbm $pin 0.001
+        expect_value $row pout_dbm [expr {$pin + $gain}] 0.01
+        expect_value $row gain_db $gain 0.01
+        expect_value $row pdc_mw $pdc 0.01
+        set pae [expr {100 * (pow(10, ($pin + $gain) / 10.0) - pow(10, $pin / 10.0)) / $pdc}]
+        expect_value $row pae_pct $pae [expr {0.001 * $pae}]
+        expect_value $row h2_dbc -40.0 0.05
+        expect_value $row h3_dbc -20.0 0.05
+    }
+}
+
+check "curves compress: missing, garbled and short input fail" {
+    set out [scratch_file compress_bad.dat]
+    expect_failure [curves compress [scratch_file absent.txt] $out] "does not exist"
+    expect_no_file $out
+    set path [rename_column $::harmonic_compress [scratch_file harmonic_nopsup.txt] psup pdd]
+    expect_failure [curves compress $path $out] "no column psup"
+    expect_no_file $out
+    set path [damage_table $::harmonic_compress [scratch_file harmonic_text.txt] 300 "2.0e-10 0.1 x 0.01"]
+    expect_failure [curves compress $path $out] "line 300"
+    expect_no_file $out
+    set path [harmonic_record [scratch_file harmonic_single.txt] {-30} {20} {10} -40 -20]
+    expect_failure [curves compress $path $out] "at least 2"
+    expect_no_file $out
+}
+
+# SPARAM CURVE
+
+# Four-port record of a unilateral differential pair: Sdd12 = 0, Scc11 = Scc22 = 0.1 and no
+# mode conversion, so mu = 1/|Sdd22| and each Sdd term comes back on its own.
+proc unilateral_record {path points} {
+    set k [expr {sqrt(0.5)}]
+    set m [list [list $k -$k 0 0] [list 0 0 $k -$k] [list $k $k 0 0] [list 0 0 $k $k]]
+    set names frequency
+    for {set p 1} {$p <= 4} {incr p} {
+        for {set q 1} {$q <= 4} {incr q} {
+            lappend names s$p${q}_re s$p${q}_im
+        }
+    }
+    set rows {}
+    foreach {f s11 s21 s22} $points {
+        set modes [list [list $s11 {0 0} {0 0} {0 0}] [list $s21 $s22 {0 0} {0 0}] \
+            [list {0 0} {0 0} {0.1 0} {0 0}] [list {0 0} {0 0} {0 0} {0.1 0}]]
+        set row [list $f]
+        for {set p 0} {$p < 4} {incr p} {
+            for {set q 0} {$q < 4} {incr q} {
+                set re 0.0
+                set im 0.0
+                for {set a 0} {$a < 4} {incr a} {
+                    for {set b 0} {$b < 4} {incr b} {
+                        set weight [expr {[lindex $m $a $p] * [lindex $m $b $q]}]
+                        lassign [lindex $modes $a $b] mre mim
+                        set re [expr {$re + $weight * $mre}]
+                        set im [expr {$im + $weight * $mim}]
+                    }
+                }
+                lappend row $re $im
+            }
+        }
+        lappend rows $row
+    }
+    write_table $path $names $rows
+}
+
+set unilateral [unilateral_record [scratch_file unilateral.txt] \
+    {5e9 {0.1 0.1} {2.0 -1.0} {0.0 0.5} 10e9 {0.0 -0.2} {-3.0 0.0} {0.3 -0.4}}]
+
+check "curves sparam: unilateral pair" {
+    set out [scratch_file sparam_curve.dat]
+    set result [curves sparam $::unilateral $out]
+    if {[dict get $result code] != 0} {
+        error "curves failed: [dict get $result stderr]"
+    }
+    lassign [read_curve $out] low high
+    expect_value $low freq_ghz 5.0 1e-6
+    expect_value $low sdd21_db [expr {10 * log10(5.0)}] 0.001
+    expect_value $low sdd11_db [expr {10 * log10(0.02)}] 0.001
+    expect_value $low sdd22_db [expr {20 * log10(0.5)}] 0.001
+    expect_value $low mu 2.0 0.001
+    expect_value $high freq_ghz 10.0 1e-6
+    expect_value $high sdd21_db [expr {20 * log10(3.0)}] 0.001
+    expect_value $high sdd11_db [expr {20 * log10(0.2)}] 0.001
+    expect_value $high sdd22_db [expr {20 * log10(0.5)}] 0.001
+    expect_value $high mu 2.0 0.001
+}
+
+check "curves sparam: missing and garbled input fail" {
+    set out [scratch_file sparam_bad.dat]
+    set path [rename_column $::unilateral [scratch_file unilateral_nos43.txt] s43_im s43_imag]
+    expect_failure [curves sparam $path $out] "no column s43_im"
+    expect_no_file $out
+    set path [damage_table $::unilateral [scratch_file unilateral_short.txt] 3 "1e10 0.5"]
+    expect_failure [curves sparam $path $out] "line 3"
+    expect_no_file $out
+    expect_failure [curves sparam $::unilateral $out -band 1e9,30e9] "no option -band"
+}
+
+# WAKEUP CURVE
+
+# Reference tone of 10 mV; the output is silent up to t0 = 5 ns, at -40 dB of the
+# reference from 5 to 12 ns, equal to it from 12 to 20 ns and 6 dB above it after.
+proc gated_record {path silent_until} {
+    set omega [expr {2 * $::pi * 10e9}]
+    set steps {2.3e-12 3.7e-12 3.1e-12}
+    set rows {}
+    set t 0.0
+    set k 0
+    while {$t <= 30e-9} {
+        if {$t < $silent_until} {
+            set gain 0.0
+        } elseif {$t < 12e-9} {
+            set gain 0.01
+        } elseif {$t < 20e-9} {
+            set gain 1.0
+        } else {
+            set gain 2.0
+        }
+        lappend rows [list $t [expr {0.01 * $gain * sin($omega * $t + 0.8)}] [expr {0.01 * sin($omega * $t + 0.3)}]]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 3}]]}]
+    }
+    write_table $path {time vdut vref} $rows
+}
+
+set gated [gated_record [scratch_file gated.txt] 5e-9]
+
+check "curves wakeup: envelope of a gated tone" {
+    set out [scratch_file wakeup_curve.dat]
+    set result [curves wakeup $::gated $out -t0 5e-9]
+    if {[dict get $result code] != 0} {
+        error "curves failed: [dict get $result stderr]"
+    }
+    set rows [read_curve $out]
+    set found {}
+    foreach row $rows {
+        set after [dict get $row after_release_ns]
+        if {$after < 0} {
+            error "a point of the silent output came out: $row"
+        }
+        foreach {at level} {3.5 -40.0 10.0 0.0 20.0 6.0206} {
+            if {abs($after - $at) < 1e-6} {
+                expect_value $row relative_db $level 0.01
+                expect_value $row ref_mv 10.0 0.01
+                expect_value $row dut_mv [expr {10.0 * pow(10, $level / 20.0)}] 0.01
+                lappend found $at
+            }
+        }
+    }
+    if {[llength $found] != 3} {
+        error "stamps 3.5, 10 and 20 ns after the release not all found: $found"
+    }
+}
+
+check "curves wakeup: silent output after the release and missing input fail" {
+    set out [scratch_file wakeup_bad.dat]
+    set path [gated_record [scratch_file gated_late.txt] 8e-9]
+    expect_failure [curves wakeup $path $out -t0 5e-9] "no tone"
+    expect_no_file $out
+    set path [rename_column $::gated [scratch_file gated_noref.txt] vref vother]
+    expect_failure [curves wakeup $path $out -t0 5e-9] "no column vref"
+    expect_no_file $out
+}
+
+check "curves: unknown subcommand and missing arguments fail" {
+    set result [curves nosuch $::gated [scratch_file nosuch.dat]]
+    if {[dict get $result code] != 2} {
+        error "unknown subcommand exited [dict get $result code]"
+    }
+    set result [curves wakeup $::gated]
+    if {[dict get $result code] != 2} {
+        error "missing output path exited [dict get $result code]"
+    }
+}
+
+# CHARACTERISTICS TABLE
+
+proc cells_text {core bias} {
+    set text "* The cells of bench test\n"
+    foreach block {keepa_core keepa_bias} kind [list $core $bias] {
+        if {$kind eq "extracted"} {
+            append text "* $block, extracted by Magic\n"
+        } else {
+            append text "* $block\n"
+        }
+        append text ".subckt $block a b vdd vss\nr1 a b 1k\n.ends $block\n"
+    }
+    return $text
+}
+
+# Synthetic run with the compress record above at every corner. Figures
+# differ between corners so that min, typ and max each come from another corner.
+proc fake_run {folder record} {
+    set corners {tt slow_cold slow_hot fast_hot fast_cold}
+    set figures {
+        gain {14.0 15.0 11.0 13.0 17.0}
+        psat {17.0 16.5 15.5 17.8 17.9}
+        pae_p1db {34.0 31.0 28.0 34.5 35.0}
+        wakeup {18.0 23.0 24.0 15.0 13.0}
+        mu {1.04 1.05 1.03 1.06 1.02}
+        p1db {16.9 16.0 15.0 17.5 17.7}
+        pdc {150 140 120 160 170}
+        iq {10.8 10.0 9.5 11.5 12.0}
+        ipd {0.08 0.09 0.10 0.07 0.06}
+    }
+    set values "row,where,value,unit,netlist\n"
+    foreach row {gain psat pae_p1db wakeup mu} {
+        foreach corner $corners value [dict get $figures $row] {
+            append values "$row,$corner,$value,,schematic\n"
+        }
+    }
+    append values "imbalance_gain,\"tt, 3sigma of 4 samples\",-0.8,,schematic\n"
+    append values "imbalance_gain,\"tt, 3sigma of 4 samples\",0.6,,schematic\n"
+    append values "imbalance_phase,\"tt, 3sigma of 4 samples\",-2.0,,schematic\n"
+    append values "imbalance_phase,\"tt, 3sigma of 4 samples\",5.0,,schematic\n"
+    write_text [file join $folder spec values.csv] $values
+
+    set cells [cells_text extracted extracted]
+    set index 0
+    foreach corner $corners {
+        set compress [file join $folder spec compress $corner]
+        file mkdir $compress
+        file copy -force $record [file join $compress compress.dat]
+        write_text [file join $compress post.log] [format "# step 1: notes\np1db_out_dbm = %s\npdc_sat_mw = %s\n" \
+            [lindex [dict get $figures p1db] $index] [lindex [dict get $figures pdc] $index]]
+        write_text [file join $folder spec idle $corner run.log] \
+            "iq_awake = 1.0e-02 from= 1e-7\niq_ma = [lindex [dict get $figures iq] $index]\n"
+        write_text [file join $folder spec idle ${corner}_temp_105_vdd_1.575 run.log] \
+            "ipd_ua = [lindex [dict get $figures ipd] $index]\n"
+        write_text [file join $folder spec idle ${corner}_temp_105_vdd_1.575 run.sp] \
+            "* idle\n.temp 105\n.param vdd=1.575\n.include cells.spice\n.param vdd=1.575\n"
+        foreach bench [list compress sparam wakeup idle/$corner idle/${corner}_temp_105_vdd_1.575] {
+            set place [expr {[string match idle/* $bench] ? $bench : "$bench/$corner"}]
+            write_text [file join $folder spec $place cells.spice] $cells
+        }
+        incr index
+    }
+    for {set sample 1} {$sample <= 4} {incr sample} {
+        write_text [file join $folder spec imbalance tt_sample_$sample cells.spice] $cells
+    }
+    return $folder
+}
+
+# Cells of the table row whose first column is the given characteristic.
+proc table_row {path characteristic} {
+    foreach line [split [read_file $path] \n] {
+        if {[string match "$characteristic  *" $line]} {
+            return [regexp -all -inline {\S+(?: \S+)*} $line]
+        }
+    }
+    error "no row $characteristic in $path"
+}
+
+proc expect_row {path characteristic expected} {
+    set row [table_row $path $characteristic]
+    if {$row ne $expected} {
+        error "row $characteristic reads {$row}, expected {$expected}"
+    }
+}
+
+set fake_folder [fake_run [scratch_file fake_run] $harmonic_compress]
+
+check "characteristics: table of a synthetic run" {
+    set out [scratch_file datasheet/characteristics.rst]
+    set result [characteristics $::fake_folder $out -label "signoff run test.toml, commit 1234567"]
+    if {[dict get $result code] != 0} {
+        error "characteristics failed: [dict get $result stderr]"
+    }
+    if {![string match ".. Generated by scripts/characteristics.tcl from signoff run test.toml, commit 1234567.*" [read_file $out]]} {
+        error "the table does not begin with its generator and run"
+    }
+    set source "extracted layout"
+    expect_row $out "Small-signal gain" [list "Small-signal gain" Sdd21 11.0 14.0 17.0 dB "sparam, $source"]
+    expect_row $out "Saturated output power" [list "Saturated output power" "6 dBm available input" 15.5 17.0 17.9 dBm "compress, $source"]
+    expect_row $out "Output power at 1 dB compression" [list "Output power at 1 dB compression" 15.0 16.9 17.7 dBm "compress, $source"]
+    expect_row $out "Second harmonic" [list "Second harmonic" "6 dBm available input" -40.0 -40.0 -40.0 dBc "compress, $source"]
+    expect_row $out "Third harmonic" [list "Third harmonic" "6 dBm available input" -20.0 -20.0 -20.0 dBc "compress, $source"]
+    expect_row $out "DC power at Psat" [list "DC power at Psat" "6 dBm available input" 120 150 170 mW "compress, $source"]
+    expect_row $out "Quiescent current" [list "Quiescent current" "no drive" 9.50 10.80 12.00 mA "idle, $source"]
+    # 1.575 V times 0.06, 0.08 and 0.10 uA
+    expect_row $out "DC power in power-down" [list "DC power in power-down" "105 C, 1.575 V" 0.095 0.126 0.158 uW "idle, $source"]
+    expect_row $out "Wake-up time" [list "Wake-up time" "pd release to within 1 dB" 13.0 18.0 24.0 ns "wakeup, $source"]
+    expect_row $out "Stability factor mu" [list "Stability factor mu" "least from 1 to 30 GHz" 1.020 1.040 1.060 "sparam, $source"]
+    expect_row $out "Collector current gain imbalance" [list "Collector current gain imbalance" "tt, mean and 3 sigma of 4 samples" -0.80 -0.10 0.60 dB "imbalance, $source"]
+    expect_row $out "Collector current phase imbalance" [list "Collector current phase imbalance" "tt, mean and 3 sigma of 4 samples" -2.0 1.5 5.0 deg "imbalance, $source"]
+}
+
+check "characteristics: schematic blocks are named as such" {
+    set folder [scratch_file fake_schematic]
+    file delete -force $folder
+    file copy $::fake_folder $folder
+    foreach corner {tt slow_cold slow_hot fast_hot fast_cold} {
+        write_text [file join $folder spec sparam $corner cells.spice] [cells_text schematic schematic]
+        write_text [file join $folder spec wakeup $corner cells.spice] [cells_text extracted schematic]
+    }
+    set out [scratch_file schematic.rst]
+    set result [characteristics $folder $out -label "uncommitted run"]
+    if {[dict get $result code] != 0} {
+        error "characteristics failed: [dict get $result stderr]"
+    }
+    expect_row $out "Small-signal gain" [list "Small-signal gain" Sdd21 11.0 14.0 17.0 dB "sparam, schematic"]
+    expect_row $out "Wake-up time" [list "Wake-up time" "pd release to within 1 dB" 13.0 18.0 24.0 ns \
+        "wakeup, keepa_core extracted layout, keepa_bias schematic"]
+    expect_row $out "Saturated output power" [list "Saturated output power" "6 dBm available input" 15.5 17.0 17.9 dBm \
+        "compress, extracted layout"]
+    write_text [file join $folder spec sparam slow_hot cells.spice] [cells_text extracted extracted]
+    expect_failure [characteristics $folder $out -label "uncommitted run"] "keepa_core runs as"
+    expect_no_file $out
+}
+
+# Copy of the synthetic run with one change made by a script in the copy's folder.
+proc damaged_run {name change} {
+    set folder [scratch_file $name]
+    file delete -force $folder
+    file copy $::fake_folder $folder
+    apply [list {folder} $change] $folder
+    return $folder
+}
+
+check "characteristics: missing or garbled run data fail" {
+    set out [scratch_file damaged.rst]
+    expect_failure [characteristics [scratch_file no_run] $out -label x] "values.csv does not exist"
+    expect_no_file $out
+    set cases {
+        {file delete -force [file join $folder spec idle slow_hot_temp_105_vdd_1.575]}
+            "0 folders slow_hot_temp_*_vdd_*"
+        {file delete [file join $folder spec compress fast_cold compress.dat]}
+            "compress.dat does not exist"
+        {write_text [file join $folder spec compress tt post.log] "p1db_out_dbm = 16.9\n"}
+            "prints pdc_sat_mw 0 times"
+        {write_text [file join $folder spec idle tt run.log] "iq_ma = nan\n"}
+            "not a number"
+        {write_text [file join $folder spec values.csv] [string map {17.9 x17.9} [read_file [file join $folder spec values.csv]]]}
+            "where a number belongs"
+        {write_text [file join $folder spec values.csv] [string map {psat,slow_hot,15.5,,schematic\n {}} [read_file [file join $folder spec values.csv]]]}
+            "row psat at slow_hot 0 times"
+        {write_text [file join $folder spec idle fast_hot_temp_105_vdd_1.575 run.sp] ".temp 105\n.param vdd=1.5\n.param vdd=1.575\n"}
+            "sets vdd to 1.5 and 1.575"
+        {write_text [file join $folder spec compress tt compress.dat] [string map {vamp vdrive} [read_file [file join $folder spec compress tt compress.dat]]]}
+            "no column vamp"
+    }
+    set index 0
+    foreach {change pattern} $cases {
+        set folder [damaged_run damaged_$index $change]
+        expect_failure [characteristics $folder $out -label x] $pattern
+        expect_no_file $out
+        incr index
+    }
+    expect_failure [characteristics $::fake_folder $out] "needs -label"
+}
