@@ -11,7 +11,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
-.PHONY: all typical test unit signoff layout pictures crossings clean
+.PHONY: all typical test unit signoff layout pictures crossings plots clean
 
 all: typical
 
@@ -77,8 +77,11 @@ test: unit signoff
 unit:
 	tclsh tests/run.tcl
 
+# The commit goes in build/commit.txt for make plots, with -dirty for a tree with changes.
 signoff: layout
-	@mkdir -p build; status=0; \
+	@mkdir -p build
+	@{ git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || echo -n -dirty; echo; } > build/commit.txt
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).log || status=1; \
 	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
@@ -86,6 +89,35 @@ signoff: layout
 	echo; echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	echo; for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).log; done; \
 	exit $$status
+
+# DATASHEET
+# Plots and characteristics table from the data of a finished signoff run. The PNGs in doc/ are
+# committed, and the table goes to build/datasheet.
+RUN ?= build/signoff/keepa
+COMMIT ?= $(shell cat $(RUN)/../../commit.txt 2>/dev/null)
+RUN_LABEL = signoff run signoff/$(notdir $(RUN)).toml, $(if $(COMMIT),commit $(COMMIT),uncommitted run)
+PLOT_DATA := build/plots
+EXTREME_CORNERS := tt slow_hot fast_cold
+WAKEUP_CORNERS := tt slow_hot
+
+plots:
+	@command -v gnuplot > /dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	@test -f $(RUN)/spec/values.csv || { echo "plots: $(RUN) holds no finished signoff run"; exit 1; }
+	@mkdir -p $(PLOT_DATA)
+	@rm -f $(PLOT_DATA)/*.dat $(PLOT_DATA)/*.png
+	@for corner in $(EXTREME_CORNERS); do \
+	  tclsh scripts/curves.tcl compress $(RUN)/spec/compress/$$corner/compress.dat $(PLOT_DATA)/compress_$$corner.dat || exit 1; \
+	  tclsh scripts/curves.tcl sparam $(RUN)/spec/sparam/$$corner/sparam.dat $(PLOT_DATA)/sparam_$$corner.dat || exit 1; \
+	done
+	@for corner in $(WAKEUP_CORNERS); do \
+	  tclsh scripts/curves.tcl wakeup $(RUN)/spec/wakeup/$$corner/wakeup.dat $(PLOT_DATA)/wakeup_$$corner.dat -t0 10e-9 || exit 1; \
+	done
+	gnuplot -c plots/compression.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_compression.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
+	gnuplot -c plots/sparameters.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_sparameters.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
+	gnuplot -c plots/wakeup.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_wakeup.png "$(RUN_LABEL)" "$(WAKEUP_CORNERS)"
+	cp $(PLOT_DATA)/keepa_compression.png $(PLOT_DATA)/keepa_sparameters.png $(PLOT_DATA)/keepa_wakeup.png doc/
+	tclsh scripts/characteristics.tcl $(RUN) build/datasheet/characteristics.rst -label "$(RUN_LABEL)"
+	@cat build/datasheet/characteristics.rst
 
 clean:
 	rm -rf build
