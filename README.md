@@ -66,6 +66,27 @@ off their track) fails LVS. The whole CI run took 11 minutes on 8 cores.
 The crossings of the locked corners are run by `make crossings`, outside CI. Their last run,
 with both blocks extracted, met every row but flatness, and doc/notes.rst keeps its table.
 
+## Curves
+
+`make plots` draws the curves below from the data of a finished signoff run and writes
+build/datasheet/characteristics.rst, with min, typ and max of the main figures over the five
+corners. These are from the signoff run of commit e209a7d, in which keepa_core and keepa_bias ran as
+their extracted layouts. Compression and S-parameters are shown at tt and at the corners of
+lowest and highest gain (slow_hot and fast_cold), and the wake-up at tt and slow_hot, the
+slowest corner. The compression curves join the drive steps, each measured over the whole
+periods in the last half of the step as row psat is.
+
+![Output power, gain and PAE](doc/keepa_compression.png)
+
+![S-parameters and mu](doc/keepa_sparameters.png)
+
+![Wake-up](doc/keepa_wakeup.png)
+
+The run folder is RUN (build/signoff/keepa by default). The commit printed on each plot comes
+from build/commit.txt, which `make signoff` writes, or from COMMIT, as in
+`make plots RUN=../other/build/signoff/keepa COMMIT=e209a7d`. A missing data file or column
+fails the target.
+
 ## Layout
 
 keepa_bias is drawn by layout/keepa_bias.tcl in Magic and has lost its estimated wire loads.
@@ -113,6 +134,7 @@ make          # the benches at tt and their results table
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
+make plots    # curves in doc/ and the characteristics table from a signoff run
 make test     # unit tests of the measurements, the layout, then signoff run on every configuration
 ```
 
