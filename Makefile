@@ -11,7 +11,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
-.PHONY: all typical test unit signoff layout pictures crossings plots clean
+.PHONY: all typical test unit signoff layout pictures crossings plots model-records clean
 
 all: typical
 
@@ -118,6 +118,28 @@ plots:
 	cp $(PLOT_DATA)/keepa_compression.png $(PLOT_DATA)/keepa_sparameters.png $(PLOT_DATA)/keepa_wakeup.png doc/
 	tclsh scripts/characteristics.tcl $(RUN) build/datasheet/characteristics.rst -label "$(RUN_LABEL)"
 	@cat build/datasheet/characteristics.rst
+
+# MODEL RECORDS
+# Records too long for CI come from the envelope model, with the block fits that the model bench
+# left at each corner of a finished signoff run. They go to doc/records and are committed, misses
+# included: a record that misses still writes its file and then fails the target.
+MODEL_CORNERS := tt slow_cold slow_hot fast_hot fast_cold
+MODEL_SOURCES := model/keepa.sv
+
+model-records:
+	@test -f $(RUN)/spec/values.csv || { echo "model-records: $(RUN) holds no finished signoff run"; exit 1; }
+	@mkdir -p build/model doc/records
+	iverilog -g2012 -o build/model/amam.vvp $(MODEL_SOURCES) model/amam_tb.sv
+	iverilog -g2012 -o build/model/pulses.vvp $(MODEL_SOURCES) model/pulses_tb.sv
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  fit=$(RUN)/spec/model/$$corner/keepa_fit.txt; \
+	  test -f $$fit || { echo "model-records: no block fits at $$corner ($$fit)"; status=1; continue; }; \
+	  vvp -n build/model/amam.vvp +keepa_fit=$$fit +record=doc/records/model_amam_$$corner.txt \
+	    "+label=$(RUN_LABEL), $$corner" || status=1; \
+	  vvp -n build/model/pulses.vvp +keepa_fit=$$fit +record=doc/records/model_pulses_$$corner.txt \
+	    "+label=$(RUN_LABEL), $$corner" || status=1; \
+	  tail -n 1 doc/records/model_pulses_$$corner.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ rln outn 0 50
 * collector current probes
 vicp cpc cpo dc 0
 vicn cnc cno dc 0
-xdut inp inn outp outn vdd 0 iref pd bp bn cpc cpo cnc cno cb vb vb keepa_open
+xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cpc cpo cnc cno cb vb vb ct keepa_open
 
 .control
 set num_threads=1

@@ -5,15 +5,17 @@
 .include keepa_output.spice
 
 .subckt keepa inp inn outp outn vdd vss iref pd
-xopen inp inn outp outn vdd vss iref pd bp bn cp cp cn cn cb vbias vbias keepa_open
+xopen inp inn outp outn vdd vss iref pd bp bp bn bn cp cp cn cn cb vbias vbias ct keepa_open
 .ends keepa
 
 * The macro's wiring with its probe points open. keepa joins each pair. Benches that need a
-* loop break (vdrive, vsense), the collector currents (cpc, cpo and cnc, cno) or a common-mode
-* injection (bp, bn, cb) instantiate this one and join the pairs themselves.
-.subckt keepa_open inp inn outp outn vdd vss iref pd bp bn cpc cpo cnc cno cb vdrive vsense
-xinput inp inn bp bn ct vss keepa_input
-xcore bp bn cpc cnc cb cbyp vdd vss keepa_core
+* loop break (vdrive, vsense), the collector currents (cpc, cpo and cnc, cno), a common-mode
+* injection (cb, or the bases with bpi, bpc and bni, bnc joined) or the core's own base
+* current (bpc, bnc driven from the centre tap ct) instantiate this one and join the pairs
+* themselves.
+.subckt keepa_open inp inn outp outn vdd vss iref pd bpi bpc bni bnc cpc cpo cnc cno cb vdrive vsense ct
+xinput inp inn bpi bni ct vss keepa_input
+xcore bpc bnc cpc cnc cb cbyp vdd vss keepa_core
 xbias iref pd vdrive vsense ct vdd vss keepa_bias
 xoutput cpo cno outp outn vdd vss keepa_output
 

@@ -1,0 +1,47 @@
+KEEPA model fit: core and output network driven at the bases
+.include header.spice
+.include cells.spice
+.include top.spice
+* base_top, the base amplitude that the input network delivers at 6 dBm
+.include drive.spice
+
+* SUPPLY
+vsup ext 0 {vdd}
+lsup ext vdd 100p
+
+* REFERENCE CURRENT
+iset rm 0 dc 100u
+xmr rm rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xmo iref rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+vpd pd 0 dc 0
+
+* DRIVE
+* Share of base_top, 3 ns a step with 0.1 ns ramps, and the last step 5% past it. The core is
+* driven from the centre tap, so its base current takes the bias feed's path. The input
+* secondary is left open at bpi and bni and only holds the centre tap's decoupling.
+vshare share 0 pwl(0n 0.02 2.9n 0.02 3n 0.05 5.9n 0.05 6n 0.1 8.9n 0.1 9n 0.2 11.9n 0.2
++ 12n 0.3 14.9n 0.3 15n 0.4 17.9n 0.4 18n 0.5 20.9n 0.5 21n 0.6 23.9n 0.6 24n 0.7 26.9n 0.7
++ 27n 0.8 29.9n 0.8 30n 0.9 32.9n 0.9 33n 0.95 35.9n 0.95 36n 1 38.9n 1 39n 1.05 42n 1.05)
+bdp bp ct v = {0.5*base_top}*v(share)*sin(2*pi*10e9*time)
+bdn bn ct v = {-0.5*base_top}*v(share)*sin(2*pi*10e9*time)
+
+* PORTS
+rip inp 0 50
+rin inn 0 50
+rlp outp 0 50
+rln outn 0 50
+
+xdut inp inn outp outn vdd 0 iref pd bpi bp bni bn cp cp cn cn cb vb vb ct keepa_open
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(share) v(bp) v(bn) v(outp) v(outn)
+option method=gear reltol=1e-4
+tran 2p 42n 0 2p
+let vbase = v(bp) - v(bn)
+let vout = v(outp) - v(outn)
+wrdata amam.dat share vbase vout
+.endc
+.end

@@ -1,0 +1,47 @@
+KEEPA model fit: input network loaded by the core, stepped drive at 10 GHz
+.include header.spice
+.include cells.spice
+.include top.spice
+
+* SUPPLY
+vsup ext 0 {vdd}
+lsup ext vdd 100p
+
+* REFERENCE CURRENT
+iset rm 0 dc 100u
+xmr rm rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+xmo iref rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+vpd pd 0 dc 0
+
+* DRIVE
+* Open-circuit differential amplitude for -30 -20 -14 -10 -7 -4 -2 0 2 4 6 dBm available from
+* 100 ohm, 3 ns a step with 0.1 ns ramps. The last step must stay at 6 dBm.
+vamp amp 0 pwl(0n 0.028284 2.9n 0.028284 3n 0.089443 5.9n 0.089443 6n 0.17846 8.9n 0.17846
++ 9n 0.28284 11.9n 0.28284 12n 0.39953 14.9n 0.39953 15n 0.56435 17.9n 0.56435 18n 0.71047
++ 20.9n 0.71047 21n 0.89443 23.9n 0.89443 24n 1.126 26.9n 1.126 27n 1.4176 29.9n 1.4176
++ 30n 1.7846 33n 1.7846)
+bsp sp 0 v = 0.5*v(amp)*sin(2*pi*10e9*time)
+bsn sn 0 v = -0.5*v(amp)*sin(2*pi*10e9*time)
+rsp sp inp 50
+rsn sn inn 50
+
+* CORE LOAD
+* The core keeps its output network and load. With its collectors held at the supply instead,
+* the core loads the input far less at full drive, and the bases reach 1.03 V at 6 dBm (tt)
+* against 0.85 V in the macro.
+rlp outp 0 50
+rln outn 0 50
+xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(amp) v(bp) v(bn)
+option method=gear reltol=1e-4
+tran 2p 33n 0 2p
+let drive = v(amp)
+let vbase = v(bp) - v(bn)
+wrdata input.dat drive vbase
+.endc
+.end

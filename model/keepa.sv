@@ -1,0 +1,115 @@
+// Envelope model of the KEEPA driver amplifier at 10 GHz.
+`timescale 1ps/1fs
+
+module keepa #(
+  parameter string FIT = "keepa_fit.txt",  // block fits of one corner, or +keepa_fit=PATH
+  parameter real   STEP_PS = 10.0          // envelope update interval
+) (
+  input  real  drive_v,  // available drive, open-circuit differential amplitude of 100 ohm, V peak
+  input  logic pd,       // power-down, high asleep
+  output real  out_v     // differential amplitude at the 100 ohm load, V peak
+);
+
+  localparam int ROWS_MAX = 64;
+
+  // FITTED PARAMETERS
+  real delay_ns;              // power-down release to the bias step's extreme
+  real excess;                // bias share at that extreme, less 1
+  real tau_ns;                // bias time constant
+  real drive_v_row [0:ROWS_MAX-1];  // input table: drive, V peak
+  real reach_v     [0:ROWS_MAX-1];  // base amplitude that the drive gives, V peak
+  real base_v      [0:ROWS_MAX-1];  // AM-AM table: base amplitude, V peak
+  real table_v     [0:ROWS_MAX-1];  // output amplitude at that base amplitude
+  int  inputs, rows;
+
+  bit  beyond_table;  // set once the drive or the bases have passed a table's last row
+  real release_ps;    // when pd last fell
+
+  // LOAD
+  initial begin
+    string path, key;
+    int    file, count;
+
+    if (!$value$plusargs("keepa_fit=%s", path))
+      path = FIT;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "keepa: cannot open %s", path);
+    inputs = 0;
+    rows = 0;
+    tau_ns = 0.0;
+    forever begin
+      count = $fscanf(file, "%s", key);
+      if (count != 1)
+        $fatal(1, "keepa: %s ends without the line end", path);
+      if (key == "end")
+        break;
+      else if (key == "input" && inputs < ROWS_MAX) begin
+        count = $fscanf(file, "%g %g", drive_v_row[inputs], reach_v[inputs]) - 2;
+        inputs++;
+      end else if (key == "wake")
+        count = $fscanf(file, "%g %g %g", delay_ns, excess, tau_ns) - 3;
+      else if (key == "amam" && rows < ROWS_MAX) begin
+        count = $fscanf(file, "%g %g", base_v[rows], table_v[rows]) - 2;
+        rows++;
+      end else
+        $fatal(1, "keepa: %s holds an unknown or surplus line %s", path, key);
+      if (count != 0)
+        $fatal(1, "keepa: %s has a short %s line", path, key);
+    end
+    $fclose(file);
+    if (inputs < 2 || rows < 2 || tau_ns <= 0.0)
+      $fatal(1, "keepa: %s lacks the input, wake or AM-AM lines", path);
+    for (int k = 1; k < inputs; k++)
+      if (drive_v_row[k] <= drive_v_row[k-1] || reach_v[k] <= reach_v[k-1])
+        $fatal(1, "keepa: input row %0d does not rise above the row before", k);
+    for (int k = 1; k < rows; k++)
+      if (base_v[k] <= base_v[k-1])
+        $fatal(1, "keepa: AM-AM row %0d does not rise above the row before", k);
+  end
+
+  // INPUT NETWORK
+  // Linear from the origin to the first row, because the first row is at small signal.
+  function automatic real base_amplitude(real drive);
+    if (drive <= drive_v_row[0])
+      return reach_v[0] * drive / drive_v_row[0];
+    for (int k = 1; k < inputs; k++)
+      if (drive <= drive_v_row[k])
+        return reach_v[k-1] + (reach_v[k] - reach_v[k-1]) * (drive - drive_v_row[k-1]) / (drive_v_row[k] - drive_v_row[k-1]);
+    beyond_table = 1;
+    return reach_v[inputs-1];
+  endfunction
+
+  // CORE AND OUTPUT NETWORK
+  function automatic real output_amplitude(real base);
+    if (base <= base_v[0])
+      return table_v[0] * base / base_v[0];
+    for (int k = 1; k < rows; k++)
+      if (base <= base_v[k])
+        return table_v[k-1] + (table_v[k] - table_v[k-1]) * (base - base_v[k-1]) / (base_v[k] - base_v[k-1]);
+    beyond_table = 1;
+    return table_v[rows-1];
+  endfunction
+
+  // BIAS
+  // A macro that was never powered down has been awake for ever.
+  initial release_ps = -1.0e12;
+  always @(negedge pd)
+    release_ps = $realtime;
+
+  function automatic real bias_share(real now_ps);
+    real awake_ns;
+    if (pd !== 1'b0)
+      return 0.0;
+    awake_ns = (now_ps - release_ps) / 1000.0;
+    if (awake_ns < delay_ns)
+      return 0.0;
+    return 1.0 + excess * $exp(-(awake_ns - delay_ns) / tau_ns);
+  endfunction
+
+  // ENVELOPE
+  initial out_v = 0.0;
+  always #(STEP_PS)
+    out_v = bias_share($realtime) * output_amplitude(base_amplitude(drive_v));
+
+endmodule

@@ -1,0 +1,373 @@
+set model_usage {usage: tclsh model.tcl SUBCOMMAND ?FILE? ?-option value ...?
+  bench                         fit, run and check the model at the corner that signoff sets
+  input FILE ?-f0 10e9?
+  amam  FILE ?-f0 10e9?
+  wake  FILE ?-t0 10e-9?}
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# The 6 dBm point of the compress bench, the open-circuit differential amplitude from 100 ohm.
+set sat_drive_v 1.7846
+set model_decks {input amam wake saturation}
+
+# STEPPED DRIVE
+
+# Amplitudes of the named columns at each step of the level column, read over the whole
+# periods in the last half of the step.
+proc step_amplitudes {path level_name names f0} {
+    set table [read_table $path]
+    set times [time_column $table]
+    set levels [column $table $level_name]
+    foreach name $names {
+        set values($name) [column $table $name]
+    }
+    set period [expr {1.0 / $f0}]
+    set omega [expr {2.0 * $::pi * $f0}]
+
+    set rows {}
+    set first 0
+    set count [llength $times]
+    for {set i 1} {$i <= $count} {incr i} {
+        set level [lindex $levels $first]
+        if {$i < $count && abs([lindex $levels $i] - $level) <= 1e-6 * max(abs($level), 1e-3)} {
+            continue
+        }
+        set t_end [lindex $times [expr {$i - 1}]]
+        set periods [expr {int(floor(0.5 * ($t_end - [lindex $times $first]) * $f0 + 1e-6))}]
+        set first $i
+        if {$periods < 2} {
+            continue
+        }
+        set t_start [expr {$t_end - $periods * $period}]
+        set row [list $level]
+        foreach name $names {
+            lappend row [cabs [fundamental $times $values($name) $omega $t_start $t_end]]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 4} {
+        fail "$path holds [llength $rows] drive steps, and the table needs 4 at least"
+    }
+    set previous_level 0.0
+    set previous_base 0.0
+    foreach row $rows {
+        lassign $row level base output
+        if {$level <= $previous_level} {
+            fail "$path: the step at $level does not rise above the step before"
+        }
+        if {$output ne "" && $output <= 0} {
+            fail "$path: no output at the step $level"
+        }
+        if {$base <= $previous_base} {
+            fail "$path: the base amplitude $base V does not rise above the step before"
+        }
+        set previous_level $level
+        set previous_base $base
+    }
+    return $rows
+}
+
+# INPUT NETWORK
+
+# Base amplitude against the drive, the open-circuit differential amplitude of 100 ohm. The
+# last step must be the 6 dBm one, which sets the top of the AM-AM sweep.
+proc fit_input {path arguments} {
+    set options [parse_options input $arguments {f0 10e9}]
+    set rows [step_amplitudes $path drive vbase [number_option $options f0]]
+    set last [lindex $rows end 0]
+    if {abs($last - $::sat_drive_v) > 1e-3 * $::sat_drive_v} {
+        fail "$path ends at a drive of $last V, not at 6 dBm ($::sat_drive_v V)"
+    }
+    return $rows
+}
+
+# AM-AM
+
+# Base and output amplitudes at each share of the top base amplitude.
+proc fit_amam {path arguments} {
+    set options [parse_options amam $arguments {f0 10e9}]
+    step_amplitudes $path share {vbase vout} [number_option $options f0]
+}
+
+# WAKE-UP
+
+# Core current after power-down release at t0, as a share of its final value. The model's
+# bias share is 0 for a delay, then relaxes to 1 from its extreme e0 + 1 with the time
+# constant: share = 1 + e0 exp(-(t - t0 - delay) / tau). The delay ends at the extreme after
+# the share first crosses one half, and tau is read from the fall of |share - 1| from a half
+# to a tenth of |e0|.
+proc fit_wake {path arguments} {
+    set options [parse_options wake $arguments {t0 10e-9}]
+    set t0 [number_option $options t0 0]
+    set table [read_table $path]
+    set times [time_column $table]
+    set current [column $table icore]
+    set t_stop [lindex $times end]
+    if {$t0 <= [lindex $times 0] || $t0 >= $t_stop} {
+        fail "$path runs from [lindex $times 0] to $t_stop s, which does not hold t0 = $t0 s"
+    }
+
+    set settled_from [expr {$t0 + 0.9 * ($t_stop - $t0)}]
+    set start [window_mean $times $current [lindex $times 0] $t0]
+    set final [window_mean $times $current $settled_from $t_stop]
+    set before [window_mean $times $current [expr {$t0 + 0.8 * ($t_stop - $t0)}] $settled_from]
+    if {$final - $start <= 0} {
+        fail "$path: the core current does not rise after release ([format %.4g $start] A to [format %.4g $final] A)"
+    }
+    if {abs($final - $before) > 0.002 * ($final - $start)} {
+        fail "$path: the core current still moves by [format %.2f [expr {100.0 * ($final - $before) / ($final - $start)}]] %\
+            over the last fifth of the record, so the record is too short"
+    }
+    set shares {}
+    foreach value $current {
+        lappend shares [expr {($value - $start) / ($final - $start)}]
+    }
+
+    # half crossing, then the extreme
+    set half {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $times $i] > $t0 && [lindex $shares [expr {$i - 1}]] < 0.5 && [lindex $shares $i] >= 0.5} {
+            set half $i
+            break
+        }
+    }
+    if {$half eq ""} {
+        fail "$path: the core current never crosses half its final value after t0"
+    }
+    set extreme $half
+    for {set i $half} {$i < $count} {incr i} {
+        if {abs([lindex $shares $i] - 1.0) > abs([lindex $shares $extreme] - 1.0)} {
+            set extreme $i
+        }
+    }
+    set excess [expr {[lindex $shares $extreme] - 1.0}]
+    if {abs($excess) < 0.02} {
+        fail "$path: the step has no excess to read a time constant from"
+    }
+
+    # relaxation
+    set crossings {}
+    foreach level {0.5 0.1} {
+        set target [expr {$level * abs($excess)}]
+        for {set i [expr {$extreme + 1}]} {$i < $count} {incr i} {
+            set a [expr {abs([lindex $shares [expr {$i - 1}]] - 1.0)}]
+            set b [expr {abs([lindex $shares $i] - 1.0)}]
+            if {$a > $target && $b <= $target} {
+                set ta [lindex $times [expr {$i - 1}]]
+                lappend crossings [expr {$ta + ([lindex $times $i] - $ta) * ($a - $target) / ($a - $b)}]
+                break
+            }
+        }
+    }
+    if {[llength $crossings] < 2} {
+        fail "$path: the core current does not relax to a tenth of its excess within the record"
+    }
+    lassign $crossings t_half t_tenth
+    dict create \
+        delay [expr {[lindex $times $extreme] - $t0}] \
+        excess $excess \
+        tau [expr {($t_tenth - $t_half) / log(5.0)}]
+}
+
+# FIT FILE
+
+proc write_fit {path input rows wake} {
+    set channel [open $path w]
+    foreach row $input {
+        puts $channel [format "input %.8g %.8g" {*}$row]
+    }
+    puts $channel [format "wake %.6g %.6g %.6g" [expr {[dict get $wake delay] * 1e9}] [dict get $wake excess] \
+        [expr {[dict get $wake tau] * 1e9}]]
+    foreach row $rows {
+        lassign $row share base output
+        puts $channel [format "amam %.8g %.8g" $base $output]
+    }
+    puts $channel end
+    close $channel
+}
+
+# BENCH
+
+proc run_ngspice {deck data} {
+    file delete -force $data
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck >$log 2>@1}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        fail "ngspice stopped with an error on $deck (see [file join [pwd] $log])"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\merror\M|timestep too small|aborted} $line]} {
+            fail "$deck: $line"
+        }
+    }
+    if {![file isfile $data]} {
+        fail "$deck wrote no $data"
+    }
+}
+
+proc run_model {root fit} {
+    set sources [list [file join $root model keepa.sv] [file join $root model keepa_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o model.vvp {*}$sources 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    if {[catch {exec vvp -n model.vvp +keepa_fit=$fit 2>@1} text]} {
+        fail "the model run failed: $text"
+    }
+    set channel [open model.log w]
+    puts $channel $text
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name {model_wake_ns psat_model_dbm base_sat_model_v} {
+        if {![dict exists $figures $name] || ![finite [dict get $figures $name]]} {
+            fail "the model run printed no $name (see model.log)"
+        }
+    }
+    return $figures
+}
+
+proc saturation_figures {path} {
+    set table [read_table $path]
+    set times [time_column $table]
+    set omega [expr {2.0 * $::pi * 10e9}]
+    set t_end [lindex $times end]
+    set t_start [expr {$t_end - 20 / 10e9}]
+    if {$t_start < 10e-9} {
+        fail "$path ends at [expr {$t_end * 1e9}] ns, before the output has settled"
+    }
+    set output [cabs [fundamental $times [column $table vout] $omega $t_start $t_end]]
+    set base [cabs [fundamental $times [column $table vbase] $omega $t_start $t_end]]
+    dict create psat_circuit_dbm [dbm [expr {$output * $output / 200.0}]] base_sat_circuit_v $base
+}
+
+proc model_bench {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set root [pwd]
+    set folder $::env(SIGNOFF_DIR)
+    cd $folder
+
+    # run folder
+    foreach {name source} [list header.spice $::env(SIGNOFF_HEADER) cells.spice $::env(SIGNOFF_NETLIST)] {
+        if {[file normalize $source] ne [file normalize $name]} {
+            file copy -force $source $name
+        }
+    }
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] .spiceinit
+    set ::env(PDK) ihp-sg13g2
+    set channel [open [file join $root circuits keepa.spice] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open top.spice w]
+    foreach line $lines {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            puts $channel $line
+        }
+    }
+    close $channel
+    foreach deck $::model_decks {
+        file copy -force [file join $root benches model $deck.spice] $deck.spice
+    }
+
+    # block fits
+    run_ngspice input.spice input.dat
+    set input [fit_input input.dat {}]
+    set base_top [lindex $input end 1]
+    set channel [open drive.spice w]
+    puts $channel [format ".param base_top = %.6g" $base_top]
+    close $channel
+    run_ngspice amam.spice amam.dat
+    set rows [fit_amam amam.dat {}]
+    run_ngspice wake.spice wake.dat
+    set wake [fit_wake wake.dat {}]
+    write_fit keepa_fit.txt $input $rows $wake
+
+    # model against the transistors
+    set model [run_model $root keepa_fit.txt]
+    run_ngspice saturation.spice saturation.dat
+    set circuit [saturation_figures saturation.dat]
+    cd $root
+
+    figure psat_circuit_dbm [dict get $circuit psat_circuit_dbm]
+    figure psat_model_dbm [dict get $model psat_model_dbm]
+    figure psat_error_db [expr {[dict get $model psat_model_dbm] - [dict get $circuit psat_circuit_dbm]}]
+    figure base_sat_circuit_v [dict get $circuit base_sat_circuit_v]
+    figure base_sat_model_v [dict get $model base_sat_model_v]
+    figure model_wake_ns [dict get $model model_wake_ns]
+    figure wake_delay_ns [expr {[dict get $wake delay] * 1e9}]
+    figure wake_tau_ns [expr {[dict get $wake tau] * 1e9}]
+}
+
+# COMMAND LINE
+
+proc model_main {arguments} {
+    set commands {bench input amam wake}
+    set arguments [lassign $arguments command]
+    if {$command ni $commands || ($command ne "bench" && [llength $arguments] < 1)} {
+        puts stderr $::model_usage
+        return 2
+    }
+    if {[catch {
+        switch $command {
+            bench {
+                model_bench
+            }
+            input {
+                set index 0
+                foreach row [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {
+                    foreach name {drive_v base_v} value $row {
+                        figure ${name}_$index $value
+                    }
+                    incr index
+                }
+            }
+            amam {
+                set index 0
+                foreach row [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {
+                    foreach name {share base_v out_v} value $row {
+                        figure ${name}_$index $value
+                    }
+                    incr index
+                }
+            }
+            wake {
+                set fit [fit_wake [lindex $arguments 0] [lrange $arguments 1 end]]
+                figure delay_ns [expr {[dict get $fit delay] * 1e9}]
+                figure excess [dict get $fit excess]
+                figure tau_ns [expr {[dict get $fit tau] * 1e9}]
+            }
+        }
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {$code eq "MEASURE_USAGE"} {
+            puts stderr "model $command: $message"
+            puts stderr $::model_usage
+            return 2
+        }
+        if {$code eq "MEASURE"} {
+            puts stderr "model $command: $message"
+        } else {
+            puts stderr "model $command: internal error: [dict get $options -errorinfo]"
+        }
+        return 1
+    }
+    foreach {name value} $::figures {
+        puts "$name = [format %.8g $value]"
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [model_main $argv]
+}
