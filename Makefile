@@ -100,7 +100,7 @@ PLOT_DATA := build/plots
 EXTREME_CORNERS := tt slow_hot fast_cold
 WAKEUP_CORNERS := tt slow_hot
 
-plots:
+plots: model-records
 	@command -v gnuplot > /dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	@test -f $(RUN)/spec/values.csv || { echo "plots: $(RUN) holds no finished signoff run"; exit 1; }
 	@mkdir -p $(PLOT_DATA)
@@ -115,7 +115,9 @@ plots:
 	gnuplot -c plots/compression.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_compression.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
 	gnuplot -c plots/sparameters.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_sparameters.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
 	gnuplot -c plots/wakeup.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_wakeup.png "$(RUN_LABEL)" "$(WAKEUP_CORNERS)"
-	cp $(PLOT_DATA)/keepa_compression.png $(PLOT_DATA)/keepa_sparameters.png $(PLOT_DATA)/keepa_wakeup.png doc/
+	gnuplot -c plots/model.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_model.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)" doc/records
+	cp $(PLOT_DATA)/keepa_compression.png $(PLOT_DATA)/keepa_sparameters.png $(PLOT_DATA)/keepa_wakeup.png \
+	  $(PLOT_DATA)/keepa_model.png doc/
 	tclsh scripts/characteristics.tcl $(RUN) build/datasheet/characteristics.rst -label "$(RUN_LABEL)"
 	@cat build/datasheet/characteristics.rst
 

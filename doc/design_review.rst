@@ -189,7 +189,10 @@ it. A bench named here prints its figure at every locked corner unless the row s
        small-signal gain cannot expand.
      - medium
      - The model takes its input transfer and AM-AM table from block simulations at its corner.
-     - Row model_psat, pending until the model is built.
+       A small-signal input transfer put the model 1.40 dB high at fast_cold, so the input
+       transfer is a stepped drive of the input network loaded by the core and its output
+       network (doc/notes.rst, Envelope model).
+     - Row model_psat at every corner, from the model bench.
    * - T5
      - A B B A order cannot be common-centroid with an odd count a side.
      - low

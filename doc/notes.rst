@@ -552,6 +552,48 @@ a worst vce_peak_v of 1.52 V at the five corners (tt) and 1.57 V at -40 C and 1.
 (slow_cold), 10.98 dB of gain at slow_hot, a least mu_cm_min of 1.013 (fast_cold) and
 15.6 dBm of Psat at slow_hot. The results table in README.md is from the CI run.
 
+Envelope model
+--------------
+
+model/keepa.sv takes the available drive amplitude and pd, and gives the output amplitude at
+the 100 ohm load as bias share times the AM-AM output at the base amplitude that the input
+network delivers. The model bench (scripts/model.tcl) fits it at each corner from three block
+runs on the extracted core and bias block, then runs it in Icarus and runs a 6 dBm transient of
+the whole macro to compare Psat. We tried these input transfers first:
+
+- The small-signal transfer of the input network loaded by the core (0.758 V at the bases per
+  volt of drive at tt). It lands the 6 dBm point on the last row of the AM-AM sweep, 1.35 V at
+  tt, where the macro's bases reach 0.85 V. The core still gains past 0.85 V at fast_cold
+  with a sine at its bases, so the model read 19.34 dBm there against 17.94 dBm, 1.40 dB
+  high. The other corners were within 0.6 dB.
+- The divider of the input network's Thevenin source (14 + j48 ohm at tt) and the core's
+  large-signal input impedance from the AM-AM sweep. The two reactances nearly cancel, so the
+  base amplitude follows a few ohms of the core's input resistance, which falls to 0.9 ohm at
+  mid drive. The base amplitude came out 18% high at tt and fast_hot, and at slow_hot the 6 dBm
+  drive passed the table. At fast_cold the core's input resistance at one step was negative.
+  The sine at the bases is the cause: in the macro the bases carry 21% of third harmonic at
+  6 dBm, which the input network's secondary does not short.
+- A stepped drive of the input network with the core's collectors held at the supply. The
+  bases reached 1.03 V at 6 dBm (tt) against 0.85 V in the macro, so the collector swing
+  loads the core's input. Psat came within -0.47 to +0.83 dB.
+
+The input transfer is therefore a stepped drive of the input network loaded by the core with
+its output network in place, from -30 to 6 dBm, separate from the 6 dBm transient that the
+model is compared with. The AM-AM table is a sine sweep at the bases from the centre tap up to
+1.05 times the base amplitude of that 6 dBm step, so the comparison tests how the core driven
+by a sine at its bases stands in for the core driven by the input network. ``signoff sim
+signoff/keepa.toml model`` at the five corners gave differences of -0.29 dB (slow_hot) to
++0.24 dB (fast_cold).
+
+The bias share is the core current after power-down release, relative to its final value. It
+steps to 1.82 at 10.6 ns (tt), because the kick capacitor starts the servo at full pull-up,
+and relaxes with a 4.5 ns time constant. The model's own wake-up came out at 14.4 to 25.2 ns
+against 13.8 to 24.1 ns of the wakeup bench in the last CI run.
+
+The HBT's self-heating makes the 6 dBm output drift after a step of drive. At slow_hot it rose
+from 15.24 dBm 6 ns after the drive began to 15.36 dBm at 14 ns, and compress reads 15.60 dBm
+after 55 ns of rising steps. The model bench's transient is 20 ns long and reads its last 2 ns.
+
 Open items
 ----------
 

@@ -69,14 +69,17 @@ module keepa #(
   end
 
   // INPUT NETWORK
-  // Linear from the origin to the first row, because the first row is at small signal.
+  // Linear from the origin to the first row, because the first row is at small signal. The
+  // decks write the 6 dBm drive with five digits (1.7846 V for 1.78462 V), so the last row
+  // also serves a drive up to 0.01 % above it.
   function automatic real base_amplitude(real drive);
     if (drive <= drive_v_row[0])
       return reach_v[0] * drive / drive_v_row[0];
     for (int k = 1; k < inputs; k++)
       if (drive <= drive_v_row[k])
         return reach_v[k-1] + (reach_v[k] - reach_v[k-1]) * (drive - drive_v_row[k-1]) / (drive_v_row[k] - drive_v_row[k-1]);
-    beyond_table = 1;
+    if (drive > 1.0001 * drive_v_row[inputs-1])
+      beyond_table = 1;
     return reach_v[inputs-1];
   endfunction
 
@@ -92,10 +95,14 @@ module keepa #(
   endfunction
 
   // BIAS
-  // A macro that was never powered down has been awake for ever.
+  // Only a fall from 1 releases the bias, so a macro whose pd starts low has been awake for ever.
+  logic pd_before = 1'b0;
   initial release_ps = -1.0e12;
-  always @(negedge pd)
-    release_ps = $realtime;
+  always @(pd) begin
+    if (pd === 1'b0 && pd_before === 1'b1)
+      release_ps = $realtime;
+    pd_before = pd;
+  end
 
   function automatic real bias_share(real now_ps);
     real awake_ns;

@@ -48,8 +48,7 @@ module keepa_tb;
       $fatal(1, "keepa_tb: the output settles in the second half of the record, at %g ns", wake_ns);
 
     // SATURATION
-    // 1.7846 V is the 6 dBm drive of the transistor decks, 5.9999 dBm after rounding.
-    drive_v = 1.7846;
+    drive_v = drive_for_dbm(6.0);
     #(SETTLE_PS);
     void'(dut.output_amplitude(dut.base_amplitude(drive_v)));
     if (dut.beyond_table)

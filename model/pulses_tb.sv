@@ -5,7 +5,7 @@ module pulses_tb;
 
   localparam int  PULSES = 120;
   localparam real WAKE_LIMIT_NS = 50.0;
-  localparam real SAMPLE_PS = 50.0;
+  localparam real SAMPLE_PS = 100.0;
 
   real  drive_v, out_v;
   logic pd;

@@ -267,6 +267,12 @@ proc characteristics {run} {
     lappend rows [list "Wake-up time" "pd release to within 1 dB" {*}[spread [corner_figures $values wakeup] %.1f] ns \
         [source_of $run wakeup]]
 
+    # MODEL
+    lappend rows [list "Model Psat less transistor Psat" "6 dBm available input" \
+        {*}[spread [corner_figures $values model_psat] %.2f] dB [source_of $run model]]
+    lappend rows [list "Model wake-up time" "pd release to within 1 dB" \
+        {*}[spread [corner_figures $values model_wakeup] %.1f] ns [source_of $run model]]
+
     # IMBALANCE
     set samples [lmap folder [glob -nocomplain -types d -directory [file join $run spec imbalance] *] {file tail $folder}]
     if {[llength $samples] == 0} {
@@ -290,6 +296,23 @@ proc characteristics {run} {
         }
         lappend rows [list $label $where [format $format $low] [format $format $mean] \
             [format $format $high] $unit [source_of $run imbalance $samples]]
+    }
+    return $rows
+}
+
+# Psat and wake-up of the model and the transistors at each corner, from the model bench's
+# own figures and the wake-up row.
+proc model_agreement {run} {
+    set values [read_values $run]
+    set rows {}
+    foreach corner $::corners wake [corner_figures $values wakeup] {
+        set log [file join [bench_folder $run model $corner] command.log]
+        lappend rows [list $corner \
+            [format %.2f [log_figure $log psat_circuit_dbm]] \
+            [format %.2f [log_figure $log psat_model_dbm]] \
+            [format %+.2f [log_figure $log psat_error_db]] \
+            [format %.1f $wake] \
+            [format %.1f [log_figure $log model_wake_ns]]]
     }
     return $rows
 }
@@ -338,6 +361,15 @@ proc write_characteristics {run out label} {
         "The source names the testbench and whether keepa_core and keepa_bias ran in it as extracted layouts or as schematics." \
         "" \
         [simple_table {Characteristic Condition Min Typ Max Unit Source} $rows] \
+        "" \
+        "Model agreement" \
+        "---------------" \
+        "" \
+        "Psat in dBm and wake-up time in ns of the transistors and of the envelope model at each corner." \
+        "The transistor wake-up time is the wakeup row, and the rest are the model bench's own figures." \
+        "" \
+        [simple_table {Corner "Psat, transistors" "Psat, model" Difference "Wake-up, transistors" "Wake-up, model"} \
+            [model_agreement $run]] \
         ""]
     file mkdir [file dirname $out]
     set channel [open $out.part w]

@@ -290,9 +290,12 @@ proc fake_run {folder record} {
         pdc {150 140 120 160 170}
         iq {10.8 10.0 9.5 11.5 12.0}
         ipd {0.08 0.09 0.10 0.07 0.06}
+        model_psat {0.16 -0.04 -0.29 0.08 0.24}
+        model_wakeup {19.3 25.0 25.2 15.7 14.4}
+        psat_model {17.16 16.46 15.21 17.88 18.14}
     }
     set values "row,where,value,unit,netlist\n"
-    foreach row {gain psat pae_p1db wakeup mu} {
+    foreach row {gain psat pae_p1db wakeup mu model_psat model_wakeup} {
         foreach corner $corners value [dict get $figures $row] {
             append values "$row,$corner,$value,,schematic\n"
         }
@@ -317,7 +320,11 @@ proc fake_run {folder record} {
             "ipd_ua = [lindex [dict get $figures ipd] $index]\n"
         write_text [file join $folder spec idle ${corner}_temp_105_vdd_1.575 run.sp] \
             "* idle\n.temp 105\n.param vdd=1.575\n.include cells.spice\n.param vdd=1.575\n"
-        foreach bench [list compress sparam wakeup idle/$corner idle/${corner}_temp_105_vdd_1.575] {
+        write_text [file join $folder spec model $corner command.log] [format \
+            "psat_circuit_dbm = %s\npsat_model_dbm = %s\npsat_error_db = %s\nmodel_wake_ns = %s\n" \
+            [lindex [dict get $figures psat] $index] [lindex [dict get $figures psat_model] $index] \
+            [lindex [dict get $figures model_psat] $index] [lindex [dict get $figures model_wakeup] $index]]
+        foreach bench [list compress sparam wakeup model idle/$corner idle/${corner}_temp_105_vdd_1.575] {
             set place [expr {[string match idle/* $bench] ? $bench : "$bench/$corner"}]
             write_text [file join $folder spec $place cells.spice] $cells
         }
@@ -371,6 +378,10 @@ check "characteristics: table of a synthetic run" {
     expect_row $out "Stability factor mu" [list "Stability factor mu" "least from 1 to 30 GHz" 1.020 1.040 1.060 "sparam, $source"]
     expect_row $out "Collector current gain imbalance" [list "Collector current gain imbalance" "tt, mean and 3 sigma of 4 samples" -0.80 -0.10 0.60 dB "imbalance, $source"]
     expect_row $out "Collector current phase imbalance" [list "Collector current phase imbalance" "tt, mean and 3 sigma of 4 samples" -2.0 1.5 5.0 deg "imbalance, $source"]
+    expect_row $out "Model Psat less transistor Psat" [list "Model Psat less transistor Psat" "6 dBm available input" -0.29 0.16 0.24 dB "model, $source"]
+    expect_row $out "Model wake-up time" [list "Model wake-up time" "pd release to within 1 dB" 14.4 19.3 25.2 ns "model, $source"]
+    expect_row $out slow_hot [list slow_hot 15.50 15.21 -0.29 24.0 25.2]
+    expect_row $out fast_cold [list fast_cold 17.90 18.14 +0.24 13.0 14.4]
 }
 
 check "characteristics: schematic blocks are named as such" {
@@ -426,6 +437,8 @@ check "characteristics: missing or garbled run data fail" {
             "sets vdd to 1.5 and 1.575"
         {write_text [file join $folder spec compress tt compress.dat] [string map {vamp vdrive} [read_file [file join $folder spec compress tt compress.dat]]]}
             "no column vamp"
+        {write_text [file join $folder spec model slow_cold command.log] "psat_circuit_dbm = 16.5\npsat_model_dbm = 16.46\n"}
+            "prints psat_error_db 0 times"
     }
     set index 0
     foreach {change pattern} $cases {
