@@ -13,13 +13,13 @@ module keepa #(
   localparam int ROWS_MAX = 64;
 
   // FITTED PARAMETERS
-  real delay_ns;              // power-down release to the bias step's extreme
-  real excess;                // bias share at that extreme, less 1
-  real tau_ns;                // bias time constant
-  real drive_v_row [0:ROWS_MAX-1];  // input table: drive, V peak
-  real reach_v     [0:ROWS_MAX-1];  // base amplitude that the drive gives, V peak
-  real base_v      [0:ROWS_MAX-1];  // AM-AM table: base amplitude, V peak
-  real table_v     [0:ROWS_MAX-1];  // output amplitude at that base amplitude
+  real delay_ns;                     // power-down release to the bias step's extreme
+  real excess;                       // bias share at that extreme, less 1
+  real tau_ns;                       // bias time constant
+  real input_drive_v [0:ROWS_MAX-1]; // input table: drive, V peak
+  real input_base_v  [0:ROWS_MAX-1]; // base amplitude that the drive gives, V peak
+  real amam_base_v   [0:ROWS_MAX-1]; // AM-AM table: base amplitude, V peak
+  real amam_out_v    [0:ROWS_MAX-1]; // output amplitude at that base amplitude
   int  inputs, rows;
 
   bit  beyond_table;  // set once the drive or the bases have passed a table's last row
@@ -45,12 +45,12 @@ module keepa #(
       if (key == "end")
         break;
       else if (key == "input" && inputs < ROWS_MAX) begin
-        count = $fscanf(file, "%g %g", drive_v_row[inputs], reach_v[inputs]) - 2;
+        count = $fscanf(file, "%g %g", input_drive_v[inputs], input_base_v[inputs]) - 2;
         inputs++;
       end else if (key == "wake")
         count = $fscanf(file, "%g %g %g", delay_ns, excess, tau_ns) - 3;
       else if (key == "amam" && rows < ROWS_MAX) begin
-        count = $fscanf(file, "%g %g", base_v[rows], table_v[rows]) - 2;
+        count = $fscanf(file, "%g %g", amam_base_v[rows], amam_out_v[rows]) - 2;
         rows++;
       end else
         $fatal(1, "keepa: %s holds an unknown or surplus line %s", path, key);
@@ -61,10 +61,10 @@ module keepa #(
     if (inputs < 2 || rows < 2 || tau_ns <= 0.0)
       $fatal(1, "keepa: %s lacks the input, wake or AM-AM lines", path);
     for (int k = 1; k < inputs; k++)
-      if (drive_v_row[k] <= drive_v_row[k-1] || reach_v[k] <= reach_v[k-1])
+      if (input_drive_v[k] <= input_drive_v[k-1] || input_base_v[k] <= input_base_v[k-1])
         $fatal(1, "keepa: input row %0d does not rise above the row before", k);
     for (int k = 1; k < rows; k++)
-      if (base_v[k] <= base_v[k-1])
+      if (amam_base_v[k] <= amam_base_v[k-1])
         $fatal(1, "keepa: AM-AM row %0d does not rise above the row before", k);
   end
 
@@ -73,25 +73,25 @@ module keepa #(
   // decks write the 6 dBm drive with five digits (1.7846 V for 1.78462 V), so the last row
   // also serves a drive up to 0.01 % above it.
   function automatic real base_amplitude(real drive);
-    if (drive <= drive_v_row[0])
-      return reach_v[0] * drive / drive_v_row[0];
+    if (drive <= input_drive_v[0])
+      return input_base_v[0] * drive / input_drive_v[0];
     for (int k = 1; k < inputs; k++)
-      if (drive <= drive_v_row[k])
-        return reach_v[k-1] + (reach_v[k] - reach_v[k-1]) * (drive - drive_v_row[k-1]) / (drive_v_row[k] - drive_v_row[k-1]);
-    if (drive > 1.0001 * drive_v_row[inputs-1])
+      if (drive <= input_drive_v[k])
+        return input_base_v[k-1] + (input_base_v[k] - input_base_v[k-1]) * (drive - input_drive_v[k-1]) / (input_drive_v[k] - input_drive_v[k-1]);
+    if (drive > 1.0001 * input_drive_v[inputs-1])
       beyond_table = 1;
-    return reach_v[inputs-1];
+    return input_base_v[inputs-1];
   endfunction
 
   // CORE AND OUTPUT NETWORK
   function automatic real output_amplitude(real base);
-    if (base <= base_v[0])
-      return table_v[0] * base / base_v[0];
+    if (base <= amam_base_v[0])
+      return amam_out_v[0] * base / amam_base_v[0];
     for (int k = 1; k < rows; k++)
-      if (base <= base_v[k])
-        return table_v[k-1] + (table_v[k] - table_v[k-1]) * (base - base_v[k-1]) / (base_v[k] - base_v[k-1]);
+      if (base <= amam_base_v[k])
+        return amam_out_v[k-1] + (amam_out_v[k] - amam_out_v[k-1]) * (base - amam_base_v[k-1]) / (amam_base_v[k] - amam_base_v[k-1]);
     beyond_table = 1;
-    return table_v[rows-1];
+    return amam_out_v[rows-1];
   endfunction
 
   // BIAS

@@ -387,25 +387,14 @@ proc characteristics_main {arguments} {
     }
     set arguments [lassign $arguments run out]
     file delete $out
-    if {[catch {
+    set status [exit_status characteristics $::usage {
         set settings [parse_options characteristics $arguments {label {}}]
         write_characteristics $run $out [dict get $settings label]
-    } message options]} {
+    }]
+    if {$status} {
         file delete $out.part
-        set code [dict get $options -errorcode]
-        if {$code eq "MEASURE_USAGE"} {
-            puts stderr "characteristics: $message"
-            puts stderr $::usage
-            return 2
-        }
-        if {$code eq "MEASURE"} {
-            puts stderr "characteristics: $message"
-        } else {
-            puts stderr "characteristics: internal error: [dict get $options -errorinfo]"
-        }
-        return 1
     }
-    return 0
+    return $status
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -104,22 +104,11 @@ proc curves_main {arguments} {
         return 2
     }
     file delete $out
-    if {[catch {curve_$command $path $out $arguments} message options]} {
+    set status [exit_status "curves $command" $::usage {curve_$command $path $out $arguments}]
+    if {$status} {
         file delete $out.part
-        set code [dict get $options -errorcode]
-        if {$code eq "MEASURE_USAGE"} {
-            puts stderr "curves $command: $message"
-            puts stderr $::usage
-            return 2
-        }
-        if {$code eq "MEASURE"} {
-            puts stderr "curves $command: $message"
-        } else {
-            puts stderr "curves $command: internal error: [dict get $options -errorinfo]"
-        }
-        return 1
     }
-    return 0
+    return $status
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1043,6 +1043,37 @@ proc measure_imbalance {path arguments} {
 
 # COMMAND LINE
 
+# Exit status of a command's work: 2 for a usage error and 1 for a failure, each reported on
+# stderr under the label, 0 otherwise.
+proc exit_status {label usage body} {
+    if {![catch {uplevel 1 $body} message options]} {
+        return 0
+    }
+    set code [dict get $options -errorcode]
+    if {$code eq "MEASURE_USAGE"} {
+        puts stderr "$label: $message"
+        puts stderr $usage
+        return 2
+    }
+    if {$code eq "MEASURE"} {
+        puts stderr "$label: $message"
+    } else {
+        puts stderr "$label: internal error: [dict get $options -errorinfo]"
+    }
+    return 1
+}
+
+# Exit status as above, and on success the figures on stdout.
+proc figures_status {label usage body} {
+    set status [uplevel 1 [list exit_status $label $usage $body]]
+    if {$status == 0} {
+        foreach {name value} $::figures {
+            puts "$name = [format %.8g $value]"
+        }
+    }
+    return $status
+}
+
 proc main {arguments} {
     set commands {compress sparam network wakeup loopgain decay imbalance}
     if {[llength $arguments] < 2} {
@@ -1055,24 +1086,7 @@ proc main {arguments} {
         puts stderr $::usage
         return 2
     }
-    if {[catch {measure_$command $path $arguments} message options]} {
-        set code [dict get $options -errorcode]
-        if {$code eq "MEASURE_USAGE"} {
-            puts stderr "measure $command: $message"
-            puts stderr $::usage
-            return 2
-        }
-        if {$code eq "MEASURE"} {
-            puts stderr "measure $command: $message"
-        } else {
-            puts stderr "measure $command: internal error: [dict get $options -errorinfo]"
-        }
-        return 1
-    }
-    foreach {name value} $::figures {
-        puts "$name = [format %.8g $value]"
-    }
-    return 0
+    figures_status "measure $command" $::usage {measure_$command $path $arguments}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -311,6 +311,17 @@ proc model_bench {} {
 
 # COMMAND LINE
 
+# Each cell of a fitted table as a figure NAME_ROW.
+proc table_figures {rows names} {
+    set index 0
+    foreach row $rows {
+        foreach name $names value $row {
+            figure ${name}_$index $value
+        }
+        incr index
+    }
+}
+
 proc model_main {arguments} {
     set commands {bench input amam wake}
     set arguments [lassign $arguments command]
@@ -318,28 +329,16 @@ proc model_main {arguments} {
         puts stderr $::model_usage
         return 2
     }
-    if {[catch {
+    figures_status "model $command" $::model_usage {
         switch $command {
             bench {
                 model_bench
             }
             input {
-                set index 0
-                foreach row [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {
-                    foreach name {drive_v base_v} value $row {
-                        figure ${name}_$index $value
-                    }
-                    incr index
-                }
+                table_figures [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {drive_v base_v}
             }
             amam {
-                set index 0
-                foreach row [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {
-                    foreach name {share base_v out_v} value $row {
-                        figure ${name}_$index $value
-                    }
-                    incr index
-                }
+                table_figures [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {share base_v out_v}
             }
             wake {
                 set fit [fit_wake [lindex $arguments 0] [lrange $arguments 1 end]]
@@ -348,24 +347,7 @@ proc model_main {arguments} {
                 figure tau_ns [expr {[dict get $fit tau] * 1e9}]
             }
         }
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {$code eq "MEASURE_USAGE"} {
-            puts stderr "model $command: $message"
-            puts stderr $::model_usage
-            return 2
-        }
-        if {$code eq "MEASURE"} {
-            puts stderr "model $command: $message"
-        } else {
-            puts stderr "model $command: internal error: [dict get $options -errorinfo]"
-        }
-        return 1
     }
-    foreach {name value} $::figures {
-        puts "$name = [format %.8g $value]"
-    }
-    return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -190,25 +190,7 @@ check "curves sparam: missing and garbled input fail" {
 # Reference tone of 10 mV; the output is silent up to t0 = 5 ns, at -40 dB of the
 # reference from 5 to 12 ns, equal to it from 12 to 20 ns and 6 dB above it after.
 proc gated_record {path silent_until} {
-    set omega [expr {2 * $::pi * 10e9}]
-    set steps {2.3e-12 3.7e-12 3.1e-12}
-    set rows {}
-    set t 0.0
-    set k 0
-    while {$t <= 30e-9} {
-        if {$t < $silent_until} {
-            set gain 0.0
-        } elseif {$t < 12e-9} {
-            set gain 0.01
-        } elseif {$t < 20e-9} {
-            set gain 1.0
-        } else {
-            set gain 2.0
-        }
-        lappend rows [list $t [expr {0.01 * $gain * sin($omega * $t + 0.8)}] [expr {0.01 * sin($omega * $t + 0.3)}]]
-        set t [expr {$t + [lindex $steps [expr {[incr k] % 3}]]}]
-    }
-    write_table $path {time vdut vref} $rows
+    wakeup_record $path [list t [format {expr {$t < %s ? 0.0 : $t < 12e-9 ? 0.01 : $t < 20e-9 ? 1.0 : 2.0}} $silent_until]]
 }
 
 set gated [gated_record [scratch_file gated.txt] 5e-9]

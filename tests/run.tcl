@@ -92,6 +92,21 @@ proc rename_column {source target old new} {
     return $target
 }
 
+# Tone of 10 mV through a given envelope, beside a reference held at 10 mV.
+proc wakeup_record {path envelope} {
+    set omega [expr {2 * $::pi * 10e9}]
+    set steps {2.3e-12 3.7e-12 3.1e-12}
+    set rows {}
+    set t 0.0
+    set k 0
+    while {$t <= 30e-9} {
+        set gain [apply $envelope $t]
+        lappend rows [list $t [expr {0.01 * $gain * sin($omega * $t + 0.8)}] [expr {0.01 * sin($omega * $t + 0.3)}]]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 3}]]}]
+    }
+    write_table $path {time vdut vref} $rows
+}
+
 # ASSERTIONS
 
 proc figures_of {result} {
