@@ -583,7 +583,9 @@ model is compared with. The AM-AM table is a sine sweep at the bases from the ce
 1.05 times the base amplitude of that 6 dBm step, so the comparison tests how the core driven
 by a sine at its bases stands in for the core driven by the input network. ``signoff sim
 signoff/keepa.toml model`` at the five corners gave differences of -0.29 dB (slow_hot) to
-+0.24 dB (fast_cold).
++0.24 dB (fast_cold) with 11 input steps and 14 AM-AM steps. The faults check then took 12
+minutes, because the planted fault reruns the model bench at every corner, so the sweeps were
+cut to 9 input steps and 11 AM-AM steps, which gave -0.30 dB to +0.23 dB.
 
 The bias share is the core current after power-down release, relative to its final value. It
 steps to 1.82 at 10.6 ns (tt), because the kick capacitor starts the servo at full pull-up,

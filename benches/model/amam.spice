@@ -19,9 +19,9 @@ vpd pd 0 dc 0
 * Share of base_top, 3 ns a step with 0.1 ns ramps, and the last step 5% past it. The core is
 * driven from the centre tap, so its base current takes the bias feed's path. The input
 * secondary is left open at bpi and bni and only holds the centre tap's decoupling.
-vshare share 0 pwl(0n 0.02 2.9n 0.02 3n 0.05 5.9n 0.05 6n 0.1 8.9n 0.1 9n 0.2 11.9n 0.2
-+ 12n 0.3 14.9n 0.3 15n 0.4 17.9n 0.4 18n 0.5 20.9n 0.5 21n 0.6 23.9n 0.6 24n 0.7 26.9n 0.7
-+ 27n 0.8 29.9n 0.8 30n 0.9 32.9n 0.9 33n 0.95 35.9n 0.95 36n 1 38.9n 1 39n 1.05 42n 1.05)
+vshare share 0 pwl(0n 0.02 2.9n 0.02 3n 0.1 5.9n 0.1 6n 0.2 8.9n 0.2 9n 0.35 11.9n 0.35
++ 12n 0.5 14.9n 0.5 15n 0.6 17.9n 0.6 18n 0.7 20.9n 0.7 21n 0.8 23.9n 0.8 24n 0.9 26.9n 0.9
++ 27n 1 29.9n 1 30n 1.05 33n 1.05)
 bdp bp ct v = {0.5*base_top}*v(share)*sin(2*pi*10e9*time)
 bdn bn ct v = {-0.5*base_top}*v(share)*sin(2*pi*10e9*time)
 
@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save v(share) v(bp) v(bn) v(outp) v(outn)
 option method=gear reltol=1e-4
-tran 2p 42n 0 2p
+tran 2p 33n 0 2p
 let vbase = v(bp) - v(bn)
 let vout = v(outp) - v(outn)
 wrdata amam.dat share vbase vout

@@ -14,12 +14,11 @@ xmo iref rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7
 vpd pd 0 dc 0
 
 * DRIVE
-* Open-circuit differential amplitude for -30 -20 -14 -10 -7 -4 -2 0 2 4 6 dBm available from
+* Open-circuit differential amplitude for -30 -14 -7 -4 -2 0 2 4 6 dBm available from
 * 100 ohm, 3 ns a step with 0.1 ns ramps. The last step must stay at 6 dBm.
-vamp amp 0 pwl(0n 0.028284 2.9n 0.028284 3n 0.089443 5.9n 0.089443 6n 0.17846 8.9n 0.17846
-+ 9n 0.28284 11.9n 0.28284 12n 0.39953 14.9n 0.39953 15n 0.56435 17.9n 0.56435 18n 0.71047
-+ 20.9n 0.71047 21n 0.89443 23.9n 0.89443 24n 1.126 26.9n 1.126 27n 1.4176 29.9n 1.4176
-+ 30n 1.7846 33n 1.7846)
+vamp amp 0 pwl(0n 0.028284 2.9n 0.028284 3n 0.17846 5.9n 0.17846 6n 0.39953 8.9n 0.39953
++ 9n 0.56435 11.9n 0.56435 12n 0.71047 14.9n 0.71047 15n 0.89443 17.9n 0.89443 18n 1.126
++ 20.9n 1.126 21n 1.4176 23.9n 1.4176 24n 1.7846 27n 1.7846)
 bsp sp 0 v = 0.5*v(amp)*sin(2*pi*10e9*time)
 bsn sn 0 v = -0.5*v(amp)*sin(2*pi*10e9*time)
 rsp sp inp 50
@@ -39,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 save v(amp) v(bp) v(bn)
 option method=gear reltol=1e-4
-tran 2p 33n 0 2p
+tran 2p 27n 0 2p
 let drive = v(amp)
 let vbase = v(bp) - v(bn)
 wrdata input.dat drive vbase

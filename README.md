@@ -26,10 +26,13 @@ pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes betw
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
+| keepa (model) | model/keepa.sv | timed real-number envelope model, fitted at each corner by the model bench (scripts/model.tcl, benches/model) |
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 3f60124 in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 3536f75 in
 a clean clone. keepa_core and keepa_bias ran as their extracted layouts (capacitance only) in
 every row, and keepa_input and keepa_output as schematics, because the transformer networks are
 models and are not drawn. Worst is the worst figure over the corners that the row names.
@@ -55,26 +58,30 @@ models and are not drawn. Worst is the worst figure over the corners that the ro
 | vce_peak (stretch) | at most 1.6 V | 1.52 V | tt | met |
 | imbalance_gain | none | -0.84 to 0.73 dB (mean and 3 sigma) | tt, 10 samples | reported |
 | imbalance_phase | none | -2.3 to 4.0 deg (mean and 3 sigma) | tt, 10 samples | reported |
-| model_psat | within 1 dB | not measured | | pending, the model is not built |
+| model_psat | within 1 dB | -0.29 dB | slow_hot | met |
+| model_wakeup | at most 50 ns | 25.2 ns | slow_hot | met |
 
-Both planted circuit faults are caught in that run: an emitter resistor left under the replica
-fails quiescent (13.0 mA at tt), and the replica collector clamp left out fails pd_current
-(62.8 uA at fast_hot). signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS,
-with core_psat and bias_wakeup met at every corner, and the layout fault (eight lower bases
-off their track) fails LVS. The whole CI run took 11 minutes on 8 cores.
+The three planted circuit faults are caught in that run: an emitter resistor left under the
+replica fails quiescent (13.0 mA at tt), the replica collector clamp left out fails pd_current
+(62.8 uA at fast_hot), and a bias feed decoupling capacitor ten times too large fails the
+model's own wake-up row model_wakeup (64.5 ns at slow_cold). signoff/keepa_core.toml and
+signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and bias_wakeup met at every corner,
+and the layout fault (eight lower bases off their track) fails LVS. That run of keepa.toml alone
+took 22 minutes on 8 cores.
 
 The crossings of the locked corners are run by `make crossings`, outside CI. Their last run,
 with both blocks extracted, met every row but flatness, and doc/notes.rst keeps its table.
 
 ## Curves
 
-`make plots` draws the curves below from the data of a finished signoff run and writes
-build/datasheet/characteristics.rst, with min, typ and max of the main figures over the five
-corners. These are from the signoff run of commit e209a7d, in which keepa_core and keepa_bias ran as
-their extracted layouts. Compression and S-parameters are shown at tt and at the corners of
-lowest and highest gain (slow_hot and fast_cold), and the wake-up at tt and slow_hot, the
-slowest corner. The compression curves join the drive steps, each measured over the whole
-periods in the last half of the step as row psat is.
+`make plots` runs `make model-records`, then draws the curves below from the data of a finished
+signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
+the five corners that doc/datasheet.rst holds. These are from the signoff run of commit 3536f75.
+Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
+(slow_hot and fast_cold), and the wake-up at tt and slow_hot, the slowest corner. The
+compression curves join the drive steps, each measured over the whole periods in the last half
+of the step as row psat is. The model plot draws the envelope model's AM-AM in 0.25 dB steps
+against the same compress steps.
 
 ![Output power, gain and PAE](doc/keepa_compression.png)
 
@@ -82,9 +89,11 @@ periods in the last half of the step as row psat is.
 
 ![Wake-up](doc/keepa_wakeup.png)
 
+![Model against transistors](doc/keepa_model.png)
+
 The run folder is RUN (build/signoff/keepa by default). The commit printed on each plot comes
 from build/commit.txt, which `make signoff` writes, or from COMMIT, as in
-`make plots RUN=../other/build/signoff/keepa COMMIT=e209a7d`. A missing data file or column
+`make plots RUN=../other/build/signoff/keepa COMMIT=3536f75`. A missing data file or column
 fails the target.
 
 ## Layout
@@ -134,7 +143,8 @@ make          # the benches at tt and their results table
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
-make plots    # curves in doc/ and the characteristics table from a signoff run
+make model-records # long model records in doc/records, with the block fits of a signoff run
+make plots    # model records, curves in doc/ and the characteristics table from a signoff run
 make test     # unit tests of the measurements, the layout, then signoff run on every configuration
 ```
 
@@ -145,7 +155,9 @@ make test     # unit tests of the measurements, the layout, then signoff run on 
 | Tool | Use |
 |---|---|
 | ngspice (45) | every bench, one thread a run |
-| tclsh (8.6) | scripts/measure.tcl and its tests |
+| tclsh (8.6) | scripts/*.tcl and their tests |
+| Icarus Verilog (13) | the envelope model in the model bench and in `make model-records` |
+| gnuplot | `make plots`, installed by the target as Debian's gnuplot-nox |
 | make, patch | the Makefile, the planted faults |
 | IHP SG13G2 PDK | models under $PDK_ROOT/ihp-sg13g2 |
 | Magic (8.3) | layout/*.tcl, the drawn blocks from the kit's generators |
