@@ -88,7 +88,7 @@ compress bench (to 9 dBm) to find P1dB, and its Vce peak there is not held to th
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` on commit 3536f75, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit ce06923, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input and keepa_output as schematics. signoff's own table
@@ -109,7 +109,7 @@ DC power at Psat                   6 dBm available input               115    14
 Quiescent current                  no drive                            9.77   10.83  11.90  mA    idle, extracted layout
 DC power in power-down             105 C, 1.575 V                      0.118  0.124  0.132  uW    idle, extracted layout
 Wake-up time                       pd release to within 1 dB           13.8   18.5   24.1   ns    wakeup, extracted layout
-Model Psat less transistor Psat    6 dBm available input               -0.29  0.16   0.24   dB    model, extracted layout
+Model Psat less transistor Psat    6 dBm available input               -0.30  0.13   0.23   dB    model, extracted layout
 Model wake-up time                 pd release to within 1 dB           14.4   19.3   25.2   ns    model, extracted layout
 Collector current gain imbalance   tt, mean and 3 sigma of 10 samples  -0.84  -0.06  0.73   dB    imbalance, extracted layout
 Collector current phase imbalance  tt, mean and 3 sigma of 10 samples  -2.3   0.9    4.0    deg   imbalance, extracted layout
@@ -165,11 +165,11 @@ the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
-tt         17.30              17.46        +0.16       18.5                  19.3
-slow_cold  16.60              16.56        -0.04       23.2                  25.0
-slow_hot   15.42              15.13        -0.29       24.1                  25.2
-fast_hot   17.86              17.94        +0.08       15.8                  15.7
-fast_cold  17.94              18.18        +0.24       13.8                  14.4
+tt         17.30              17.42        +0.13       18.5                  19.3
+slow_cold  16.60              16.53        -0.07       23.2                  25.0
+slow_hot   15.42              15.12        -0.30       24.1                  25.2
+fast_hot   17.86              17.90        +0.04       15.8                  15.7
+fast_cold  17.94              18.17        +0.23       13.8                  14.4
 =========  =================  ===========  ==========  ====================  ==============
 
 .. image:: keepa_model.png
@@ -192,7 +192,7 @@ block fits of the same signoff run.
   effect of the circuit.
 - The AM-AM curve from -30 to 6 dBm in 0.25 dB steps (doc/records/model_amam_CORNER.txt). At
   tt the model's gain rises from 14.5 dB at small signal to 18.4 dB at -4 dBm and falls to
-  11.5 dB at 6 dBm. The plot above draws it at three corners.
+  11.4 dB at 6 dBm. The plot above draws it at three corners.
 
 Layout
 ------

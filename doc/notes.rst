@@ -572,7 +572,7 @@ the whole macro to compare Psat. We tried these input transfers first:
   mid drive. The base amplitude came out 18% high at tt and fast_hot, and at slow_hot the 6 dBm
   drive passed the table. At fast_cold the core's input resistance at one step was negative.
   The sine at the bases is the cause: in the macro the bases carry 21% of third harmonic at
-  6 dBm, which the input network's secondary does not short.
+  6 dBm (tt), which the input network's secondary does not short.
 - A stepped drive of the input network with the core's collectors held at the supply. The
   bases reached 1.03 V at 6 dBm (tt) against 0.85 V in the macro, so the collector swing
   loads the core's input. Psat came within -0.47 to +0.83 dB.
@@ -590,7 +590,7 @@ cut to 9 input steps and 11 AM-AM steps, which gave -0.30 dB to +0.23 dB.
 The bias share is the core current after power-down release, relative to its final value. It
 steps to 1.82 at 10.6 ns (tt), because the kick capacitor starts the servo at full pull-up,
 and relaxes with a 4.5 ns time constant. The model's own wake-up came out at 14.4 to 25.2 ns
-against 13.8 to 24.1 ns of the wakeup bench in the last CI run.
+against 13.8 to 24.1 ns of the wakeup bench in the CI run of commit ce06923.
 
 The HBT's self-heating makes the 6 dBm output drift after a step of drive. At slow_hot it rose
 from 15.24 dBm 6 ns after the drive began to 15.36 dBm at 14 ns, and compress reads 15.60 dBm

@@ -32,7 +32,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 3536f75 in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit ce06923 in
 a clean clone. keepa_core and keepa_bias ran as their extracted layouts (capacitance only) in
 every row, and keepa_input and keepa_output as schematics, because the transformer networks are
 models and are not drawn. Worst is the worst figure over the corners that the row names.
@@ -58,7 +58,7 @@ models and are not drawn. Worst is the worst figure over the corners that the ro
 | vce_peak (stretch) | at most 1.6 V | 1.52 V | tt | met |
 | imbalance_gain | none | -0.84 to 0.73 dB (mean and 3 sigma) | tt, 10 samples | reported |
 | imbalance_phase | none | -2.3 to 4.0 deg (mean and 3 sigma) | tt, 10 samples | reported |
-| model_psat | within 1 dB | -0.29 dB | slow_hot | met |
+| model_psat | within 1 dB | -0.30 dB | slow_hot | met |
 | model_wakeup | at most 50 ns | 25.2 ns | slow_hot | met |
 
 The three planted circuit faults are caught in that run: an emitter resistor left under the
@@ -66,8 +66,8 @@ replica fails quiescent (13.0 mA at tt), the replica collector clamp left out fa
 (62.8 uA at fast_hot), and a bias feed decoupling capacitor ten times too large fails the
 model's own wake-up row model_wakeup (64.5 ns at slow_cold). signoff/keepa_core.toml and
 signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and bias_wakeup met at every corner,
-and the layout fault (eight lower bases off their track) fails LVS. That run of keepa.toml alone
-took 22 minutes on 8 cores.
+and the layout fault (eight lower bases off their track) fails LVS. The whole CI run took
+24 minutes on 8 cores.
 
 The crossings of the locked corners are run by `make crossings`, outside CI. Their last run,
 with both blocks extracted, met every row but flatness, and doc/notes.rst keeps its table.
@@ -76,7 +76,7 @@ with both blocks extracted, met every row but flatness, and doc/notes.rst keeps 
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the signoff run of commit 3536f75.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit ce06923.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), and the wake-up at tt and slow_hot, the slowest corner. The
 compression curves join the drive steps, each measured over the whole periods in the last half
@@ -93,7 +93,7 @@ against the same compress steps.
 
 The run folder is RUN (build/signoff/keepa by default). The commit printed on each plot comes
 from build/commit.txt, which `make signoff` writes, or from COMMIT, as in
-`make plots RUN=../other/build/signoff/keepa COMMIT=3536f75`. A missing data file or column
+`make plots RUN=../other/build/signoff/keepa COMMIT=ce06923`. A missing data file or column
 fails the target.
 
 ## Layout
