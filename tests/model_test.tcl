@@ -1,17 +1,5 @@
-set model_script [file join [file dirname $tests_folder] scripts model.tcl]
-
 proc model_fit {args} {
-    set out [file join $::scratch model_stdout.txt]
-    set err [file join $::scratch model_stderr.txt]
-    set code 0
-    if {[catch {exec [info nameofexecutable] $::model_script {*}$args >$out 2>$err} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error "cannot run model.tcl: $message"
-        }
-        set code [lindex $status 2]
-    }
-    dict create code $code stdout [read_file $out] stderr [read_file $err]
+    run_script model.tcl {*}$args
 }
 
 # STEPPED RECORDS
