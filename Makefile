@@ -126,7 +126,7 @@ plots: model-records
 # left at each corner of a finished signoff run. They go to doc/records and are committed, misses
 # included: a record that misses still writes its file and then fails the target.
 MODEL_CORNERS := tt slow_cold slow_hot fast_hot fast_cold
-MODEL_SOURCES := model/keepa.sv
+MODEL_SOURCES := model/keepa_levels.sv model/keepa.sv
 
 model-records:
 	@test -f $(RUN)/spec/values.csv || { echo "model-records: $(RUN) holds no finished signoff run"; exit 1; }

@@ -3,6 +3,8 @@
 
 module amam_tb;
 
+  import keepa_levels::*;
+
   localparam real FIRST_DBM = -30.0;
   localparam real LAST_DBM = 6.0;
   localparam real STEP_DB = 0.25;
@@ -28,9 +30,9 @@ module amam_tb;
     pd = 1'b0;
     for (int k = 0; FIRST_DBM + k * STEP_DB <= LAST_DBM + 1.0e-9; k++) begin
       available_dbm = FIRST_DBM + k * STEP_DB;
-      drive_v = $sqrt(8.0 * 100.0 * 1.0e-3 * (10.0 ** (available_dbm / 10.0)));
+      drive_v = drive_for_dbm(available_dbm);
       #(1000.0);
-      output_dbm = 10.0 * $log10(out_v * out_v / 200.0 / 1.0e-3);
+      output_dbm = load_dbm(out_v);
       $fdisplay(record, "%8.2f  %8.5f  %8.3f  %7.3f", available_dbm, dut.base_amplitude(drive_v),
                 output_dbm, output_dbm - available_dbm);
     end

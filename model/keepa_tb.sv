@@ -3,6 +3,8 @@
 
 module keepa_tb;
 
+  import keepa_levels::*;
+
   localparam real RELEASE_PS = 20000.0;  // pd falls
   localparam real RECORD_PS = 400000.0;  // end of the wake-up record
   localparam real SETTLE_PS = 20000.0;   // hold at 6 dBm before reading
@@ -11,14 +13,6 @@ module keepa_tb;
   logic pd;
 
   keepa dut (.drive_v(drive_v), .pd(pd), .out_v(out_v));
-
-  function automatic real drive_for_dbm(real available_dbm);
-    return $sqrt(8.0 * 100.0 * 1.0e-3 * (10.0 ** (available_dbm / 10.0)));
-  endfunction
-
-  function automatic real output_dbm(real amplitude);
-    return 10.0 * $log10(amplitude * amplitude / 200.0 / 1.0e-3);
-  endfunction
 
   // WAKE-UP
   // The output is sampled every 10 ps and the last sample outside 1 dB of the record's final
@@ -53,7 +47,7 @@ module keepa_tb;
     void'(dut.output_amplitude(dut.base_amplitude(drive_v)));
     if (dut.beyond_table)
       $fatal(1, "keepa_tb: 6 dBm drives the bases past the AM-AM table");
-    psat_dbm = output_dbm(out_v);
+    psat_dbm = load_dbm(out_v);
 
     $display("model_wake_ns = %.6g", wake_ns);
     $display("psat_model_dbm = %.6g", psat_dbm);

@@ -3,6 +3,8 @@
 
 module pulses_tb;
 
+  import keepa_levels::*;
+
   localparam int  PULSES = 120;
   localparam real WAKE_LIMIT_NS = 50.0;
   localparam real SAMPLE_PS = 100.0;
@@ -14,10 +16,6 @@ module pulses_tb;
   real  width_ns, gap_ns, start_ps, final_v, wake_ns, level_db, leak_v;
 
   keepa #(.STEP_PS(SAMPLE_PS)) dut (.drive_v(drive_v), .pd(pd), .out_v(out_v));
-
-  function automatic real output_dbm(real amplitude);
-    return 10.0 * $log10(amplitude * amplitude / 200.0 / 1.0e-3);
-  endfunction
 
   // PULSE PLAN
   // Widths and gaps are drawn from fixed lists by a seeded generator, so that short gaps follow
@@ -42,7 +40,7 @@ module pulses_tb;
     seed = 7;
     late = 0;
     pd = 1'b1;
-    drive_v = $sqrt(8.0 * 100.0 * 1.0e-3 * (10.0 ** 0.6));
+    drive_v = drive_for_dbm(6.0);
     #(100000.0);
 
     for (pulse = 1; pulse <= PULSES; pulse++) begin
@@ -75,7 +73,7 @@ module pulses_tb;
       if (wake_ns > WAKE_LIMIT_NS || leak_v != 0.0)
         late++;
       $fdisplay(record, "%7d  %8.1f  %8.1f  %6.1f  %7.2f  %7.3f  %6.3g", pulse, start_ps / 1000.0,
-                width_ns, gap_ns, wake_ns, output_dbm(final_v), leak_v);
+                width_ns, gap_ns, wake_ns, load_dbm(final_v), leak_v);
     end
 
     $fdisplay(record, "# %0d of %0d pulses missed the %g ns wake-up or left output in power-down",

@@ -210,7 +210,7 @@ proc run_ngspice {deck data} {
 }
 
 proc run_model {root fit} {
-    set sources [list [file join $root model keepa.sv] [file join $root model keepa_tb.sv]]
+    set sources [lmap name {keepa_levels keepa keepa_tb} {file join $root model $name.sv}]
     if {[catch {exec iverilog -g2012 -o model.vvp {*}$sources 2>@1} message]} {
         fail "iverilog: $message"
     }
