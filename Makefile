@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
-BENCHES := sparam compress wakeup idle bias_loop imbalance
+BENCHES := sparam compress mismatch wakeup idle bias_loop imbalance
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := keepa_bias keepa_core
 
@@ -11,12 +11,13 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
-.PHONY: all typical test unit signoff layout pictures crossings plots model-records clean
+.PHONY: all typical test unit signoff layout pictures crossings mismatch strap plots model-records clean
 
 all: typical
 
 # TYPICAL CORNER
-typical:
+# The benches read the drawn blocks' GDS, so the layouts come first.
+typical: layout
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/keepa.toml $$bench --corner tt || exit 1; \
 	done
@@ -71,6 +72,53 @@ build/crossings/%.log: layout
 	  --out build/crossings/$* > $@.part 2>&1 || echo "FAILED $$bench at $$corner" >> $@.part; \
 	mv $@.part $@
 
+# MISMATCH
+# Every phase of the 3:1 load once, outside CI, at the cold high-supply condition of the slow
+# and fast corners and at fast_hot. Misses are listed in build/mismatch/summary.txt too.
+PHASES := 0 45 90 135 180 225 270 315
+MISMATCH_CORNERS := slow_cold fast_cold fast_hot
+MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),$(PHASES:%=build/mismatch/$(corner).%.log))
+
+mismatch: $(MISMATCH_RUNS)
+	@grep -h -e '^mismatch' -e '^row' -e '^FAILED' $^ | sort > build/mismatch/summary.txt
+	@cat build/mismatch/summary.txt
+
+build/mismatch/%.log: | layout
+	@mkdir -p $(@D)
+	@corner=$(word 1,$(subst ., ,$*)); phase=$(word 2,$(subst ., ,$*)); \
+	if [ $$corner = fast_hot ]; then at="--at vdd=1.575 --at temp=105"; else at="--at vdd=1.575 --at temp=-40"; fi; \
+	$(SIGNOFF) sim signoff/keepa.toml mismatch --corner $$corner $$at --at phase=$$phase \
+	  --out build/mismatch/$* > $@.part 2>&1 || echo "FAILED mismatch at $$corner, phase $$phase" >> $@.part; \
+	mv $@.part $@
+
+# CASCODE BASE STRAP
+# sparam and the worst mismatch phase with the strap between cb and cbyp at half and at twice
+# its 25 pH, each in a copy of the project whose keepa.spice holds that value.
+STRAPS := 12.5p 50p
+STRAP_RUNS := $(foreach strap,$(STRAPS),build/strap/$(strap)/sparam.log build/strap/$(strap)/mismatch.log)
+STRAP_PHASE ?= 135
+
+strap: $(STRAP_RUNS)
+	@grep -H -e '^row' -e '^FAILED' $^
+
+build/strap/%/root: circuits/keepa.spice | layout
+	@rm -rf $@ && mkdir -p $@/build
+	cp -r benches circuits scripts signoff $@/
+	ln -s $(CURDIR)/build/gds $@/build/gds
+	sed -i 's/^lcb cb cbyp 25p$$/lcb cb cbyp $*/' $@/circuits/keepa.spice
+	grep -q '^lcb cb cbyp $*$$' $@/circuits/keepa.spice
+
+build/strap/%/sparam.log: build/strap/%/root
+	cd $< && $(SIGNOFF) sim signoff/keepa.toml sparam --corner fast_cold --out $(CURDIR)/build/strap/$*/sparam \
+	  > $(CURDIR)/$@.part 2>&1 || echo "FAILED sparam with $*" >> $(CURDIR)/$@.part
+	mv $@.part $@
+
+build/strap/%/mismatch.log: build/strap/%/root
+	cd $< && $(SIGNOFF) sim signoff/keepa.toml mismatch --corner slow_cold --at vdd=1.575 --at temp=-40 \
+	  --at phase=$(STRAP_PHASE) --out $(CURDIR)/build/strap/$*/mismatch > $(CURDIR)/$@.part 2>&1 \
+	  || echo "FAILED mismatch with $*" >> $(CURDIR)/$@.part
+	mv $@.part $@
+
 # CI
 test: unit signoff
 
@@ -108,7 +156,9 @@ plots: model-records
 	@for corner in $(EXTREME_CORNERS); do \
 	  tclsh scripts/curves.tcl compress $(RUN)/spec/compress/$$corner/compress.dat $(PLOT_DATA)/compress_$$corner.dat || exit 1; \
 	  tclsh scripts/curves.tcl sparam $(RUN)/spec/sparam/$$corner/sparam.dat $(PLOT_DATA)/sparam_$$corner.dat || exit 1; \
+	  tclsh scripts/curves.tcl detector $(RUN)/spec/compress/$$corner/compress.dat $(PLOT_DATA)/detector_$$corner.dat || exit 1; \
 	done
+	tclsh scripts/curves.tcl detector-spread $(EXTREME_CORNERS:%=$(PLOT_DATA)/detector_%.dat) $(PLOT_DATA)/detector_spread.dat
 	@for corner in $(WAKEUP_CORNERS); do \
 	  tclsh scripts/curves.tcl wakeup $(RUN)/spec/wakeup/$$corner/wakeup.dat $(PLOT_DATA)/wakeup_$$corner.dat -t0 10e-9 || exit 1; \
 	done
@@ -116,8 +166,9 @@ plots: model-records
 	gnuplot -c plots/sparameters.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_sparameters.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
 	gnuplot -c plots/wakeup.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_wakeup.png "$(RUN_LABEL)" "$(WAKEUP_CORNERS)"
 	gnuplot -c plots/model.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_model.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)" doc/records
+	gnuplot -c plots/detector.gp $(PLOT_DATA) $(PLOT_DATA)/keepa_detector.png "$(RUN_LABEL)" "$(EXTREME_CORNERS)"
 	cp $(PLOT_DATA)/keepa_compression.png $(PLOT_DATA)/keepa_sparameters.png $(PLOT_DATA)/keepa_wakeup.png \
-	  $(PLOT_DATA)/keepa_model.png doc/
+	  $(PLOT_DATA)/keepa_model.png $(PLOT_DATA)/keepa_detector.png doc/
 	tclsh scripts/characteristics.tcl $(RUN) build/datasheet/characteristics.rst -label "$(RUN_LABEL)"
 	@cat build/datasheet/characteristics.rst
 

@@ -23,7 +23,12 @@ rln outn 0 50
 * into the bias node, so the base feed loads the loop as in the macro
 vinj vdrive vsense dc 0 ac 1
 iinj 0 vsense dc 0 ac 0
-xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cp cp cn cn cb vdrive vsense ct keepa_open
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet bp bp bn bn cp cp cn cn cb vdrive vsense ct keepa_open
 
 .control
 set num_threads=1

@@ -14,8 +14,9 @@ vpd pd 0 dc 0
 
 * DRIVE
 * Open-circuit differential amplitude for -40 -35 -25 -18 -13 -10 -8 -6 -4 -3 -2 -1 0 1 2 3 4 5 6
-* 7 8 9 dBm available from 100 ohm, 3 ns a step and 6.5 ns for the last, 0.1 ns ramps between
-* steps. The steps past 6 dBm give P1dB a crossing at the corners that compress late.
+* 7 8 9 10 dBm available from 100 ohm, 3 ns a step and 6.5 ns for the last, 0.1 ns ramps between
+* steps. The steps past 6 dBm give P1dB a crossing at the corners that compress late, and
+* take the Vce peak to the top of the drive range.
 vamp amp 0 pwl(0n 0.0089443 2.90n 0.0089443 3.00n 0.015905 5.90n 0.015905 6.00n 0.050297
 + 8.90n 0.050297 9.00n 0.1126 11.90n 0.1126 12.00n 0.20024 14.90n 0.20024 15.00n 0.28284
 + 17.90n 0.28284 18.00n 0.35608 20.90n 0.35608 21.00n 0.44828 23.90n 0.44828 24.00n 0.56435
@@ -23,7 +24,7 @@ vamp amp 0 pwl(0n 0.0089443 2.90n 0.0089443 3.00n 0.015905 5.90n 0.015905 6.00n 
 + 35.90n 0.79716 36.00n 0.89443 38.90n 0.89443 39.00n 1.0036 41.90n 1.0036 42.00n 1.126
 + 44.90n 1.126 45.00n 1.2634 47.90n 1.2634 48.00n 1.4176 50.90n 1.4176 51.00n 1.5905
 + 53.90n 1.5905 54.00n 1.7846 56.90n 1.7846 57.00n 2.0024 59.90n 2.0024 60.00n 2.2467
-+ 62.90n 2.2467 63.00n 2.5208 69.5n 2.5208)
++ 62.90n 2.2467 63.00n 2.5208 65.90n 2.5208 66.00n 2.8284 72.5n 2.8284)
 bsp sp 0 v = 0.5*v(amp)*sin(2*pi*10e9*time)
 bsn sn 0 v = -0.5*v(amp)*sin(2*pi*10e9*time)
 rsp sp inp 50
@@ -33,41 +34,43 @@ rsn sn inn 50
 rlp outp 0 50
 rln outn 0 50
 
-xdut inp inn outp outn vdd 0 iref pd keepa
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet keepa
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ext) i(vsup) v(amp) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xopen.xcore.mp)
-+ v(xdut.xopen.xcore.mn) v(xdut.bp) v(xdut.bn) v(xdut.xopen.xcore.ve) v(xdut.cb)
+save v(ext) i(vsup) v(amp) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xopen.mp)
++ v(xdut.xopen.mn) v(xdut.bp) v(xdut.bn) v(xdut.xopen.xcore.ve) v(xdut.cb) v(vdet)
 option method=gear reltol=1e-4
-tran 2p 69.5n 0 2p
+tran 2p 72.5n 0 2p
 let vout = v(outp) - v(outn)
 let vamp = v(amp)
 let psup = -v(ext)*i(vsup)
-wrdata compress.dat vout vamp psup
+let vce_p = v(xdut.cp) - v(xdut.xopen.mp)
+let vce_n = v(xdut.cn) - v(xdut.xopen.mn)
+let vdet = v(vdet)
+wrdata compress.dat vout vamp psup vce_p vce_n vdet
 
 * 6 DBM STEP
 * Every measure below reads this window, which must move with the step plan.
 let sat_begin = 55n
 let sat_end = 56.9n
-let vce_p = v(xdut.cp) - v(xdut.xopen.xcore.mp)
-let vce_n = v(xdut.cn) - v(xdut.xopen.xcore.mn)
 let vbe_p = v(xdut.bp) - v(xdut.xopen.xcore.ve)
 let vbe_n = v(xdut.bn) - v(xdut.xopen.xcore.ve)
-meas tran vce_peak_p max vce_p from=$&sat_begin to=$&sat_end
-meas tran vce_peak_n max vce_n from=$&sat_begin to=$&sat_end
 meas tran vbe_least_p min vbe_p from=$&sat_begin to=$&sat_end
 meas tran vbe_least_n min vbe_n from=$&sat_begin to=$&sat_end
-meas tran vmid_least_p min v(xdut.xopen.xcore.mp) from=$&sat_begin to=$&sat_end
-meas tran vmid_least_n min v(xdut.xopen.xcore.mn) from=$&sat_begin to=$&sat_end
+meas tran vmid_least_p min v(xdut.xopen.mp) from=$&sat_begin to=$&sat_end
+meas tran vmid_least_n min v(xdut.xopen.mn) from=$&sat_begin to=$&sat_end
 meas tran vcasc_sat_v avg v(xdut.cb) from=$&sat_begin to=$&sat_end
 meas tran vcasc_ripple_v pp v(xdut.cb) from=$&sat_begin to=$&sat_end
-let vce_peak_v = max(vce_peak_p, vce_peak_n)
 let vbe_least_v = min(vbe_least_p, vbe_least_n)
 let vmid_least_v = min(vmid_least_p, vmid_least_n)
-echo "vce_peak_v = $&vce_peak_v"
 echo "vbe_least_v = $&vbe_least_v"
 echo "vmid_least_v = $&vmid_least_v"
 .endc

@@ -25,7 +25,12 @@ rsn inn 0 50
 rlp outp 0 50
 rln outn 0 50
 
-xdut inp inn outp outn vddm 0 iref pd keepa
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vddm 0 iref pd vdet keepa
 
 .control
 set num_threads=1

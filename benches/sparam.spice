@@ -18,7 +18,12 @@ v2 inn 0 dc 0 ac 1 portnum 2 z0 50
 v3 outp 0 dc 0 ac 1 portnum 3 z0 50
 v4 outn 0 dc 0 ac 1 portnum 4 z0 50
 
-xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
 
 * COLLECTOR PROBE
 * off for the S-parameters, 1 A differential for the collector-side impedance

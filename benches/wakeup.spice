@@ -35,15 +35,23 @@ rln outn 0 50
 rlp2 outp2 0 50
 rln2 outn2 0 50
 
-xdut inp inn outp outn vdd 0 iref pd keepa
-xref inp2 inn2 outp2 outn2 vdd 0 iref2 pd2 keepa
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+rdet2 vdet2 0 10k
+cdet2 vdet2 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet keepa
+xref inp2 inn2 outp2 outn2 vdd 0 iref2 pd2 vdet2 keepa
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(outp2) v(outn2)
-tran 2.5p 80n 0 2.5p
+* 130 ns, so that a wake-up of up to about 90 ns still settles inside the measured record
+tran 2.5p 130n 0 2.5p
 let vdut = v(outp) - v(outn)
 let vref = v(outp2) - v(outn2)
 wrdata wakeup.dat vdut vref

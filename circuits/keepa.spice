@@ -3,9 +3,10 @@
 .include keepa_core.spice
 .include keepa_bias.spice
 .include keepa_output.spice
+.include keepa_detector.spice
 
-.subckt keepa inp inn outp outn vdd vss iref pd
-xopen inp inn outp outn vdd vss iref pd bp bp bn bn cp cp cn cn cb vbias vbias ct keepa_open
+.subckt keepa inp inn outp outn vdd vss iref pd vdet
+xopen inp inn outp outn vdd vss iref pd vdet bp bp bn bn cp cp cn cn cb vbias vbias ct keepa_open
 .ends keepa
 
 * The macro's wiring with its probe points open. keepa joins each pair. Benches that need a
@@ -13,11 +14,12 @@ xopen inp inn outp outn vdd vss iref pd bp bp bn bn cp cp cn cn cb vbias vbias c
 * injection (cb, or the bases with bpi, bpc and bni, bnc joined) or the core's own base
 * current (bpc, bnc driven from the centre tap ct) instantiate this one and join the pairs
 * themselves.
-.subckt keepa_open inp inn outp outn vdd vss iref pd bpi bpc bni bnc cpc cpo cnc cno cb vdrive vsense ct
+.subckt keepa_open inp inn outp outn vdd vss iref pd vdet bpi bpc bni bnc cpc cpo cnc cno cb vdrive vsense ct
 xinput inp inn bpi bni ct vss keepa_input
-xcore bpc bnc cpc cnc cb cbyp vdd vss keepa_core
+xcore bpc bnc cpc cnc cb cbyp mp mn vdd vss keepa_core
 xbias iref pd vdrive vsense ct vdd vss keepa_bias
 xoutput cpo cno outp outn vdd vss keepa_output
+xdetector cpc cnc mp mn pd vdet vdd vss keepa_detector
 
 * cascode base path
 * The bypass path inductance lives here, outside the core, so that it stays in every run after

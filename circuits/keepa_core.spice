@@ -1,4 +1,4 @@
-.subckt keepa_core bp bn cp cn cb cbyp vdd vss
+.subckt keepa_core bp bn cp cn cb cbyp mp mn vdd vss
 
 * LOWER ROW
 * Eight Nx = 10 devices a side keep the lower collector out of quasi-saturation at slow_cold

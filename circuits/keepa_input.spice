@@ -3,10 +3,10 @@
 
 * TRANSFORMER
 * The secondary alone resonates the bases (about 0.32 pF differential with the drawn core's
-* wiring, so 0.78 nH moves the slow corners nearer 10 GHz). No capacitor is
+* wiring and the clamp, so 0.74 nH moves the slow corners nearer 10 GHz). No capacitor is
 * placed across the bases, because it would raise the circulating current in the lossy
 * secondary and so the loss.
-xt inp inn vss bp bn bias keepa_xfmr lp=0.42n ls=0.78n k=0.8 q=10 rdcp=0.88 rdcs=1.63
+xt inp inn vss bp bn bias keepa_xfmr lp=0.42n ls=0.74n k=0.8 q=10 rdcp=0.88 rdcs=1.55
 
 * TUNING
 xcin inp inn cap_cmim w=5.05u l=5.05u   ; 39 fF, trims the match to 100 ohm

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work by readers who had no part in it and got only the
 requirements and the plan. A second reading of the plan added four cases (S1 to S4). The first whole amplifier was
-then read as netlists and waveforms (V1 to V4), and the changed plan was read once more (T1 to T5). Each row gives
+then read as netlists and waveforms (V1 to V4), and the changed plan was read once more (T1 to T5). Runs of the
+drawn amplifier over the drive range and into mismatched loads added W1 to W3, and the plan for the clamp was read
+again (U1 to U5). Each row gives
 the failing case they showed, how bad it is, what we changed, and the bench or run that now covers
 it. A bench named here prints its figure at every locked corner unless the row says otherwise.
 
@@ -45,7 +47,8 @@ it. A bench named here prints its figure at every locked corner unless the row s
        centre-tap drop at Psat, 0.9 to 1.7 dB of output power, unseen by the model.
      - high
      - keepa_xfmr keeps the DC resistance and the 10 GHz loss as separate elements.
-     - Rows psat and psat_typical; the model's agreement row (not built yet, pending).
+     - Rows psat and psat_typical; row model_psat, whose model takes the DC resistance from
+       the block runs.
    * - R5
      - Wake-up summed time constants and fought the loop: 5.5 time constants a node are needed for
        1 dB, and 45 degrees of margin with a follower needed 3 to 4 pF, 50 to 70 ns.
@@ -79,7 +82,7 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - Floating differential ports leave the cascode bases and centre taps at zero AC voltage, so
        mu passes with the bypass removed.
      - medium
-     - Four single-ended ports with mixed-mode conversion; the bypass path inductance (30 pH) is
+     - Four single-ended ports with mixed-mode conversion; the bypass path inductance (25 pH) is
        in the netlist.
      - sparam prints mu_min and mu_cm_min; row cm_stability.
    * - R10
@@ -94,7 +97,9 @@ it. A bench named here prints its figure at every locked corner unless the row s
        fast_cold.
      - low
      - sparam is run once at that crossing before the corners count as closed.
-     - Crossing runs, not done yet (doc/notes.rst lists them as open).
+     - sparam at hbt bcs, res wcs, cap bcs, -40 C, 1.575 V in ``make crossings``: mu 1.036,
+       cm_mu 1.027 with both blocks extracted (doc/notes.rst, Crossings). Not rerun with
+       keepa_detector in place.
    * - S1
      - After a pulse the servo stays on: only the bias node was clamped, so the replica collector
        keeps the servo NMOS on, and idle measured power-down only from the initial operating point.
@@ -119,9 +124,10 @@ it. A bench named here prints its figure at every locked corner unless the row s
        inductance and look better than the schematic.
      - medium
      - The core has separate pins for the upper bases (cb) and the bypass (cbyp); the path
-       inductance (30 pH) is an element of the top-level wiring and stays in every run. Only
-       the 2 pF local capacitor sits at the bases inside the core.
-     - The drawn core is not built yet; its layout keeps the two pins (pending list).
+       inductance (25 pH) is an element of the top-level wiring and stays in every run. Only
+       the 2.3 pF local capacitor sits at the bases inside the core.
+     - LVS of the drawn core (signoff/keepa_core.toml), which keeps the two pins; every row of
+       signoff/keepa.toml runs on the extracted core with lcb in circuits/keepa.spice.
    * - S4
      - At saturation the centre tap carries about 55 mA at 20 GHz; with no bypass in the macro and
        an ideal bench supply, every row passes while a placed macro loses its swing.
@@ -174,9 +180,10 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - A strap from the upper bases to the bypass drawn inside the core would merge cb and cbyp,
        so LVS fails or the path inductance is lost.
      - high
-     - The drawn core ends at two pins, cb and cbyp, with no metal between them. The top level
-       joins them by a strap of about 75 um, held as 30 pH in circuits/keepa.spice, because a
-       shorter path raises the Vce peak (1.72 V at 4.4 pH).
+     - The drawn core ends at two pins, cb and cbyp, 15.2 um apart with no metal between them.
+       The top level joins them by a strap of about 62 um, held as 25 pH in
+       circuits/keepa.spice, because a direct 6.1 pH strap raises the Vce peak (1.72 V at
+       fast_cold).
      - LVS of keepa_core; rows cm_mu, cm_stability and vce_soa with the extracted core.
    * - T3
      - With fewer devices the lower collector would sit near 0.34 V at slow_cold and Psat near
@@ -198,3 +205,60 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - low
      - An even count, eight a side in each row.
      - Imbalance rows on the drawn core.
+   * - W1
+     - Row vce_soa read the 6 dBm step only. At -40 C and 1.575 V the upper Vce peaks at mid
+       drive (1.62 V ff, 1.65 V tt, 1.655 V ss) and reaches 1.76 to 1.99 V at 10 dBm.
+     - high
+     - compress steps on to 10 dBm and reads the Vce peak over every step; the collector-peak
+       clamp in keepa_detector holds it (1.30 to 1.40 V worst over the sweep).
+     - Rows vce_soa and vce_soa_cold_high_supply over the whole sweep; tests of the step
+       reading in tests/measure_test.tcl.
+   * - W2
+     - Into a 2:1 load at 6 dBm (slow_cold, 1.575 V, -40 C) the Vce peak passes 1.6 V at six
+       of eight phases, up to 1.91 V.
+     - high
+     - Not fixed. The clamp holds the matched load only, and at the high-impedance phases of
+       a 3:1 load the swing runs from the knee to twice the supply (2.02 V at tt, phase 135).
+       Three attempts are in doc/notes.rst (Load mismatch).
+     - mismatch bench, row vce_soa_mismatch on the two worst phases, open in signoff/pending;
+       ``make mismatch`` runs all eight phases.
+   * - W3
+     - ``make`` on a fresh clone ran the benches before the layouts existed, so every bench
+       stopped on a missing GDS.
+     - medium
+     - The typical target builds the layouts first.
+     - ``make`` in a fresh clone.
+   * - U1
+     - A threshold referred to cb less one Vbe misreads the upper emitter, which sits 0.65 to
+       0.83 V at the Vce peak.
+     - high
+     - The clamp takes each side's own Vce, cp against mp, through a divider to that emitter;
+       the core brings mp and mn out as pins.
+     - LVS of keepa_core with the mp and mn pins; rows vce_soa and vce_soa_cold_high_supply;
+       the planted fault that ties one divider to vss fails pd_current.
+   * - U2
+     - A clamp that acts through the servo leaves 10 to 15 ns of unclamped cycles when the
+       drive is present at pd release.
+     - high
+     - The clamp needs no bias and acts within the RF cycle, in power-down too.
+     - mismatch bench, released with 6 dBm and with 10 dBm present, read over the whole
+       record.
+   * - U3
+     - Deep clamping through the servo stalls it, and a sink above iref leaves a dropout.
+     - medium
+     - The clamp takes no current from the servo's nodes. A sink behind the feed resistor
+       was tried and stalled the servo at 1.5 mA (doc/notes.rst, Collector-peak clamp).
+     - Rows wakeup, bias_loop and pd_current with the detector in place; row clamp_ringdown,
+       open in signoff/pending.
+   * - U4
+     - Settling every compress step, 32 mismatch runs and a settled model sweep rerun by its
+       fault would take about 50 minutes of CI.
+     - medium
+     - compress keeps 3 ns steps (the clamp needs no settling), CI runs two phases at three
+       corners, and the decoupling fault is aimed at the wakeup bench.
+     - CI time in the closing note of the run.
+   * - U5
+     - The Psat budget asked 13 dBm at the worst corner while an older line gave 12.3 dBm.
+     - low
+     - The budget follows today's design: 15.1 dBm at slow_hot with the clamp.
+     - Row psat.

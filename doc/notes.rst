@@ -596,10 +596,263 @@ The HBT's self-heating makes the 6 dBm output drift after a step of drive. At sl
 from 15.24 dBm 6 ns after the drive began to 15.36 dBm at 14 ns, and compress reads 15.60 dBm
 after 55 ns of rising steps. The model bench's transient is 20 ns long and reads its last 2 ns.
 
+Collector clamp and detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+keepa_detector clamps the collector peak of each upper device within the cycle. A 3 ns AM-AM
+step need not show the output that the clamp settles to, so the model takes the clamp as its
+own term. One more run, benches/model/clamp.spice, holds the drive of the last AM-AM step
+(1.05 times the 6 dBm base amplitude, from the centre tap) for 10 ns and reads the output
+amplitude and the mean vdet over the last 2 ns. The fit fails if the 2 ns before differ by more
+than 1 % of the output or 5 mV of vdet. The output of the model is then::
+
+    out_v = bias_share * min(AMAM(base), clamp_out_v)
+
+The detector pin, loaded by 10 kohm and 2 pF as in every bench, is a third column of the AM-AM
+sweep, its mean over the same whole periods as the amplitudes. The model output vdet_v is that
+column at the base amplitude, capped by the settled vdet of the clamp run in the same way. It
+is 0 in power-down and is not scaled by the bias share. Below the first row it holds the value
+of that row, the rest level of the detector (46 mV at tt).
+
+The fit file holds these lines, and the model stops on a missing or short one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Line
+     - Fields
+   * - input
+     - drive and base amplitude (V peak), one line a drive step
+   * - wake
+     - delay (ns), excess and time constant (ns) of the bias share
+   * - amam
+     - base amplitude and output amplitude (V peak) and vdet (V), one line a step
+   * - clamp
+     - settled output amplitude (V peak) and vdet (V), both positive
+   * - end
+     - none
+
+A fit file of the earlier format stops the model at its first amam line. ``signoff sim
+signoff/keepa.toml model --corner tt`` and the same at ``--corner fast_cold`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psat_error_db
+     - clamp_out_v
+     - Top AM-AM row
+     - vdet_sat_model_v
+     - vdet_sat_circuit_v
+   * - tt
+     - -0.120 dB
+     - 3.084 V
+     - 3.078 V
+     - 0.402 V
+     - 0.420 V
+   * - fast_cold
+     - -0.164 dB
+     - 3.414 V
+     - 3.412 V
+     - 0.449 V
+     - 0.469 V
+
+At both corners the settled output lies above the top row of the AM-AM table, which is read at
+the same drive, because the output still rises after the 3 ns step. The ceiling therefore does
+not act, and Psat is what it would be without the clamp term. At 6 dBm the model gives 19 mV
+(tt) and 20 mV (fast_cold) less vdet than the macro. The clamp run adds 36 s to the model
+bench, which took 4.8 minutes at tt.
+
+Collector-peak clamp
+--------------------
+
+The safe swing held only where vce_soa read it, at the 6 dBm step into 100 ohm. We stepped the
+drive from -12 to 10 dBm in 1 dB steps of 3 ns on the extracted core and bias block, at -40 C
+and 1.575 V, with ``ngspice -b`` on decks that take their cells from a ``signoff sim`` run. The
+upper Vce peak is not monotonic in the drive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Mid-drive peak
+     - Dip
+     - 10 dBm
+   * - tt
+     - 1.652 V at -3 dBm
+     - 1.508 V at 8 dBm
+     - 2.045 V
+   * - ss
+     - 1.657 V at -1 dBm
+     - 1.539 V at 8 dBm
+     - 1.914 V
+   * - ff
+     - 1.633 V at -4 dBm
+     - 1.479 V at 7 dBm
+     - 1.828 V
+
+At slow_hot the peak levels out at 1.41 V from 4 dBm on. The waveforms show why. The collector
+carries a large third harmonic, and the Vce peak is the collector's own crest (2.44 V at ss,
+-2 dBm) with the upper emitter near 0.78 V, not a dip of the emitter. The collector tuning
+capacitor from 0.40 to 0.54 pF left the mid-drive peak between 1.656 and 1.681 V.
+
+The plan had the detector cut the drive. We tried both of its paths on the same decks (tt,
+-40 C, 1.575 V), each with an ideal element first, to see what authority the path needs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Path
+     - Result
+   * - Sink on the bias node behind the 50 ohm feed, 0.5 and 1 mA
+     - 1 mA took -4 dBm from 1.66 to 1.42 V, but 0 dBm stayed at 1.657 V and 6 dBm rose from
+       1.547 to 1.58 V, because the cut moves the mid-drive peak to a higher drive. At 1.5 mA
+       the servo's pull-up ran out and the bias fell to 0.62 V with no drive.
+   * - Resistor across the bases, 400, 200, 100 and 50 ohm
+     - 100 ohm gave 1.31 V at 0 dBm but 1.65 V at 6 dBm, where it moved that step onto the
+       mid-drive peak. 50 ohm gave 1.44 V at 6 dBm and 1.64 V at 10 dBm.
+
+Because the peak rises and falls with the drive, a loop that cuts the drive to hold 1.55 V
+must carry the output down past the mid-drive peak. It then either parks on the peak or holds
+the drive near -5 dBm for every stronger input, which asks about 15 dB of cut at 10 dBm, far
+more than either path gives.
+
+We kept a clamp on the upper Vce itself: a Vbe multiplier from each collector to its own upper
+emitter (keepa_detector). It conducts at the collector crest, within the cycle, and needs no
+bias, so it also holds in power-down and in the first cycles after release. With one Nx = 10
+clamp a side (16 fF on the collector), the worst Vce over the sweep at -40 C, 1.575 V was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - ss, -40 C, 1.575 V
+     - tt, 27 C
+     - ss, 105 C, 1.425 V
+   * - rppd over rppd
+     - 1.54 V
+     - 1.42 V
+     - 1.31 V
+   * - rsil over rppd
+     - 1.52 V
+     - 1.44 V
+     - 1.36 V
+   * - rsil over rhigh
+     - 1.49 V
+     - 1.44 V
+     - 1.37 V
+
+The multiplier's knee falls with the Vbe. rsil rises 0.31 %/K and rhigh falls 0.23 %/K, so
+their ratio raises the multiplier as the Vbe falls, and the knee stays near 1.45 V from cold to
+hot. rhigh spreads 25 % over its corners against 14 % for rsil, but both move the same way, so
+the ratio moves by 15 % at most (bcs) and the knee by about 0.04 V. At 10 dBm the clamp's own
+base charge held the divider back (1.59 V at tt, -40 C, 1.575 V), and a 41 fF capacitor across
+the upper resistor brought that to 1.50 V. The clamp costs about 0.5 dB of Psat at the cold
+corners, where it clips the crest, and 0.4 dB of small-signal gain at slow_hot, because its
+capacitances tie the mid node to the collector. The input secondary went from 0.78 to
+0.74 nH, which gave back 0.15 dB there (10.71 dB in sparam at slow_hot, schematic detector).
+Retuning the collector capacitor did not move the gain.
+
+``signoff sim signoff/keepa.toml compress`` at the five corners then gave a worst Vce over the
+sweep to 10 dBm of 1.30 to 1.40 V (1.40 V at ss, -40 C, 1.575 V), Psat from 15.10 dBm
+(slow_hot) to 17.62 dBm, and PAE at P1dB of 24.6 % or more.
+
+Output power detector
+---------------------
+
+vdet comes from two emitter followers, one on each collector behind 15 fF, tied at the pin.
+Their bases rest one diode drop up on a replica diode that only the inverted pd feeds, so vdet
+rests near 50 mV with no drive and goes to 0 V in power-down. The followers hold the larger
+crest on the ADC's 2 pF, and a 20 kohm bleed lets vdet fall with the drive. The detector draws
+about 50 uA awake (10.85 mA quiescent at tt against 10.80 mA before). Over the compress sweep
+vdet rises at every step from -26 dBm of output up to the 6 dBm step and beyond (det_range
+41 to 45 dB), but the bottom 15 dB add under 1 mV, so the least slope that compress prints
+(det_slope_mv_db) is set there.
+
+Load mismatch
+-------------
+
+The mismatch bench releases one macro with 6 dBm present and a second with 10 dBm, each into a
+3:1 load, and steps the second by 1 dB down and up. A macro taken back into power-down with
+the drive present stopped ngspice at -40 C where the core devices fell to zero current, so
+each release has its own macro. A 50 ohm line as the phase shifter stopped it at the devices'
+turn-on, so the load is a series R, L and C that gives the reflection at 10 GHz.
+
+The clamp does not hold 3:1. At tt, -40 C, 1.575 V the eight phases gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - vce_peak_v
+     - pout_dbm
+     - ringdown
+   * - 0
+     - 1.522 V
+     - 14.81 dBm
+     - 0.340
+   * - 45
+     - 1.656 V
+     - 14.80 dBm
+     - 0.435
+   * - 90
+     - 1.892 V
+     - 15.30 dBm
+     - 0.607
+   * - 135
+     - 2.024 V
+     - 15.85 dBm
+     - 0.178
+   * - 180
+     - 1.865 V
+     - 15.99 dBm
+     - 0.122
+   * - 225
+     - 1.521 V
+     - 15.99 dBm
+     - 0.923
+   * - 270
+     - 1.563 V
+     - 16.05 dBm
+     - 0.216
+   * - 315
+     - 1.548 V
+     - 15.50 dBm
+     - 0.122
+
+Where the load shows the collectors a high impedance, the swing runs from the lower device's
+knee to about twice the supply less that knee, so the Vce peak is about 2 vdd - 0.45 V - 0.78 V,
+1.9 V at 1.575 V, almost whatever the drive. Our attempts, each at -40 C and 1.575 V on the
+worst phases (a 50 ohm line load then, before it was replaced):
+
+1. A larger clamp. Three Nx = 10 devices a side gave 1.85 to 1.88 V, because their current
+   gain falls at high injection and the divider cannot feed them. A snubber of 0.2 pF in place
+   of 0.4 pF changed nothing. An ideal clamp, 1 mA at 1.5 V and growing e-fold every 20 mV,
+   held 1.59 V with peaks of 80 to 90 mA, three times what an Nx = 10 device may carry.
+2. Less bias. An ideal source on the bias node, from 0.85 down to 0.45 V, gave 1.50 V at 6 dBm
+   but 1.81 V at 10 dBm, because the bases then swing past one Vbe on drive alone.
+3. A shunt across the bases, opened by the sum of the clamp currents. Ideal resistors of 30
+   and 15 ohm held 1.37 and 1.09 V at 10 dBm, 100 ohm did not (1.81 V). A sg13_hv_nmos of
+   80 um behind 1 pF on each base never opened, because the sense device sits one Vbe above
+   the upper emitter and saturates against a node near vdd, so its node moved 0.6 V and the
+   gate reached 0.35 V. With the gate tied to vdd, 160 um still gave 1.88 V after release and
+   1.64 V settled at phase 135, because the 1 pF in series adds 16 ohm on each side. Its
+   capacitance cost 0.5 dB of gain at slow_hot, so it was taken out.
+
+Row vce_soa_mismatch therefore stays open (signoff/pending) with 2.02 V at tt, phase 135. Its
+fix is either about 12 dB of drive cut at those phases or a clamp that carries 90 mA peaks.
+Row clamp_ringdown stays open too. The clamp has no loop to ring, and the figure reads the slow
+settling of vdet on its 20 kohm bleed and 2 pF after the step, which at some phases is smaller
+than its drift.
+
 Open items
 ----------
 
 - The gain is within 3 dB of its peak over a narrower band than 8 to 12 GHz (stretch row
   flatness). The input match is a high-Q resonance of the base capacitance, and the one
   attempt to lower that Q broke the gain row (Flatness, above).
-- vce_soa_cold_high_supply has 0.03 V of margin and cm_mu 0.013, both on the extracted core.
+- vce_soa_mismatch and clamp_ringdown (Load mismatch, above).
+- cm_mu has 0.013 of margin on the extracted core.
+- keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with it.

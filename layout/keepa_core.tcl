@@ -343,16 +343,16 @@ pin cp metal7 [expr {$row_left + 2.0}] [expr {[lindex $cp_track 0] + 4.0}]
 pin cn metal7 [expr {$row_right - 2.0}] [expr {[lindex $cn_track 0] + 4.0}]
 pin cb metal5 $rcb_x [expr {[lindex $cb_strap 0] + 0.2}]
 pin cbyp metal2 $rcb_x [expr {$cbyp_end - 0.2}]
+pin mp metal4 [expr {[column_x 0] + $centre + 0.1}] [expr {[lindex $mp_track 0] + 0.4}]
+pin mn metal4 [expr {[column_x 1] + $centre + 0.1}] [expr {[lindex $mn_track 0] + 0.4}]
 pin vdd metal2 [expr {$rcb_right + 2.5}] [expr {$vdd_top - 0.185}]
 pin vss metal7 [expr {$row_left + 2.0}] [expr {$shield_bottom + 2.0}]
 
-# inner nodes, for the probes of the benches
+# inner node, for the probes of the benches
 proc mark {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
 }
-mark mp metal4 [expr {[column_x 0] + $centre}] [lindex $mp_track 0] [expr {[column_x 0] + $centre + 0.2}] [lindex $mp_track 1]
-mark mn metal4 [expr {[column_x 1] + $centre}] [lindex $mn_track 0] [expr {[column_x 1] + $centre + 0.2}] [lindex $mn_track 1]
 mark ve metal6 [expr {[column_x 0] + $centre}] [lindex $ve_strap 0] [expr {[column_x 0] + $centre + 0.2}] [expr {[lindex $ve_strap 0] + 0.2}]
 
 select top cell

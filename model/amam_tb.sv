@@ -9,12 +9,12 @@ module amam_tb;
   localparam real LAST_DBM = 6.0;
   localparam real STEP_DB = 0.25;
 
-  real  drive_v, out_v, available_dbm, output_dbm;
+  real  drive_v, out_v, vdet_v, available_dbm, output_dbm;
   logic pd;
   string record_path, label;
   int   record;
 
-  keepa dut (.drive_v(drive_v), .pd(pd), .out_v(out_v));
+  keepa dut (.drive_v(drive_v), .pd(pd), .out_v(out_v), .vdet_v(vdet_v));
 
   initial begin
     if (!$value$plusargs("record=%s", record_path))
@@ -25,7 +25,7 @@ module amam_tb;
     $fdisplay(record, "# KEEPA envelope model, AM-AM at 10 GHz, awake");
     if ($value$plusargs("label=%s", label))
       $fdisplay(record, "# block fits from %s", label);
-    $fdisplay(record, "# available_dbm  base_v  output_dbm  gain_db");
+    $fdisplay(record, "# available_dbm  base_v  output_dbm  gain_db  vdet_v");
 
     pd = 1'b0;
     for (int k = 0; FIRST_DBM + k * STEP_DB <= LAST_DBM + 1.0e-9; k++) begin
@@ -33,8 +33,8 @@ module amam_tb;
       drive_v = drive_for_dbm(available_dbm);
       #(1000.0);
       output_dbm = load_dbm(out_v);
-      $fdisplay(record, "%8.2f  %8.5f  %8.3f  %7.3f", available_dbm, dut.base_amplitude(drive_v),
-                output_dbm, output_dbm - available_dbm);
+      $fdisplay(record, "%8.2f  %8.5f  %8.3f  %7.3f  %8.5f", available_dbm, dut.base_amplitude(drive_v),
+                output_dbm, output_dbm - available_dbm, vdet_v);
     end
     $fclose(record);
     if (dut.beyond_table)

@@ -7,7 +7,8 @@ module keepa #(
 ) (
   input  real  drive_v,  // available drive, open-circuit differential amplitude of 100 ohm, V peak
   input  logic pd,       // power-down, high asleep
-  output real  out_v     // differential amplitude at the 100 ohm load, V peak
+  output real  out_v,    // differential amplitude at the 100 ohm load, V peak
+  output real  vdet_v    // detector pin into 10 kohm and 2 pF, V
 );
 
   localparam int ROWS_MAX = 64;
@@ -20,7 +21,11 @@ module keepa #(
   real input_base_v  [0:ROWS_MAX-1]; // base amplitude that the drive gives, V peak
   real amam_base_v   [0:ROWS_MAX-1]; // AM-AM table: base amplitude, V peak
   real amam_out_v    [0:ROWS_MAX-1]; // output amplitude at that base amplitude
+  real amam_vdet_v   [0:ROWS_MAX-1]; // vdet at that base amplitude
+  real clamp_out_v;                  // settled output amplitude at the top of the AM-AM sweep
+  real clamp_vdet_v;                 // settled vdet there
   int  inputs, rows;
+  bit  clamp_read;
 
   bit  beyond_table;  // set once the drive or the bases have passed a table's last row
   real release_ps;    // when pd last fell
@@ -38,6 +43,7 @@ module keepa #(
     inputs = 0;
     rows = 0;
     tau_ns = 0.0;
+    clamp_read = 0;
     forever begin
       count = $fscanf(file, "%s", key);
       if (count != 1)
@@ -50,16 +56,22 @@ module keepa #(
       end else if (key == "wake")
         count = $fscanf(file, "%g %g %g", delay_ns, excess, tau_ns) - 3;
       else if (key == "amam" && rows < ROWS_MAX) begin
-        count = $fscanf(file, "%g %g", amam_base_v[rows], amam_out_v[rows]) - 2;
+        count = $fscanf(file, "%g %g %g", amam_base_v[rows], amam_out_v[rows], amam_vdet_v[rows]) - 3;
         rows++;
+      end else if (key == "clamp" && !clamp_read) begin
+        count = $fscanf(file, "%g %g", clamp_out_v, clamp_vdet_v) - 2;
+        clamp_read = 1;
       end else
         $fatal(1, "keepa: %s holds an unknown or surplus line %s", path, key);
       if (count != 0)
         $fatal(1, "keepa: %s has a short %s line", path, key);
     end
     $fclose(file);
-    if (inputs < 2 || rows < 2 || tau_ns <= 0.0)
-      $fatal(1, "keepa: %s lacks the input, wake or AM-AM lines", path);
+    if (inputs < 2 || rows < 2 || tau_ns <= 0.0 || !clamp_read)
+      $fatal(1, "keepa: %s lacks the input, wake, AM-AM or clamp lines", path);
+    if (!(clamp_out_v > 0.0 && clamp_vdet_v > 0.0))
+      $fatal(1, "keepa: the clamp line of %s holds %g V and %g V, and both must be positive", path,
+             clamp_out_v, clamp_vdet_v);
     for (int k = 1; k < inputs; k++)
       if (input_drive_v[k] <= input_drive_v[k-1] || input_base_v[k] <= input_base_v[k-1])
         $fatal(1, "keepa: input row %0d does not rise above the row before", k);
@@ -84,14 +96,42 @@ module keepa #(
   endfunction
 
   // CORE AND OUTPUT NETWORK
-  function automatic real output_amplitude(real base);
-    if (base <= amam_base_v[0])
-      return amam_out_v[0] * base / amam_base_v[0];
-    for (int k = 1; k < rows; k++)
+  // First AM-AM row at or above the base amplitude, or rows past the table's end.
+  function automatic int amam_row(real base);
+    for (int k = 0; k < rows; k++)
       if (base <= amam_base_v[k])
-        return amam_out_v[k-1] + (amam_out_v[k] - amam_out_v[k-1]) * (base - amam_base_v[k-1]) / (amam_base_v[k] - amam_base_v[k-1]);
+        return k;
     beyond_table = 1;
-    return amam_out_v[rows-1];
+    return rows;
+  endfunction
+
+  function automatic real between_rows(int k, real base, real below, real above);
+    return below + (above - below) * (base - amam_base_v[k-1]) / (amam_base_v[k] - amam_base_v[k-1]);
+  endfunction
+
+  function automatic real output_amplitude(real base);
+    int k = amam_row(base);
+    if (k == 0)
+      return amam_out_v[0] * base / amam_base_v[0];
+    if (k == rows)
+      return amam_out_v[rows-1];
+    return between_rows(k, base, amam_out_v[k-1], amam_out_v[k]);
+  endfunction
+
+  // DETECTOR
+  // The first row is at small signal, where vdet sits at its rest level, so vdet holds that
+  // value below it.
+  function automatic real detector_voltage(real base);
+    int k = amam_row(base);
+    if (k == 0)
+      return amam_vdet_v[0];
+    if (k == rows)
+      return amam_vdet_v[rows-1];
+    return between_rows(k, base, amam_vdet_v[k-1], amam_vdet_v[k]);
+  endfunction
+
+  function automatic real min_of(real a, real b);
+    return a < b ? a : b;
   endfunction
 
   // BIAS
@@ -115,8 +155,17 @@ module keepa #(
   endfunction
 
   // ENVELOPE
-  initial out_v = 0.0;
-  always #(STEP_PS)
-    out_v = bias_share($realtime) * output_amplitude(base_amplitude(drive_v));
+  // The collector clamp sets a ceiling on the settled output and on vdet. vdet follows the
+  // drive as soon as pd falls, without the bias share.
+  real base_v;
+  initial begin
+    out_v = 0.0;
+    vdet_v = 0.0;
+  end
+  always #(STEP_PS) begin
+    base_v = base_amplitude(drive_v);
+    out_v = bias_share($realtime) * min_of(output_amplitude(base_v), clamp_out_v);
+    vdet_v = pd === 1'b0 ? min_of(detector_voltage(base_v), clamp_vdet_v) : 0.0;
+  end
 
 endmodule

@@ -9,10 +9,10 @@ module keepa_tb;
   localparam real RECORD_PS = 400000.0;  // end of the wake-up record
   localparam real SETTLE_PS = 20000.0;   // hold at 6 dBm before reading
 
-  real  drive_v, out_v;
+  real  drive_v, out_v, vdet_v;
   logic pd;
 
-  keepa dut (.drive_v(drive_v), .pd(pd), .out_v(out_v));
+  keepa dut (.drive_v(drive_v), .pd(pd), .out_v(out_v), .vdet_v(vdet_v));
 
   // WAKE-UP
   // The output is sampled every 10 ps and the last sample outside 1 dB of the record's final
@@ -52,6 +52,7 @@ module keepa_tb;
     $display("model_wake_ns = %.6g", wake_ns);
     $display("psat_model_dbm = %.6g", psat_dbm);
     $display("base_sat_model_v = %.6g", dut.base_amplitude(drive_v));
+    $display("vdet_sat_model_v = %.6g", vdet_v);
     $finish;
   end
 

@@ -9,13 +9,13 @@ module pulses_tb;
   localparam real WAKE_LIMIT_NS = 50.0;
   localparam real SAMPLE_PS = 100.0;
 
-  real  drive_v, out_v;
+  real  drive_v, out_v, vdet_v;
   logic pd;
   string record_path, label;
   int   record, late, pulse, seed;
   real  width_ns, gap_ns, start_ps, final_v, wake_ns, level_db, leak_v;
 
-  keepa #(.STEP_PS(SAMPLE_PS)) dut (.drive_v(drive_v), .pd(pd), .out_v(out_v));
+  keepa #(.STEP_PS(SAMPLE_PS)) dut (.drive_v(drive_v), .pd(pd), .out_v(out_v), .vdet_v(vdet_v));
 
   // PULSE PLAN
   // Widths and gaps are drawn from fixed lists by a seeded generator, so that short gaps follow

@@ -2,6 +2,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set usage {usage: tclsh characteristics.tcl RUN OUT -label TEXT}
 set corners {tt slow_cold slow_hot fast_hot fast_cold}
+set mismatch_corners {tt slow_cold fast_cold}
 
 # The step notes of measure.tcl are not wanted here.
 proc note {text} {}
@@ -126,9 +127,9 @@ proc log_figure {path name} {
     return $value
 }
 
-# Temperature or supply of a deck, which may repeat a setting but not change it.
+# Temperature, supply or load phase of a deck, which may repeat a setting but not change it.
 proc deck_setting {path name} {
-    set patterns [dict create temp {^\.temp\s+(\S+)} vdd {^\.param\s+vdd\s*=\s*(\S+)}]
+    set patterns [dict create temp {^\.temp\s+(\S+)} vdd {^\.param\s+vdd\s*=\s*(\S+)} phase {^\.param\s+phase\s*=\s*(\S+)}]
     set found [regexp -all -line -inline [dict get $patterns $name] [read_text $path]]
     set settings [lsort -unique [lmap {whole value} $found {set value}]]
     if {[llength $settings] == 0} {
@@ -180,7 +181,8 @@ proc source_of {run bench {corners {}}} {
 
 # FIGURES
 
-# Second and third harmonic of vout in dBc over the periods that give Psat.
+# Second and third harmonic of vout in dBc over the periods that give Psat, and the
+# available input of the first and last steps in dBm.
 proc saturation_harmonics {path} {
     set f0 10e9
     set table [read_table $path]
@@ -189,9 +191,10 @@ proc saturation_harmonics {path} {
     set times [time_column $table]
     set vout [column $table vout]
     set omega [expr {2.0 * $::pi * $f0}]
-    lmap order {2 3} {
+    set harmonics [lmap order {2 3} {
         harmonic_dbc $times $vout $omega $order [dict get $step t1] [dict get $step t2]
-    }
+    }]
+    list {*}$harmonics [dbm [dict get [lindex $steps 0] pin]] [dbm [dict get [lindex $steps end] pin]]
 }
 
 proc powerdown_folder {run corner} {
@@ -203,10 +206,13 @@ proc powerdown_folder {run corner} {
     lindex $folders 0
 }
 
-proc spread {values format} {
+proc spread {values format {corners {}}} {
+    if {$corners eq ""} {
+        set corners $::corners
+    }
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
-    set typical [lindex $values [lsearch -exact $::corners tt]]
+    set typical [lindex $values [lsearch -exact $corners tt]]
     list [format $format $low] [format $format $typical] [format $format $high]
 }
 
@@ -226,13 +232,28 @@ proc characteristics {run} {
     set pdc {}
     set h2 {}
     set h3 {}
+    set vce {}
+    set vdet_sat {}
+    set det_range {}
+    set det_slope {}
+    set sweep ""
     foreach corner $::corners {
         set folder [bench_folder $run compress $corner]
-        lappend p1db [log_figure [file join $folder post.log] p1db_out_dbm]
-        lappend pdc [log_figure [file join $folder post.log] pdc_sat_mw]
-        lassign [saturation_harmonics [file join $folder compress.dat]] second third
+        set log [file join $folder post.log]
+        lappend p1db [log_figure $log p1db_out_dbm]
+        lappend pdc [log_figure $log pdc_sat_mw]
+        lappend vce [log_figure $log vce_peak_v]
+        lappend vdet_sat [log_figure $log vdet_sat_v]
+        lappend det_range [log_figure $log det_range_db]
+        lappend det_slope [log_figure $log det_slope_mv_db]
+        lassign [saturation_harmonics [file join $folder compress.dat]] second third first_pin last_pin
         lappend h2 $second
         lappend h3 $third
+        set corner_sweep [format "%.0f to %.0f dBm available input" $first_pin $last_pin]
+        if {$sweep ne "" && $corner_sweep ne $sweep} {
+            fail "compress at $corner sweeps $corner_sweep, unlike the $sweep of the other corners"
+        }
+        set sweep $corner_sweep
     }
     lappend rows [list "Saturated output power" "6 dBm available input" {*}[spread [corner_figures $values psat] %.1f] dBm \
         $compress_source]
@@ -243,6 +264,14 @@ proc characteristics {run} {
     lappend rows [list "Second harmonic" "6 dBm available input" {*}[spread $h2 %.1f] dBc $compress_source]
     lappend rows [list "Third harmonic" "6 dBm available input" {*}[spread $h3 %.1f] dBc $compress_source]
     lappend rows [list "DC power at Psat" "6 dBm available input" {*}[spread $pdc %.0f] mW $compress_source]
+    lappend rows [list "Cascode Vce peak" "$sweep, worst step" {*}[spread $vce %.3f] V $compress_source]
+
+    # DETECTOR
+    lappend rows [list "Detector output at Psat" "6 dBm available input" {*}[spread $vdet_sat %.3f] V $compress_source]
+    lappend rows [list "Detector range" "output power over which vdet rises" {*}[spread $det_range %.1f] dB \
+        $compress_source]
+    lappend rows [list "Detector slope" "least over the detector range" {*}[spread $det_slope %.3f] mV/dB \
+        $compress_source]
 
     # SUPPLY AND POWER-DOWN
     set iq {}
@@ -300,6 +329,69 @@ proc characteristics {run} {
     return $rows
 }
 
+# Rows of the mismatch bench at its corners and the load phases run, or nothing for a run
+# without the bench. Each figure is the worst over the phases, and every corner must hold the
+# same phases at one temperature and supply.
+proc mismatch_rows {run} {
+    set bench [file join $run spec mismatch]
+    if {![file isdirectory $bench]} {
+        return {}
+    }
+    set condition ""
+    set phases ""
+    set tails {}
+    set vce {}
+    set pout {}
+    set ringdown {}
+    foreach corner $::mismatch_corners {
+        set folders [lsort [glob -nocomplain -types d -directory $bench ${corner}_*]]
+        if {[llength $folders] == 0} {
+            fail "$bench holds no folder ${corner}_*"
+        }
+        set corner_phases {}
+        set figures {vce_peak_v {} pout_dbm {} ringdown {}}
+        foreach folder $folders {
+            set deck [file join $folder run.sp]
+            set setting [format "%g C, %g V" [deck_setting $deck temp] [deck_setting $deck vdd]]
+            if {$condition ne "" && $setting ne $condition} {
+                fail "$folder runs at $setting, unlike the $condition of the other mismatch folders"
+            }
+            set condition $setting
+            set phase [format %g [deck_setting $deck phase]]
+            if {$phase in $corner_phases} {
+                fail "$bench holds phase $phase at $corner twice"
+            }
+            lappend corner_phases $phase
+            foreach name [dict keys $figures] {
+                dict lappend figures $name [log_figure [file join $folder post.log] $name]
+            }
+            lappend tails [file tail $folder]
+        }
+        set corner_phases [lsort -real $corner_phases]
+        if {$phases ne "" && $corner_phases ne $phases} {
+            fail "mismatch runs phases [join $corner_phases {, }] at $corner, unlike [join $phases {, }] at the other corners"
+        }
+        set phases $corner_phases
+        lappend vce [tcl::mathfunc::max {*}[dict get $figures vce_peak_v]]
+        lappend pout [tcl::mathfunc::min {*}[dict get $figures pout_dbm]]
+        lappend ringdown [tcl::mathfunc::max {*}[dict get $figures ringdown]]
+    }
+
+    if {[llength $phases] == 1} {
+        set condition "$condition, 3:1 load at $phases deg"
+    } else {
+        set condition "$condition, 3:1 load, worst phase"
+    }
+    set source [source_of $run mismatch $tails]
+    set corners $::mismatch_corners
+    set rows [list \
+        [list "Cascode Vce peak, mismatched load" $condition {*}[spread $vce %.3f $corners] V $source] \
+        [list "Output power, mismatched load" "6 dBm available input, $condition" {*}[spread $pout %.1f $corners] dBm \
+            $source] \
+        [list "Detector ringdown, mismatched load" $condition {*}[spread $ringdown %.3f $corners] "" $source]]
+    dict create rows $rows phases $phases
+}
+
 # Psat and wake-up of the model and the transistors at each corner, from the model bench's
 # own figures and the wake-up row.
 proc model_agreement {run} {
@@ -350,6 +442,19 @@ proc simple_table {header rows} {
 
 proc write_characteristics {run out label} {
     set rows [characteristics $run]
+    set mismatch [mismatch_rows $run]
+    if {[dict size $mismatch] == 0} {
+        set mismatch_note "The run holds no mismatch bench, so the table has no rows into the 3:1 load."
+    } else {
+        set phases [dict get $mismatch phases]
+        set mismatch_note [join [list \
+            "The mismatched load rows are from the mismatch bench at [join [lrange $::mismatch_corners 0 end-1] {, }]\
+                and [lindex $::mismatch_corners end], and typ is tt." \
+            "The load phases run were [join $phases {, }] deg, and the worst phase at each corner gives the highest\
+                Vce peak and ringdown and the lowest output power." \
+            "The ringdown is the rms ringing of vdet at the end of the record against that just after the last drive step."] \n]
+        lappend rows {*}[dict get $mismatch rows]
+    }
     set text [list \
         ".. Generated by scripts/characteristics.tcl from $label." \
         "" \
@@ -361,6 +466,8 @@ proc write_characteristics {run out label} {
         "The source names the testbench and whether keepa_core and keepa_bias ran in it as extracted layouts or as schematics." \
         "" \
         [simple_table {Characteristic Condition Min Typ Max Unit Source} $rows] \
+        "" \
+        $mismatch_note \
         "" \
         "Model agreement" \
         "---------------" \

@@ -3,7 +3,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set usage {usage: tclsh curves.tcl SUBCOMMAND FILE OUT ?-option value ...?
   compress  FILE OUT ?-f0 10e9? ?-rs 100? ?-rl 100?
   sparam    FILE OUT
-  wakeup    FILE OUT ?-f0 10e9? ?-t0 10e-9?}
+  wakeup    FILE OUT ?-f0 10e9? ?-t0 10e-9?
+  detector  FILE OUT ?-f0 10e9? ?-rs 100? ?-rl 100?
+  detector-spread REFERENCE OTHER ... OUT}
 
 # The step notes of measure.tcl repeat what the tables hold.
 proc note {text} {}
@@ -49,6 +51,125 @@ proc curve_compress {path out arguments} {
     write_curve $out $path {step pin_dbm pout_dbm gain_db pae_pct pdc_mw h2_dbc h3_dbc} $rows
 }
 
+# DETECTOR
+
+proc curve_detector {path out arguments} {
+    set options [parse_options detector $arguments {f0 10e9 rs 100 rl 100}]
+    set f0 [number_option $options f0]
+    set rs [number_option $options rs]
+    set rl [number_option $options rl]
+    set table [read_table $path]
+
+    set rows {}
+    foreach step [compress_steps $table $f0 $rs $rl 1] {
+        dict with step {
+            lappend rows [list $number [dbm $pin] [dbm $pout] $vdet]
+        }
+    }
+    write_curve $out $path {step pin_dbm pout_dbm vdet_v} $rows
+}
+
+# A table written by write_curve, in the form that read_table returns.
+proc read_curve_table {path} {
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {![regexp {^#\s+(\S.*)$} [lindex $lines 0] -> header]} {
+        fail "$path does not begin with a line of column names"
+    }
+    set names [regexp -all -inline {\S+} $header]
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set rows 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            fail "$path: line $number has [llength $fields] fields where the header names $width"
+        }
+        for {set column 0} {$column < $width} {incr column} {
+            set field [lindex $fields $column]
+            if {![finite $field]} {
+                fail "$path: line $number holds '$field', which is not a number"
+            }
+            lset columns $column [list {*}[lindex $columns $column] [expr {double($field)}]]
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        fail "$path holds no rows"
+    }
+    dict create path $path names $names columns $columns rows $rows
+}
+
+# Pout along vdet over the steps where both rise, as measure.tcl takes the detector range.
+proc detector_run {path} {
+    set table [read_curve_table $path]
+    set pouts [column $table pout_dbm]
+    set levels [column $table vdet_v]
+    set steps [lmap pout $pouts level $levels {
+        dict create pout [expr {pow(10.0, ($pout - 30.0) / 10.0)}] vdet $level
+    }]
+    lassign [detector_range $table $steps] first last
+    list [lrange $pouts $first $last] [lrange $levels $first $last]
+}
+
+# Pout in dBm at a vdet level inside a rising run, linear in vdet between steps.
+proc pout_at_level {run level} {
+    lassign $run pouts levels
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        set va [lindex $levels [expr {$k - 1}]]
+        set vb [lindex $levels $k]
+        if {$level <= $vb} {
+            set pa [lindex $pouts [expr {$k - 1}]]
+            set pb [lindex $pouts $k]
+            return [expr {$pa + ($pb - $pa) * ($level - $va) / ($vb - $va)}]
+        }
+    }
+    lindex $pouts end
+}
+
+# At each step of the reference inside the rising run of every table, the pout that each
+# other table needs for the same vdet, less that of the reference.
+proc curve_detector_spread {paths out} {
+    if {[llength $paths] < 2} {
+        usage_error "detector-spread needs a reference table and at least one other ahead of OUT"
+    }
+    set runs [lmap path $paths {detector_run $path}]
+    lassign [lindex $runs 0] reference_pouts reference_levels
+    set others [lrange $runs 1 end]
+
+    set rows {}
+    foreach pout $reference_pouts level $reference_levels {
+        set row [list $level $pout]
+        foreach run $others {
+            set levels [lindex $run 1]
+            if {$level < [lindex $levels 0] || $level > [lindex $levels end]} {
+                break
+            }
+            lappend row [expr {[pout_at_level $run $level] - $pout}]
+        }
+        if {[llength $row] == [llength $runs] + 1} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] == 0} {
+        fail "no vdet level of [lindex $paths 0] lies in the rising range of every table"
+    }
+    set names {vdet_v pout_dbm}
+    for {set k 2} {$k <= [llength $paths]} {incr k} {
+        lappend names offset_${k}_db
+    }
+    write_curve $out [join $paths {, }] $names $rows
+}
+
 # SPARAM
 
 proc curve_sparam {path out arguments} {
@@ -92,19 +213,27 @@ proc curve_wakeup {path out arguments} {
 # COMMAND LINE
 
 proc curves_main {arguments} {
-    set commands {compress sparam wakeup}
+    set commands {compress sparam wakeup detector detector-spread}
     if {[llength $arguments] < 3} {
         puts stderr $::usage
         return 2
     }
-    set arguments [lassign $arguments command path out]
+    set command [lindex $arguments 0]
     if {$command ni $commands} {
         puts stderr "curves: unknown subcommand $command"
         puts stderr $::usage
         return 2
     }
+    if {$command eq "detector-spread"} {
+        set paths [lrange $arguments 1 end-1]
+        set out [lindex $arguments end]
+        set work {curve_detector_spread $paths $out}
+    } else {
+        set arguments [lassign $arguments command path out]
+        set work {curve_$command $path $out $arguments}
+    }
     file delete $out
-    set status [exit_status "curves $command" $::usage {curve_$command $path $out $arguments}]
+    set status [exit_status "curves $command" $::usage $work]
     if {$status} {
         file delete $out.part
     }

@@ -5,6 +5,7 @@ set usage {usage: tclsh measure.tcl SUBCOMMAND FILE ?-option value ...?
   wakeup    FILE ?-f0 10e9? ?-t0 10e-9? ?-tol 1?
   loopgain  FILE
   decay     FILE -t0 T ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
+  mismatch  FILE -pout T1,T2 -ring T0 ?-f0 10e9? ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
   imbalance FILE ?-f0 10e9?}
 
 set pi [expr {acos(-1.0)}]
@@ -240,6 +241,11 @@ proc frequency_column {table} {
     return $frequencies
 }
 
+# Sample by sample the larger of two columns, as for the two sides of a pair.
+proc larger_column {table first second} {
+    lmap a [column $table $first] b [column $table $second] {expr {max($a, $b)}}
+}
+
 proc complex_column {table name} {
     set result {}
     foreach re [column $table ${name}_re] im [column $table ${name}_im] {
@@ -414,6 +420,20 @@ proc window_rms {times values t1 t2 level} {
     expr {sqrt($sum / ($t2 - $t1))}
 }
 
+# Largest value inside t1..t2 and its time, exact for the piecewise-linear record.
+proc window_peak {times values t1 t2} {
+    lassign [clip $times $values $t1 $t2] ts vs
+    set peak [lindex $vs 0]
+    set peak_time [lindex $ts 0]
+    foreach t $ts v $vs {
+        if {$v > $peak} {
+            set peak $v
+            set peak_time $t
+        }
+    }
+    list $peak $peak_time
+}
+
 # Running integral of v(t) exp(-j omega t) at every sample.
 proc running_fourier {times values omega} {
     set re 0.0
@@ -440,7 +460,9 @@ proc running_fourier_at {times values running omega t} {
 # COMPRESS
 
 # Figures of every drive step, over the whole periods in the last half of its plateau.
-proc compress_steps {table f0 rs rl} {
+# With detector set, each step also carries its Vce peak, read from the end of the
+# plateau before it so that the ramp into the step counts, and its mean vdet.
+proc compress_steps {table f0 rs rl {detector 0}} {
     set path [dict get $table path]
     set times [time_column $table]
     set vout [column $table vout]
@@ -448,6 +470,10 @@ proc compress_steps {table f0 rs rl} {
     set psup [column $table psup]
     set period [expr {1.0 / $f0}]
     set omega [expr {2.0 * $::pi * $f0}]
+    if {$detector} {
+        set vce [larger_column $table vce_p vce_n]
+        set vdet [column $table vdet]
+    }
 
     # plateaus of the drive
     set largest 0.0
@@ -500,6 +526,7 @@ proc compress_steps {table f0 rs rl} {
     set steps {}
     set number 0
     set previous_level 0.0
+    set previous_end {}
     foreach plateau $plateaus {
         lassign $plateau t_begin t_end level
         incr number
@@ -521,10 +548,22 @@ proc compress_steps {table f0 rs rl} {
         }
         set gain_db [expr {[dbm $pout] - [dbm $pin]}]
         set pae [expr {($pout - $pin) / $pdc}]
-        note [format "step %d: %.3f to %.3f ns, vamp %.5g V, pin %.2f dBm, pout %.2f dBm, gain %.3f dB, pdc %.3f mW, pae %.2f %%" \
+        set text [format "step %d: %.3f to %.3f ns, vamp %.5g V, pin %.2f dBm, pout %.2f dBm, gain %.3f dB, pdc %.3f mW, pae %.2f %%" \
             $number [expr {$t1 * 1e9}] [expr {$t_end * 1e9}] $level [dbm $pin] [dbm $pout] $gain_db [expr {$pdc * 1e3}] [expr {$pae * 100}]]
-        lappend steps [dict create number $number t1 $t1 t2 $t_end level $level pin $pin pout $pout pdc $pdc \
+        set step [dict create number $number t1 $t1 t2 $t_end level $level pin $pin pout $pout pdc $pdc \
             gain_db $gain_db pae $pae]
+        if {$detector} {
+            set t_from [expr {$previous_end eq "" ? $t_begin : $previous_end}]
+            lassign [window_peak $times $vce $t_from $t_end] vce_peak vce_peak_time
+            set vdet_mean [window_mean $times $vdet $t1 $t_end]
+            append text [format ", vce peak %.4f V at %.3f ns, vdet %.5g V" $vce_peak [expr {$vce_peak_time * 1e9}] $vdet_mean]
+            dict set step vce_peak $vce_peak
+            dict set step vce_peak_time $vce_peak_time
+            dict set step vdet $vdet_mean
+        }
+        set previous_end $t_end
+        note $text
+        lappend steps $step
     }
     return $steps
 }
@@ -547,6 +586,49 @@ proc saturation_step {table steps psat_in} {
     return $sat_step
 }
 
+# First and last index of the longest run of steps over which vdet and pout both rise
+# strictly from each step to the next. Of two runs with as many steps, the one spanning
+# more dB of pout is taken.
+proc detector_range {table steps} {
+    # A flat vdet still differs by rounding from step to step, so a rise must pass the
+    # 10 digits that wrdata keeps.
+    set largest 0.0
+    foreach step $steps {
+        set largest [expr {max($largest, abs([dict get $step vdet]))}]
+    }
+    set resolution [expr {1e-9 * $largest}]
+
+    set best {}
+    set best_span {}
+    set first 0
+    set count [llength $steps]
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$k < $count} {
+            set a [lindex $steps [expr {$k - 1}]]
+            set b [lindex $steps $k]
+            if {[dict get $b vdet] - [dict get $a vdet] > $resolution && [dict get $b pout] > [dict get $a pout]} {
+                continue
+            }
+        }
+        set last [expr {$k - 1}]
+        if {$last > $first} {
+            set span [expr {[dbm [dict get [lindex $steps $last] pout]] - [dbm [dict get [lindex $steps $first] pout]]}]
+            set length [expr {$last - $first}]
+            set best_length [expr {$best eq "" ? 0 : [lindex $best 1] - [lindex $best 0]}]
+            if {$length > $best_length || ($length == $best_length && $span > $best_span)} {
+                set best [list $first $last]
+                set best_span $span
+            }
+        }
+        set first $k
+    }
+    if {$best eq ""} {
+        fail "[dict get $table path]: vdet and pout rise together between no two neighbouring steps,\
+            so the detector has no range"
+    }
+    return $best
+}
+
 proc measure_compress {path arguments} {
     set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6}]
     set f0 [number_option $options f0]
@@ -554,7 +636,7 @@ proc measure_compress {path arguments} {
     set rl [number_option $options rl]
     set psat_in [number_option $options psat 0]
     set table [read_table $path]
-    set steps [compress_steps $table $f0 $rs $rl]
+    set steps [compress_steps $table $f0 $rs $rl 1]
 
     # compression figures
     set gain_ss [dict get [lindex $steps 0] gain_db]
@@ -594,6 +676,27 @@ proc measure_compress {path arguments} {
 
     set sat_step [saturation_step $table $steps $psat_in]
 
+    # worst Vce, the first step to reach it
+    set worst [lindex $steps 0]
+    foreach step $steps {
+        if {[dict get $step vce_peak] > [dict get $worst vce_peak]} {
+            set worst $step
+        }
+    }
+
+    lassign [detector_range $table $steps] first last
+    set slope {}
+    for {set k $first} {$k < $last} {incr k} {
+        set a [lindex $steps $k]
+        set b [lindex $steps [expr {$k + 1}]]
+        set ratio [expr {1e3 * ([dict get $b vdet] - [dict get $a vdet]) / ([dbm [dict get $b pout]] - [dbm [dict get $a pout]])}]
+        if {$slope eq "" || $ratio < $slope} {
+            set slope $ratio
+        }
+    }
+    set detector_low [dbm [dict get [lindex $steps $first] pout]]
+    set detector_high [dbm [dict get [lindex $steps $last] pout]]
+
     figure pout_sat_dbm [dbm [dict get $sat_step pout]]
     figure gain_ss_db $gain_ss
     figure first_steps_delta_db $delta
@@ -601,6 +704,13 @@ proc measure_compress {path arguments} {
     figure p1db_out_dbm $p1db_pout
     figure pae_p1db_pct [expr {100.0 * $pae_p1db}]
     figure pdc_sat_mw [expr {1e3 * [dict get $sat_step pdc]}]
+    figure vce_peak_v [dict get $worst vce_peak]
+    figure vce_peak_dbm [dbm [dict get $worst pin]]
+    figure vdet_sat_v [dict get $sat_step vdet]
+    figure det_range_db [expr {$detector_high - $detector_low}]
+    figure det_slope_mv_db $slope
+    figure det_low_dbm $detector_low
+    figure det_high_dbm $detector_high
 }
 
 # SPARAM
@@ -958,15 +1068,17 @@ proc measure_loopgain {path arguments} {
 
 # DECAY
 
-proc measure_decay {path arguments} {
-    set options [parse_options decay $arguments {t0 {} early 0.5e-9,1.5e-9 late 1e-9}]
-    set t0 [number_option $options t0 0]
+proc decay_options {options} {
     lassign [range_option $options early] early_begin early_end
     set late [number_option $options late]
     if {$early_begin < 0} {
         usage_error "-early must start at or after t0"
     }
-    set table [read_table $path]
+    list $early_begin $early_end $late
+}
+
+# Early window after a kick at t0 and the late window at the end of the record.
+proc decay_windows {table t0 early_begin early_end late} {
     set times [time_column $table]
     set t_start [lindex $times 0]
     set t_stop [lindex $times end]
@@ -974,9 +1086,39 @@ proc measure_decay {path arguments} {
     set e2 [expr {$t0 + $early_end}]
     set l1 [expr {$t_stop - $late}]
     if {$e1 < $t_start || $e2 > $l1} {
-        fail "$path runs from $t_start to $t_stop s, too short for the early window $e1 to $e2 s\
+        fail "[dict get $table path] runs from $t_start to $t_stop s, too short for the early window $e1 to $e2 s\
             ahead of the last $late s"
     }
+    list $e1 $e2 $l1 $t_stop
+}
+
+# Rms deviation from the final mean in the late window against that in the early window.
+# Returns the ratio and the final mean.
+proc decay_ratio {table name windows} {
+    lassign $windows e1 e2 l1 t_stop
+    set times [time_column $table]
+    set values [column $table $name]
+    set final [window_mean $times $values $l1 $t_stop]
+    set early [window_rms $times $values $e1 $e2 $final]
+    set tail [window_rms $times $values $l1 $t_stop $final]
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    # Rounding leaves a flat node a deviation near 1e-16 of its level, and wrdata keeps 10 digits.
+    if {$early <= 1e-9 * $largest} {
+        fail "[dict get $table path]: $name does not move in the early window, so its decay cannot be judged"
+    }
+    note [format "%s: early rms %.4g, late rms %.4g, final mean %.6g" $name $early $tail $final]
+    list [expr {$tail / $early}] $final
+}
+
+proc measure_decay {path arguments} {
+    set options [parse_options decay $arguments {t0 {} early 0.5e-9,1.5e-9 late 1e-9}]
+    set t0 [number_option $options t0 0]
+    lassign [decay_options $options] early_begin early_end late
+    set table [read_table $path]
+    set windows [decay_windows $table $t0 $early_begin $early_end $late]
 
     set signals {}
     foreach name [dict get $table names] {
@@ -996,26 +1138,63 @@ proc measure_decay {path arguments} {
             fail "$path: two signals map to the figure name decay_$label"
         }
         lappend used $label
-        set values [column $table $name]
-        set final [window_mean $times $values $l1 $t_stop]
-        set early [window_rms $times $values $e1 $e2 $final]
-        set tail [window_rms $times $values $l1 $t_stop $final]
-        set largest 0.0
-        foreach value $values {
-            set largest [expr {max($largest, abs($value))}]
-        }
-        # Rounding leaves a flat node a deviation near 1e-16 of its level, and wrdata keeps 10 digits.
-        if {$early <= 1e-9 * $largest} {
-            fail "$path: $name does not move in the early window, so its decay cannot be judged"
-        }
-        set ratio [expr {$tail / $early}]
-        note [format "%s: early rms %.4g, late rms %.4g, final mean %.6g" $name $early $tail $final]
+        set ratio [lindex [decay_ratio $table $name $windows] 0]
         figure decay_$label $ratio
         if {$worst eq "" || $ratio > $worst} {
             set worst $ratio
         }
     }
     figure cm_decay $worst
+}
+
+# MISMATCH
+
+proc measure_mismatch {path arguments} {
+    set options [parse_options mismatch $arguments {pout {} ring {} f0 10e9 early 0.5e-9,1.5e-9 late 1e-9}]
+    lassign [range_option $options pout] window_begin window_end
+    set t0 [number_option $options ring 0]
+    set f0 [number_option $options f0]
+    lassign [decay_options $options] early_begin early_end late
+    set table [read_table $path]
+    set times [time_column $table]
+    set vce [larger_column $table vce_p vce_n]
+    set vout [column $table vout]
+    set iout [column $table iout]
+    set period [expr {1.0 / $f0}]
+    set omega [expr {2.0 * $::pi * $f0}]
+    set t_start [lindex $times 0]
+    set t_stop [lindex $times end]
+
+    lassign [window_peak $times $vce $t_start $t_stop] vce_peak vce_peak_time
+
+    # delivered power over whole periods at the end of the window
+    if {$window_begin < $t_start || $window_end > $t_stop} {
+        fail "$path runs from $t_start to $t_stop s, so the power window $window_begin to $window_end s lies outside the record"
+    }
+    set whole [expr {int(floor(($window_end - $window_begin) * $f0 + 1e-6))}]
+    if {$whole < 4} {
+        fail "$path: the power window $window_begin to $window_end s holds $whole whole periods, and 4 are needed"
+    }
+    set t1 [expr {$window_end - $whole * $period}]
+    set voltage [fundamental $times $vout $omega $t1 $window_end]
+    set current [fundamental $times $iout $omega $t1 $window_end]
+    set delivered [expr {0.5 * [lindex [c* $voltage [conj $current]] 0]}]
+    if {$delivered <= 0} {
+        fail "$path: the power delivered to the load at f0 is [format %.4g $delivered] W, and it must be positive\
+            (check the sign of iout, which must flow into the load)"
+    }
+    set load [c/ $voltage $current]
+    note [format "load at f0: %.4g %+.4gj ohm over %.3f to %.3f ns" \
+        [lindex $load 0] [lindex $load 1] [expr {$t1 * 1e9}] [expr {$window_end * 1e9}]]
+
+    set windows [decay_windows $table $t0 $early_begin $early_end $late]
+    lassign [decay_ratio $table vdet $windows] ringdown vdet_final
+
+    figure vce_peak_v $vce_peak
+    figure vce_peak_ns [expr {$vce_peak_time * 1e9}]
+    figure pout_dbm [dbm $delivered]
+    figure vdet_final_v $vdet_final
+    figure ringdown $ringdown
 }
 
 # IMBALANCE
@@ -1075,7 +1254,7 @@ proc figures_status {label usage body} {
 }
 
 proc main {arguments} {
-    set commands {compress sparam network wakeup loopgain decay imbalance}
+    set commands {compress sparam network wakeup loopgain decay mismatch imbalance}
     if {[llength $arguments] < 2} {
         puts stderr $::usage
         return 2

@@ -2,23 +2,24 @@ set model_usage {usage: tclsh model.tcl SUBCOMMAND ?FILE? ?-option value ...?
   bench                         fit, run and check the model at the corner that signoff sets
   input FILE ?-f0 10e9?
   amam  FILE ?-f0 10e9?
+  clamp FILE ?-f0 10e9? ?-window 2e-9?
   wake  FILE ?-t0 10e-9?}
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # The 6 dBm point of the compress bench, the open-circuit differential amplitude from 100 ohm.
 set sat_drive_v 1.7846
-set model_decks {input amam wake saturation}
+set model_decks {input amam clamp wake saturation}
 
 # STEPPED DRIVE
 
-# Amplitudes of the named columns at each step of the level column, read over the whole
-# periods in the last half of the step.
-proc step_amplitudes {path level_name names f0} {
+# Amplitudes of the named columns, then the means of the mean columns, at each step of the
+# level column, read over the whole periods in the last half of the step.
+proc step_amplitudes {path level_name names f0 {means {}}} {
     set table [read_table $path]
     set times [time_column $table]
     set levels [column $table $level_name]
-    foreach name $names {
+    foreach name [concat $names $means] {
         set values($name) [column $table $name]
     }
     set period [expr {1.0 / $f0}]
@@ -42,6 +43,9 @@ proc step_amplitudes {path level_name names f0} {
         set row [list $level]
         foreach name $names {
             lappend row [cabs [fundamental $times $values($name) $omega $t_start $t_end]]
+        }
+        foreach name $means {
+            lappend row [window_mean $times $values($name) $t_start $t_end]
         }
         lappend rows $row
     }
@@ -83,10 +87,59 @@ proc fit_input {path arguments} {
 
 # AM-AM
 
-# Base and output amplitudes at each share of the top base amplitude.
+# Base and output amplitudes and the mean vdet at each share of the top base amplitude.
 proc fit_amam {path arguments} {
     set options [parse_options amam $arguments {f0 10e9}]
-    step_amplitudes $path share {vbase vout} [number_option $options f0]
+    step_amplitudes $path share {vbase vout} [number_option $options f0] vdet
+}
+
+# CLAMP
+
+# Settled output amplitude and mean vdet at the top drive of the AM-AM sweep, read over the
+# whole periods of the last window. The window before it must agree within 1 % of the output
+# and 5 mV of vdet, or the record is too short.
+proc fit_clamp {path arguments} {
+    set options [parse_options clamp $arguments {f0 10e9 window 2e-9}]
+    set f0 [number_option $options f0]
+    set periods [expr {int(floor([number_option $options window] * $f0 + 1e-6))}]
+    if {$periods < 1} {
+        usage_error "clamp: the window holds no whole period at [dict get $options f0] Hz"
+    }
+    set table [read_table $path]
+    set times [time_column $table]
+    set output [column $table vout]
+    set detector [column $table vdet]
+    set omega [expr {2.0 * $::pi * $f0}]
+    set span [expr {$periods / $f0}]
+    set t_end [lindex $times end]
+    if {$t_end - 2.0 * $span < [lindex $times 0]} {
+        fail "$path runs for [format %.4g [expr {($t_end - [lindex $times 0]) * 1e9}]] ns, which holds\
+            no two windows of $periods periods"
+    }
+
+    set readings {}
+    foreach t_start [list [expr {$t_end - 2.0 * $span}] [expr {$t_end - $span}]] {
+        lappend readings [list \
+            [cabs [fundamental $times $output $omega $t_start [expr {$t_start + $span}]]] \
+            [window_mean $times $detector $t_start [expr {$t_start + $span}]]]
+    }
+    lassign $readings before last
+    lassign $last amplitude vdet
+    if {$amplitude <= 0} {
+        fail "$path: no output in the last $periods periods"
+    }
+    if {abs($amplitude - [lindex $before 0]) > 0.01 * $amplitude} {
+        fail "$path: the output amplitude moves from [format %.4g [lindex $before 0]] V to\
+            [format %.4g $amplitude] V over the last two windows, so the record is too short"
+    }
+    if {abs($vdet - [lindex $before 1]) > 0.005} {
+        fail "$path: vdet moves from [format %.4g [lindex $before 1]] V to [format %.4g $vdet] V\
+            over the last two windows, so the record is too short"
+    }
+    if {$vdet <= 0} {
+        fail "$path: vdet is [format %.4g $vdet] V at the top drive"
+    }
+    dict create out $amplitude vdet $vdet
 }
 
 # WAKE-UP
@@ -172,7 +225,7 @@ proc fit_wake {path arguments} {
 
 # FIT FILE
 
-proc write_fit {path input rows wake} {
+proc write_fit {path input rows clamp wake} {
     set channel [open $path w]
     foreach row $input {
         puts $channel [format "input %.8g %.8g" {*}$row]
@@ -180,9 +233,10 @@ proc write_fit {path input rows wake} {
     puts $channel [format "wake %.6g %.6g %.6g" [expr {[dict get $wake delay] * 1e9}] [dict get $wake excess] \
         [expr {[dict get $wake tau] * 1e9}]]
     foreach row $rows {
-        lassign $row share base output
-        puts $channel [format "amam %.8g %.8g" $base $output]
+        lassign $row share base output vdet
+        puts $channel [format "amam %.8g %.8g %.8g" $base $output $vdet]
     }
+    puts $channel [format "clamp %.8g %.8g" [dict get $clamp out] [dict get $clamp vdet]]
     puts $channel end
     close $channel
 }
@@ -226,7 +280,7 @@ proc run_model {root fit} {
             dict set figures $name $value
         }
     }
-    foreach name {model_wake_ns psat_model_dbm base_sat_model_v} {
+    foreach name {model_wake_ns psat_model_dbm base_sat_model_v vdet_sat_model_v} {
         if {![dict exists $figures $name] || ![finite [dict get $figures $name]]} {
             fail "the model run printed no $name (see model.log)"
         }
@@ -245,7 +299,9 @@ proc saturation_figures {path} {
     }
     set output [cabs [fundamental $times [column $table vout] $omega $t_start $t_end]]
     set base [cabs [fundamental $times [column $table vbase] $omega $t_start $t_end]]
-    dict create psat_circuit_dbm [dbm [expr {$output * $output / 200.0}]] base_sat_circuit_v $base
+    set vdet [window_mean $times [column $table vdet] $t_start $t_end]
+    dict create psat_circuit_dbm [dbm [expr {$output * $output / 200.0}]] base_sat_circuit_v $base \
+        vdet_sat_circuit_v $vdet
 }
 
 proc model_bench {} {
@@ -289,9 +345,11 @@ proc model_bench {} {
     close $channel
     run_ngspice amam.spice amam.dat
     set rows [fit_amam amam.dat {}]
+    run_ngspice clamp.spice clamp.dat
+    set clamp [fit_clamp clamp.dat {}]
     run_ngspice wake.spice wake.dat
     set wake [fit_wake wake.dat {}]
-    write_fit keepa_fit.txt $input $rows $wake
+    write_fit keepa_fit.txt $input $rows $clamp $wake
 
     # model against the transistors
     set model [run_model $root keepa_fit.txt]
@@ -304,6 +362,10 @@ proc model_bench {} {
     figure psat_error_db [expr {[dict get $model psat_model_dbm] - [dict get $circuit psat_circuit_dbm]}]
     figure base_sat_circuit_v [dict get $circuit base_sat_circuit_v]
     figure base_sat_model_v [dict get $model base_sat_model_v]
+    figure vdet_sat_circuit_v [dict get $circuit vdet_sat_circuit_v]
+    figure vdet_sat_model_v [dict get $model vdet_sat_model_v]
+    figure clamp_out_v [dict get $clamp out]
+    figure clamp_vdet_v [dict get $clamp vdet]
     figure model_wake_ns [dict get $model model_wake_ns]
     figure wake_delay_ns [expr {[dict get $wake delay] * 1e9}]
     figure wake_tau_ns [expr {[dict get $wake tau] * 1e9}]
@@ -323,7 +385,7 @@ proc table_figures {rows names} {
 }
 
 proc model_main {arguments} {
-    set commands {bench input amam wake}
+    set commands {bench input amam clamp wake}
     set arguments [lassign $arguments command]
     if {$command ni $commands || ($command ne "bench" && [llength $arguments] < 1)} {
         puts stderr $::model_usage
@@ -338,7 +400,12 @@ proc model_main {arguments} {
                 table_figures [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {drive_v base_v}
             }
             amam {
-                table_figures [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {share base_v out_v}
+                table_figures [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {share base_v out_v vdet_v}
+            }
+            clamp {
+                set fit [fit_clamp [lindex $arguments 0] [lrange $arguments 1 end]]
+                figure clamp_out_v [dict get $fit out]
+                figure clamp_vdet_v [dict get $fit vdet]
             }
             wake {
                 set fit [fit_wake [lindex $arguments 0] [lrange $arguments 1 end]]

@@ -114,6 +114,142 @@ check "curves compress: missing, garbled and short input fail" {
     expect_no_file $out
 }
 
+# DETECTOR CURVE
+
+# Drive steps as in harmonic_record with a known vdet in each. vdet holds the level of the step
+# before for the first 1.2 ns of a step, which the last half leaves out, and carries a 1 mV
+# ripple at 20 GHz, which whole periods average out.
+proc detector_record {path pins_dbm gains_db levels} {
+    set omega [expr {2 * $::pi * 10e9}]
+    set count [llength $pins_dbm]
+    set t_stop [expr {3e-9 * ($count - 1) + 5e-9}]
+    set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
+    set rows {}
+    set t 0.0
+    set k 0
+    while {$t <= $t_stop} {
+        set index [expr {min(int($t / 3e-9), $count - 1)}]
+        set pin [lindex $pins_dbm $index]
+        set vamp [expr {sqrt(800.0 * 1e-3 * pow(10, $pin / 10.0))}]
+        set amplitude [expr {sqrt(200.0 * 1e-3 * pow(10, ($pin + [lindex $gains_db $index]) / 10.0))}]
+        set phase [expr {$omega * $t + 0.7}]
+        if {$t - 3e-9 * $index < 1.2e-9} {
+            set level [expr {$index > 0 ? [lindex $levels [expr {$index - 1}]] : 0.0}]
+        } else {
+            set level [lindex $levels $index]
+        }
+        lappend rows [list $t [expr {$amplitude * cos($phase)}] $vamp 0.05 \
+            [expr {1.2 + 0.5 * $amplitude * cos($phase)}] [expr {1.2 - 0.5 * $amplitude * cos($phase)}] \
+            [expr {$level + 1e-3 * cos(2 * $phase)}]]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
+    }
+    write_table $path {time vout vamp psup vce_p vce_n vdet} $rows
+}
+
+set detector_compress [detector_record [scratch_file detector_compress.txt] \
+    {-30 -20 0 6} {20 20 16 12} {0.05 0.21 0.43 0.40}]
+
+check "curves detector: vdet and pout of each step in order" {
+    set out [scratch_file detector_curve.dat]
+    set result [curves detector $::detector_compress $out]
+    if {[dict get $result code] != 0} {
+        error "curves failed: [dict get $result stderr]"
+    }
+    set rows [read_curve $out]
+    if {[llength $rows] != 4} {
+        error "expected 4 steps, got [llength $rows]"
+    }
+    foreach row $rows step {1 2 3 4} pin {-30 -20 0 6} gain {20 20 16 12} level {0.05 0.21 0.43 0.40} {
+        expect_value $row step $step 0
+        expect_value $row pin_dbm $pin 0.001
+        expect_value $row pout_dbm [expr {$pin + $gain}] 0.01
+        expect_value $row vdet_v $level 2e-5
+    }
+}
+
+check "curves detector: a record without vdet or a garbled one fails" {
+    set out [scratch_file detector_bad.dat]
+    set path [rename_column $::detector_compress [scratch_file detector_novdet.txt] vdet vdet2]
+    expect_failure [curves detector $path $out] "no column vdet"
+    expect_no_file $out
+    set path [damage_table $::detector_compress [scratch_file detector_text.txt] 300 "2.0e-10 0.1 0.5 0.05 1.2 1.2 x"]
+    expect_failure [curves detector $path $out] "line 300"
+    expect_no_file $out
+    expect_failure [curves detector [scratch_file absent.txt] $out] "does not exist"
+    expect_no_file $out
+}
+
+# DETECTOR SPREAD
+
+proc detector_table {path pouts levels} {
+    set text "# step  pin_dbm  pout_dbm  vdet_v\n# from a test\n"
+    set step 0
+    foreach pout $pouts level $levels {
+        incr step
+        append text "$step  [expr {$pout - 15}]  $pout  $level\n"
+    }
+    write_text $path $text
+    return $path
+}
+
+# The reference rises up to 15 dBm and then falls. early needs 2 dB more than the reference
+# for the same vdet everywhere. late needs less, and rises from 0.12 V only, which leaves
+# the reference's 0.10 V level out.
+set spread_reference [detector_table [scratch_file spread_reference.dat] {-20 -10 0 10 15 16} {0.10 0.20 0.30 0.40 0.45 0.44}]
+set spread_early [detector_table [scratch_file spread_early.dat] {-18 -8 2 12 17} {0.10 0.20 0.30 0.40 0.45}]
+set spread_late [detector_table [scratch_file spread_late.dat] {-25 -15 -5 5 11 12} {0.12 0.22 0.32 0.42 0.47 0.46}]
+
+check "curves detector-spread: offsets at the reference levels where every curve rises" {
+    set out [scratch_file spread.dat]
+    set result [curves detector-spread $::spread_reference $::spread_early $::spread_late $out]
+    if {[dict get $result code] != 0} {
+        error "curves failed: [dict get $result stderr]"
+    }
+    set rows [read_curve $out]
+    if {[llength $rows] != 4} {
+        error "expected the 4 levels from 0.20 to 0.45 V, got [llength $rows]"
+    }
+    # At 0.45 V late lies 0.6 of the way from 5 to 11 dBm.
+    foreach row $rows level {0.20 0.30 0.40 0.45} pout {-10 0 10 15} late {-7 -7 -7 -6.4} {
+        expect_value $row vdet_v $level 1e-9
+        expect_value $row pout_dbm $pout 1e-9
+        expect_value $row offset_2_db 2.0 1e-6
+        expect_value $row offset_3_db $late 1e-6
+    }
+
+    set result [curves detector-spread $::spread_reference $::spread_late $::spread_early $out]
+    if {[dict get $result code] != 0} {
+        error "curves failed with the tables swapped: [dict get $result stderr]"
+    }
+    set rows [read_curve $out]
+    expect_value [lindex $rows 3] offset_2_db -6.4 1e-6
+    expect_value [lindex $rows 3] offset_3_db 2.0 1e-6
+}
+
+check "curves detector-spread: missing, garbled, disjoint and single tables fail" {
+    set out [scratch_file spread_bad.dat]
+    set path [scratch_file spread_novdet.dat]
+    write_text $path [string map {vdet_v vdet} [read_file $::spread_early]]
+    expect_failure [curves detector-spread $::spread_reference $path $out] "no column vdet_v"
+    expect_no_file $out
+    set path [damage_table $::spread_early [scratch_file spread_text.dat] 4 "2  -23  -8  O.20"]
+    expect_failure [curves detector-spread $::spread_reference $path $out] "line 4"
+    expect_no_file $out
+    expect_failure [curves detector-spread $::spread_reference [scratch_file absent.dat] $out] "does not exist"
+    expect_no_file $out
+    set path [detector_table [scratch_file spread_high.dat] {-20 -10 0} {0.50 0.60 0.70}]
+    expect_failure [curves detector-spread $::spread_reference $path $out] "no vdet level"
+    expect_no_file $out
+    set path [detector_table [scratch_file spread_falling.dat] {-20 -10 0} {0.30 0.20 0.10}]
+    expect_failure [curves detector-spread $::spread_reference $path $out] "rise together"
+    expect_no_file $out
+    set result [curves detector-spread $::spread_reference $out]
+    if {[dict get $result code] != 2} {
+        error "a single table exited [dict get $result code]"
+    }
+    expect_no_file $out
+}
+
 # SPARAM CURVE
 
 # Four-port record of a unilateral differential pair: Sdd12 = 0, Scc11 = Scc22 = 0.1 and no
@@ -275,6 +411,10 @@ proc fake_run {folder record} {
         model_psat {0.16 -0.04 -0.29 0.08 0.24}
         model_wakeup {19.3 25.0 25.2 15.7 14.4}
         psat_model {17.16 16.46 15.21 17.88 18.14}
+        vce_peak_v {1.40 1.45 1.38 1.52 1.56}
+        vdet_sat_v {0.422 0.451 0.398 0.430 0.452}
+        det_range_db {43.4 40.1 38.0 45.2 41.6}
+        det_slope_mv_db {0.017 0.031 0.012 0.044 0.039}
     }
     set values "row,where,value,unit,netlist\n"
     foreach row {gain psat pae_p1db wakeup mu model_psat model_wakeup} {
@@ -294,8 +434,12 @@ proc fake_run {folder record} {
         set compress [file join $folder spec compress $corner]
         file mkdir $compress
         file copy -force $record [file join $compress compress.dat]
-        write_text [file join $compress post.log] [format "# step 1: notes\np1db_out_dbm = %s\npdc_sat_mw = %s\n" \
+        set log [format "# step 1: notes\np1db_out_dbm = %s\npdc_sat_mw = %s\n" \
             [lindex [dict get $figures p1db] $index] [lindex [dict get $figures pdc] $index]]
+        foreach name {vce_peak_v vdet_sat_v det_range_db det_slope_mv_db} {
+            append log "$name = [lindex [dict get $figures $name] $index]\n"
+        }
+        write_text [file join $compress post.log] $log
         write_text [file join $folder spec idle $corner run.log] \
             "iq_awake = 1.0e-02 from= 1e-7\niq_ma = [lindex [dict get $figures iq] $index]\n"
         write_text [file join $folder spec idle ${corner}_temp_105_vdd_1.575 run.log] \
@@ -314,6 +458,22 @@ proc fake_run {folder record} {
     }
     for {set sample 1} {$sample <= 4} {incr sample} {
         write_text [file join $folder spec imbalance tt_sample_$sample cells.spice] $cells
+    }
+
+    # mismatch at two load phases, the worst of each figure at one phase or the other
+    set mismatch {
+        tt {0 {1.50 15.6 0.05} 180 {1.55 16.2 0.02}}
+        slow_cold {0 {1.58 14.1 0.03} 180 {1.49 14.8 0.09}}
+        fast_cold {0 {1.46 16.9 0.01} 180 {1.53 16.5 0.04}}
+    }
+    dict for {corner phases} $mismatch {
+        foreach {phase figures} $phases {
+            set place [file join $folder spec mismatch ${corner}_phase_$phase.0_temp_-40.0_vdd_1.575]
+            write_text [file join $place run.sp] ".temp -40.0\n.param vdd=1.575\n.param phase=$phase.0\n.include cells.spice\n"
+            write_text [file join $place post.log] [format "# load at f0\nvce_peak_v = %s\nvce_peak_ns = 10.9\npout_dbm = %s\nvdet_final_v = 0.51\nringdown = %s\n" \
+                {*}$figures]
+            write_text [file join $place cells.spice] $cells
+        }
     }
     return $folder
 }
@@ -353,6 +513,17 @@ check "characteristics: table of a synthetic run" {
     expect_row $out "Second harmonic" [list "Second harmonic" "6 dBm available input" -40.0 -40.0 -40.0 dBc "compress, $source"]
     expect_row $out "Third harmonic" [list "Third harmonic" "6 dBm available input" -20.0 -20.0 -20.0 dBc "compress, $source"]
     expect_row $out "DC power at Psat" [list "DC power at Psat" "6 dBm available input" 120 150 170 mW "compress, $source"]
+    expect_row $out "Cascode Vce peak" [list "Cascode Vce peak" "-30 to 6 dBm available input, worst step" 1.380 1.400 1.560 V "compress, $source"]
+    expect_row $out "Detector output at Psat" [list "Detector output at Psat" "6 dBm available input" 0.398 0.422 0.452 V "compress, $source"]
+    expect_row $out "Detector range" [list "Detector range" "output power over which vdet rises" 38.0 43.4 45.2 dB "compress, $source"]
+    expect_row $out "Detector slope" [list "Detector slope" "least over the detector range" 0.012 0.017 0.044 mV/dB "compress, $source"]
+    set load "-40 C, 1.575 V, 3:1 load, worst phase"
+    expect_row $out "Cascode Vce peak, mismatched load" [list "Cascode Vce peak, mismatched load" $load 1.530 1.550 1.580 V "mismatch, $source"]
+    expect_row $out "Output power, mismatched load" [list "Output power, mismatched load" "6 dBm available input, $load" 14.1 15.6 16.5 dBm "mismatch, $source"]
+    expect_row $out "Detector ringdown, mismatched load" [list "Detector ringdown, mismatched load" $load 0.040 0.050 0.090 "mismatch, $source"]
+    if {[string first "The load phases run were 0, 180 deg" [read_file $out]] < 0} {
+        error "the table does not name the load phases run"
+    }
     expect_row $out "Quiescent current" [list "Quiescent current" "no drive" 9.50 10.80 12.00 mA "idle, $source"]
     # 1.575 V times 0.06, 0.08 and 0.10 uA
     expect_row $out "DC power in power-down" [list "DC power in power-down" "105 C, 1.575 V" 0.095 0.126 0.158 uW "idle, $source"]
@@ -389,6 +560,43 @@ check "characteristics: schematic blocks are named as such" {
     expect_no_file $out
 }
 
+check "characteristics: a run without the mismatch bench says so" {
+    set folder [scratch_file fake_no_mismatch]
+    file delete -force $folder
+    file copy $::fake_folder $folder
+    file delete -force [file join $folder spec mismatch]
+    set out [scratch_file no_mismatch.rst]
+    set result [characteristics $folder $out -label "uncommitted run"]
+    if {[dict get $result code] != 0} {
+        error "characteristics failed: [dict get $result stderr]"
+    }
+    set text [read_file $out]
+    if {[string first "The run holds no mismatch bench" $text] < 0} {
+        error "the table does not say that the run holds no mismatch bench"
+    }
+    if {[string first "mismatched load" $text] >= 0} {
+        error "the table holds mismatch rows for a run without the bench"
+    }
+    expect_row $out "Cascode Vce peak" [list "Cascode Vce peak" "-30 to 6 dBm available input, worst step" 1.380 1.400 1.560 V \
+        "compress, extracted layout"]
+}
+
+check "characteristics: a single load phase is named in the condition" {
+    set folder [scratch_file fake_one_phase]
+    file delete -force $folder
+    file copy $::fake_folder $folder
+    foreach folder_180 [glob -directory [file join $folder spec mismatch] *_phase_180.0_*] {
+        file delete -force $folder_180
+    }
+    set out [scratch_file one_phase.rst]
+    set result [characteristics $folder $out -label "uncommitted run"]
+    if {[dict get $result code] != 0} {
+        error "characteristics failed: [dict get $result stderr]"
+    }
+    expect_row $out "Cascode Vce peak, mismatched load" [list "Cascode Vce peak, mismatched load" \
+        "-40 C, 1.575 V, 3:1 load at 0 deg" 1.460 1.500 1.580 V "mismatch, extracted layout"]
+}
+
 # Copy of the synthetic run with one change made by a script in the copy's folder.
 proc damaged_run {name change} {
     set folder [scratch_file $name]
@@ -421,6 +629,24 @@ check "characteristics: missing or garbled run data fail" {
             "no column vamp"
         {write_text [file join $folder spec model slow_cold command.log] "psat_circuit_dbm = 16.5\npsat_model_dbm = 16.46\n"}
             "prints psat_error_db 0 times"
+        {write_text [file join $folder spec compress slow_hot post.log] "p1db_out_dbm = 15\npdc_sat_mw = 120\nvce_peak_v = 1.38\nvdet_sat_v = 0.398\ndet_slope_mv_db = 0.012\n"}
+            "prints det_range_db 0 times"
+        {harmonic_record [file join $folder spec compress slow_cold compress.dat] {-31 -20 0 6} {20 20 16 12} {10 10 40 50} -40 -20}
+            "compress at slow_cold sweeps -31 to 6 dBm available input"
+        {foreach place [glob -directory [file join $folder spec mismatch] fast_cold_*] {file delete -force $place}}
+            "holds no folder fast_cold_*"
+        {write_text [file join $folder spec mismatch slow_cold_phase_180.0_temp_-40.0_vdd_1.575 post.log] "vce_peak_v = 1.49\npout_dbm = 14.8\n"}
+            "prints ringdown 0 times"
+        {write_text [file join $folder spec mismatch tt_phase_0.0_temp_-40.0_vdd_1.575 post.log] "vce_peak_v = 1.50\npout_dbm = nan\nringdown = 0.05\n"}
+            "pout_dbm = nan, which is not a number"
+        {write_text [file join $folder spec mismatch fast_cold_phase_180.0_temp_-40.0_vdd_1.575 run.sp] ".temp 27\n.param vdd=1.575\n.param phase=180.0\n"}
+            "runs at 27 C, 1.575 V, unlike the -40 C, 1.575 V"
+        {write_text [file join $folder spec mismatch fast_cold_phase_180.0_temp_-40.0_vdd_1.575 run.sp] ".temp -40.0\n.param vdd=1.575\n.param phase=90.0\n"}
+            "phases 0, 90 at fast_cold, unlike 0, 180"
+        {write_text [file join $folder spec mismatch tt_phase_180.0_temp_-40.0_vdd_1.575 run.sp] ".temp -40.0\n.param vdd=1.575\n"}
+            "sets no phase"
+        {write_text [file join $folder spec mismatch slow_cold_phase_0.0_temp_-40.0_vdd_1.575 cells.spice] [cells_text schematic extracted]}
+            "keepa_core runs as"
     }
     set index 0
     foreach {change pattern} $cases {

@@ -8,6 +8,7 @@ check "missing file fails for every subcommand" {
         expect_failure [measure $command [scratch_file absent.txt]] "does not exist"
     }
     expect_failure [measure decay [scratch_file absent.txt] -t0 1e-9] "does not exist"
+    expect_failure [measure mismatch [scratch_file absent.txt] -pout 1e-9,3e-9 -ring 4e-9] "does not exist"
 }
 
 check "unknown subcommand and option fail" {
@@ -38,21 +39,39 @@ check "second sweep block after a blank line fails" {
 
 # COMPRESS
 
-# Stepped tone with the given input power, gain and supply power per step.
-proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100}} {
+# Stepped tone with the given input power, gain and supply power per step. The detector
+# dict may give per step the Vce peaks (vce_p, vce_n) and vdet, and spikes as a list of
+# {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak.
+proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector {}}} {
     set omega [expr {2 * $::pi * 10e9}]
-    set corners {0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0}
-    set t 0.5e-9
     set count [llength $pins_dbm]
+    set defaults {}
+    foreach pin $pins_dbm gain $gains_db {
+        dict lappend defaults vce_p [expr {2.0 + 0.01 * ($pin + 40)}]
+        dict lappend defaults vce_n [expr {1.98 + 0.01 * ($pin + 40)}]
+        dict lappend defaults vdet [expr {0.2 + 0.01 * ($pin + $gain + 40)}]
+    }
+    dict set defaults spikes {}
+    set detector [dict merge $defaults $detector]
+    foreach name {vce_p vce_n vdet} {
+        if {[llength [dict get $detector $name]] != $count} {
+            error "detector $name needs $count values"
+        }
+    }
+
+    set stride 7
+    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0}
+    set t 0.5e-9
     set index 0
-    foreach pin $pins_dbm gain $gains_db pdc $pdcs_mw {
+    foreach pin $pins_dbm gain $gains_db pdc $pdcs_mw vce_p [dict get $detector vce_p] \
+        vce_n [dict get $detector vce_n] vdet [dict get $detector vdet] {
         incr index
         set vamp [expr {sqrt(8.0 * $rs * 1e-3 * pow(10, $pin / 10.0))}]
         set amplitude [expr {sqrt(2.0 * $rl * 1e-3 * pow(10, ($pin + $gain) / 10.0))}]
         set t [expr {$t + 0.1e-9}]
-        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}]
+        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet
         set t [expr {$t + ($index == $count ? 5e-9 : 3e-9)}]
-        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}]
+        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet
     }
     set t_stop $t
     set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
@@ -61,33 +80,44 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100}} {
     set k 0
     set piece 0
     while {$t <= $t_stop} {
-        while {[lindex $corners [expr {4 * ($piece + 1)}]] < $t} {
+        while {[lindex $corners [expr {$stride * ($piece + 1)}]] < $t} {
             incr piece
         }
-        lassign [lrange $corners [expr {4 * $piece}] [expr {4 * $piece + 3}]] ta va aa pa
-        lassign [lrange $corners [expr {4 * $piece + 4}] [expr {4 * $piece + 7}]] tb vb ab pb
+        set a [lrange $corners [expr {$stride * $piece}] [expr {$stride * $piece + $stride - 1}]]
+        set b [lrange $corners [expr {$stride * ($piece + 1)}] [expr {$stride * ($piece + 1) + $stride - 1}]]
+        set ta [lindex $a 0]
+        set tb [lindex $b 0]
         set x [expr {$tb > $ta ? ($t - $ta) / ($tb - $ta) : 1.0}]
-        set vamp [expr {$va + $x * ($vb - $va)}]
-        set amplitude [expr {$aa + $x * ($ab - $aa)}]
-        set pdc [expr {$pa + $x * ($pb - $pa)}]
+        lassign [lmap va [lrange $a 1 end] vb [lrange $b 1 end] {expr {$va + $x * ($vb - $va)}}] \
+            vamp amplitude pdc peak_p peak_n level
         # bias still settling in the first third of each step
-        if {$va == $vb && $t - $ta < ($tb - $ta) / 3.0} {
+        if {[lindex $a 1] == [lindex $b 1] && $t - $ta < ($tb - $ta) / 3.0} {
             set amplitude [expr {1.3 * $amplitude}]
             set pdc [expr {1.5 * $pdc}]
+            set level [expr {0.8 * $level}]
         }
         set vout [expr {$amplitude * (cos($omega * $t + 0.7) + 0.15 * cos(3 * $omega * $t + 0.2)) + 0.05}]
         set psup [expr {$pdc * (1.0 + 0.3 * cos(2 * $omega * $t + 0.4))}]
-        lappend rows [list $t $vout $vamp $psup]
+        set swing [expr {max(-0.6, min(1.0, 1.25 * sin($omega * $t + 0.7)))}]
+        set vce_p [expr {1.6 + ($peak_p - 1.6) * $swing}]
+        set vce_n [expr {1.6 - ($peak_n - 1.6) * max(-1.0, min(0.6, 1.25 * sin($omega * $t + 0.7)))}]
+        foreach {spike_time spike_level} [concat {*}[dict get $detector spikes]] {
+            if {abs($t - $spike_time) < 20e-12} {
+                set vce_p [expr {max($vce_p, $spike_level)}]
+            }
+        }
+        set vdet [expr {$level + 0.001 * cos(2 * $omega * $t + 0.3)}]
+        lappend rows [list $t $vout $vamp $psup $vce_p $vce_n $vdet]
         set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
-    write_table $path {time vout vamp psup} $rows
+    write_table $path {time vout vamp psup vce_p vce_n vdet} $rows
 }
 
 set compress_main [compress_record [scratch_file compress_main.txt] \
     {-40 -30 -20 -10 -5 0 6} {20 20 20.3 19.5 18.5 16 12} {10 10 12 20 30 40 45}]
 
 # Gain 18 dB falling 0.2 dB a dB above -12 dBm in, supply power rising 1.5 mW a dB.
-proc rolloff_record {path pins_dbm {rs 100} {rl 100}} {
+proc rolloff_record {path pins_dbm {rs 100} {rl 100} {detector {}}} {
     set gains {}
     set pdcs {}
     foreach pin $pins_dbm {
@@ -95,7 +125,7 @@ proc rolloff_record {path pins_dbm {rs 100} {rl 100}} {
         lappend gains [expr {18.0 - 0.2 * $excess}]
         lappend pdcs [expr {20.0 + 1.5 * $excess}]
     }
-    compress_record $path $pins_dbm $gains $pdcs $rs $rl
+    compress_record $path $pins_dbm $gains $pdcs $rs $rl $detector
 }
 
 set rolloff_pins {-40 -30 -20 -12 -8 -4 0 3 6 8}
@@ -217,15 +247,112 @@ check "compress: missing psup column fails" {
 check "compress: empty file and header alone fail" {
     set path [write_lines [scratch_file compress_empty.txt] {""}]
     expect_failure [measure compress $path] "is empty"
-    set path [write_lines [scratch_file compress_header.txt] {"time  vout  vamp  psup"}]
+    set path [write_lines [scratch_file compress_header.txt] {"time  vout  vamp  psup  vce_p  vce_n  vdet"}]
     expect_failure [measure compress $path] "no data"
 }
 
 check "compress: garbled rows fail" {
-    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01"]
+    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01 1.6 1.6 0.4"]
     expect_failure [measure compress $path] "line 500"
     set path [damage_table $::compress_main [scratch_file compress_short.txt] 500 "1.0e-10 0.1 0.01"]
     expect_failure [measure compress $path] "3 fields"
+}
+
+# COMPRESS VCE AND DETECTOR
+
+# Rolloff steps from -20 to 8 dBm in, with pout -2, 6, 10.8, 15.6, 20.4 and 22 dBm.
+set detector_pins {-20 -12 -6 0 6 8}
+
+proc detector_record {name detector {pins {}}} {
+    if {$pins eq ""} {
+        set pins $::detector_pins
+    }
+    rolloff_record [scratch_file $name.txt] $pins 100 100 $detector
+}
+
+set vce_rising {vce_p {2.0 2.2 3.1 2.6 2.4 2.5} vce_n {1.9 2.1 2.9 2.5 2.3 2.4}}
+set vce_falling {vce_p {2.5 2.4 2.6 3.1 2.2 2.0} vce_n {2.4 2.3 2.5 2.9 2.1 1.9}}
+
+check "compress: worst Vce in a middle step, in either order of the steps" {
+    set figures [figures_of [measure compress [detector_record vce_rising $::vce_rising]]]
+    expect_near $figures vce_peak_v 3.1 1e-6
+    expect_near $figures vce_peak_dbm -6.0 0.01
+    set figures [figures_of [measure compress [detector_record vce_falling $::vce_falling]]]
+    expect_near $figures vce_peak_v 3.1 1e-6
+    expect_near $figures vce_peak_dbm 0.0 0.01
+}
+
+check "compress: Vce spike in a ramp counts to the step it leads into" {
+    # ramps into step 2 from 3.6 to 3.7 ns and into step 6 from 16.0 to 16.1 ns
+    set path [detector_record vce_ramp_early [dict merge $::vce_falling {spikes {{3.65e-9 3.3}}}]]
+    set figures [figures_of [measure compress $path]]
+    expect_near $figures vce_peak_v 3.3 1e-6
+    expect_near $figures vce_peak_dbm -12.0 0.01
+    set path [detector_record vce_ramp_late [dict merge $::vce_rising {spikes {{16.05e-9 3.4}}}]]
+    set figures [figures_of [measure compress $path]]
+    expect_near $figures vce_peak_v 3.4 1e-6
+    expect_near $figures vce_peak_dbm 8.0 0.01
+}
+
+check "compress: Vce peak on either side of the pair" {
+    set low {2.0 2.1 2.2 2.3 2.4 2.5}
+    set high {2.1 2.3 2.8 2.6 2.5 2.45}
+    foreach name {vce_n_worst vce_p_worst} detector [list [list vce_p $low vce_n $high] [list vce_p $high vce_n $low]] {
+        set figures [figures_of [measure compress [detector_record $name $detector]]]
+        expect_near $figures vce_peak_v 2.8 1e-6
+        expect_near $figures vce_peak_dbm -6.0 0.01
+    }
+}
+
+check "compress: detector range of a known vdet curve" {
+    set figures [figures_of [measure compress [detector_record vdet_known {vdet {0.10 0.18 0.25 0.31 0.35 0.36}}]]]
+    expect_near $figures vdet_sat_v 0.35 1e-5
+    expect_near $figures det_range_db 24.0 0.01
+    # least slope between 20.4 and 22 dBm out, 10 mV over 1.6 dB
+    expect_near $figures det_slope_mv_db 6.25 0.02
+    expect_near $figures det_low_dbm -2.0 0.01
+    expect_near $figures det_high_dbm 22.0 0.01
+}
+
+check "compress: vdet falling mid-sweep keeps the longer run, at either end" {
+    set figures [figures_of [measure compress [detector_record vdet_dip_high {vdet {0.10 0.18 0.25 0.31 0.28 0.36}}]]]
+    expect_near $figures det_range_db 17.6 0.01
+    expect_near $figures det_slope_mv_db 10.0 0.02
+    expect_near $figures det_low_dbm -2.0 0.01
+    expect_near $figures det_high_dbm 15.6 0.01
+    set figures [figures_of [measure compress [detector_record vdet_dip_low {vdet {0.10 0.08 0.25 0.31 0.35 0.36}}]]]
+    expect_near $figures det_range_db 16.0 0.01
+    expect_near $figures det_slope_mv_db 6.25 0.02
+    expect_near $figures det_low_dbm 6.0 0.01
+    expect_near $figures det_high_dbm 22.0 0.01
+}
+
+check "compress: of two runs as long, the one wider in dB" {
+    # pout -2, 2, 6, 12.4, 20.4 and 22 dBm, runs over steps 1 to 2 (4 dB) and 4 to 5 (8 dB)
+    set path [detector_record vdet_tie {vdet {0.10 0.20 0.15 0.14 0.30 0.29}} {-20 -16 -12 -4 6 8}]
+    set figures [figures_of [measure compress $path]]
+    expect_near $figures det_range_db 8.0 0.01
+    expect_near $figures det_slope_mv_db 20.0 0.05
+    expect_near $figures det_low_dbm 12.4 0.01
+    expect_near $figures det_high_dbm 20.4 0.01
+}
+
+check "compress: vdet that never rises fails" {
+    set path [detector_record vdet_falling {vdet {0.36 0.35 0.31 0.25 0.18 0.10}}]
+    expect_failure [measure compress $path] "no two neighbouring steps"
+    set path [detector_record vdet_flat {vdet {0.3 0.3 0.3 0.3 0.3 0.3}}]
+    expect_failure [measure compress $path] "no two neighbouring steps"
+}
+
+check "compress: missing or garbled Vce and vdet input fail" {
+    set path [rename_column $::compress_main [scratch_file compress_novcen.txt] vce_n vce_m]
+    expect_failure [measure compress $path] "no column vce_n"
+    set path [rename_column $::compress_main [scratch_file compress_novdet.txt] vdet vdetect]
+    expect_failure [measure compress $path] "no column vdet"
+    set lines [split [string trimright [read_file $::compress_main] \n] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines 499]]
+    set path [damage_table $::compress_main [scratch_file compress_badvdet.txt] 500 [join [lreplace $fields end end 0.3.1] "  "]]
+    expect_failure [measure compress $path] "line 500 holds '0.3.1'"
 }
 
 # SPARAM
@@ -499,6 +626,102 @@ check "decay: quiet signal, short record and missing input fail" {
     expect_failure [measure decay $bad -t0 1e-9] "no column time"
     set bad [damage_table $path [scratch_file decay_bad.txt] 40 "7.8e-11 0.9 0.1"]
     expect_failure [measure decay $bad -t0 1e-9] "3 fields"
+}
+
+# MISMATCH
+
+# Tone into a complex load, v peak 1 V and i peak 10 mA lagging 60 degrees, so Re(V I*)/2 is 2.5 mW.
+# Vce is a clipped tone with a triangular spike on each side, given as {time level}.
+# vdet is 0.5 V before the drive step at 4 ns and then follows the given command of s = t - 4 ns.
+proc mismatch_record {path args} {
+    set options [dict merge {sign 1 spike_p {2.5e-9 2.8} spike_n {5.2e-9 3.0} vdet {s {expr {0.3 + 0.1 * exp(-$s / 0.8e-9)}}}} $args]
+    set omega [expr {2 * $::pi * 10e9}]
+    set radians [expr {60 * $::pi / 180}]
+    set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
+    set rows {}
+    set t 0.0
+    set k 0
+    while {$t <= 9e-9} {
+        set vout [expr {cos($omega * $t + 0.4)}]
+        set iout [expr {[dict get $options sign] * 0.01 * cos($omega * $t + 0.4 - $radians)}]
+        set swing [expr {max(-0.6, min(1.0, 1.25 * sin($omega * $t)))}]
+        set vce_p [expr {1.6 + 0.8 * $swing}]
+        set vce_n [expr {1.6 - 0.8 * max(-1.0, min(0.6, 1.25 * sin($omega * $t)))}]
+        foreach side {p n} {
+            lassign [dict get $options spike_$side] spike_time spike_level
+            set vce_$side [expr {max([set vce_$side], $spike_level - 1e9 * abs($t - $spike_time))}]
+        }
+        set vdet [expr {$t < 4e-9 ? 0.5 : [apply [dict get $options vdet] [expr {$t - 4e-9}]]}]
+        lappend rows [list $t $vce_p $vce_n $vout $iout $vdet]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
+    }
+    write_table $path {time vce_p vce_n vout iout vdet} $rows
+}
+
+# Ratio of the rms deviations of 0.3 + a exp(-s/tau) from its mean over the late window,
+# late over early, in closed form, and that mean.
+proc exponential_ringdown {a tau early_begin early_end late_begin late_end} {
+    set mean [expr {0.3 + $a * $tau * (exp(-$late_begin / $tau) - exp(-$late_end / $tau)) / ($late_end - $late_begin)}]
+    set rms {}
+    foreach {s1 s2} [list $early_begin $early_end $late_begin $late_end] {
+        set offset [expr {0.3 - $mean}]
+        set linear [expr {$a * $tau * (exp(-$s1 / $tau) - exp(-$s2 / $tau))}]
+        set square [expr {$a * $a * $tau / 2 * (exp(-2 * $s1 / $tau) - exp(-2 * $s2 / $tau))}]
+        lappend rms [expr {sqrt(($square + 2 * $offset * $linear + $offset * $offset * ($s2 - $s1)) / ($s2 - $s1))}]
+    }
+    list [expr {[lindex $rms 1] / [lindex $rms 0]}] $mean
+}
+
+set mismatch_path [mismatch_record [scratch_file mismatch.txt]]
+
+check "mismatch: known complex load, Vce peak and ringdown" {
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3.05e-9 -ring 4e-9]]
+    expect_near $figures pout_dbm [expr {10 * log10(2.5)}] 0.01
+    expect_near $figures vce_peak_v 3.0 0.002
+    expect_near $figures vce_peak_ns 5.2 0.002
+    lassign [exponential_ringdown 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+    expect_near $figures vdet_final_v $mean 1e-6
+}
+
+check "mismatch: other early and late windows" {
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -ring 4e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
+    expect_near $figures pout_dbm [expr {10 * log10(2.5)}] 0.01
+    lassign [exponential_ringdown 0.1 0.8e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
+    expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+    expect_near $figures vdet_final_v $mean 1e-6
+}
+
+check "mismatch: Vce peak on either side of the pair" {
+    set path [mismatch_record [scratch_file mismatch_vcep.txt] spike_p {5.2e-9 2.8} spike_n {2.5e-9 3.0}]
+    set figures [figures_of [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9]]
+    expect_near $figures vce_peak_v 3.0 0.002
+    expect_near $figures vce_peak_ns 2.5 0.002
+    set path [mismatch_record [scratch_file mismatch_vcen.txt] spike_p {2.5e-9 3.0} spike_n {5.2e-9 2.8}]
+    set figures [figures_of [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9]]
+    expect_near $figures vce_peak_v 3.0 0.002
+    expect_near $figures vce_peak_ns 2.5 0.002
+}
+
+check "mismatch: current out of the load fails" {
+    set path [mismatch_record [scratch_file mismatch_reversed.txt] sign -1]
+    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "must be positive"
+}
+
+check "mismatch: vdet that does not move after the step fails" {
+    set path [mismatch_record [scratch_file mismatch_still.txt] vdet {s {expr {0.3}}}]
+    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "vdet does not move"
+}
+
+check "mismatch: missing input, windows outside the record and short windows fail" {
+    set path [rename_column $::mismatch_path [scratch_file mismatch_noiout.txt] iout iload]
+    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "no column iout"
+    expect_failure [measure mismatch $::mismatch_path -pout 8e-9,10e-9 -ring 4e-9] "outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,1.35e-9 -ring 4e-9] "4 are needed"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -ring 7.5e-9] "too short"
+    expect_failure [measure mismatch $::mismatch_path -ring 4e-9] "needs -pout"
+    set path [damage_table $::mismatch_path [scratch_file mismatch_bad.txt] 300 "2e-10 1.6 1.6 0.5 x 0.5"]
+    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "line 300"
 }
 
 # IMBALANCE

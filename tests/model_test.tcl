@@ -5,8 +5,9 @@ proc model_fit {args} {
 # STEPPED RECORDS
 
 # Sine steps of 3 ns on a 2 ps grid: the level column holds each step's level, and each named
-# column a tone of the given amplitude per step.
-proc step_record {path level_name levels names amplitudes} {
+# column a tone of the given amplitude per step. Each column of means holds its value for the
+# step in the second half of the step and 0 in the first, under a 10 GHz ripple of 20 mV.
+proc step_record {path level_name levels names amplitudes {means {}}} {
     set omega [expr {2 * $::pi * 10e9}]
     set rows {}
     set t 0.0
@@ -18,12 +19,16 @@ proc step_record {path level_name levels names amplitudes} {
             foreach name $names {
                 lappend row [expr {[lindex [dict get $amplitudes $name] $index] * sin($phase + 0.7 * [lsearch $names $name])}]
             }
+            dict for {name values} $means {
+                set mean [expr {$k < 750 ? 0.0 : [lindex $values $index]}]
+                lappend row [expr {$mean + 0.02 * sin($phase + 1.9)}]
+            }
             lappend rows $row
             set t [expr {$t + 2e-12}]
         }
         incr index
     }
-    write_table $path [list time $level_name {*}$names] $rows
+    write_table $path [list time $level_name {*}$names {*}[dict keys $means]] $rows
 }
 
 # INPUT NETWORK
@@ -55,30 +60,81 @@ check "model input: a sweep short of 6 dBm, a falling base and missing input fai
 # AM-AM
 
 set shares {0.1 0.2 0.4 0.8}
+set detector {vdet {0.046 0.12 0.3 0.41}}
 
 check "model amam: known steps" {
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     set figures [figures_of [model_fit amam $path]]
-    foreach index {0 1 2 3} base {0.1 0.2 0.4 0.8} output {0.4 0.8 1.4 1.8} {
+    foreach index {0 1 2 3} base {0.1 0.2 0.4 0.8} output {0.4 0.8 1.4 1.8} vdet [dict get $::detector vdet] {
         expect_near $figures share_$index [lindex $::shares $index] 1e-9
         expect_near $figures base_v_$index $base 1e-4
         expect_near $figures out_v_$index $output 1e-4
+        expect_near $figures vdet_v_$index $vdet 1e-6
     }
 }
 
 check "model amam: falling base, silent output, garbled rows and missing input fail" {
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.15 0.8} vout {0.4 0.8 1.4 1.8}}]
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.15 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     expect_failure [model_fit amam $path] "does not rise"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 0.0 1.8}}]
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 0.0 1.8}} $::detector]
     expect_failure [model_fit amam $path] "no output"
-    set path [step_record [scratch_file amam.dat] share {0.4 0.2 0.1 0.8} {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
+    set path [step_record [scratch_file amam.dat] share {0.4 0.2 0.1 0.8} {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     expect_failure [model_fit amam $path] "does not rise"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
-    set garbled [damage_table $path [scratch_file amam_garbled.dat] 40 "4e-11 0.1 x 0"]
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
+    set garbled [damage_table $path [scratch_file amam_garbled.dat] 40 "4e-11 0.1 x 0 0.046"]
     expect_failure [model_fit amam $garbled] "not a finite number"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase} {vbase {0.1 0.2 0.4 0.8}}]
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase} {vbase {0.1 0.2 0.4 0.8}} $::detector]
     expect_failure [model_fit amam $path] "no column vout"
     expect_failure [model_fit amam [scratch_file absent.dat]] "does not exist"
+}
+
+check "model amam: a record without vdet fails" {
+    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
+    expect_failure [model_fit amam $path] "no column vdet"
+}
+
+# CLAMP
+
+# Tone at vout on a 2 ps grid and vdet under a 10 GHz ripple of 20 mV, each ramped linearly
+# from 0 at t = 0 to its final value at its own settling time and held there.
+proc clamp_record {path amplitude level out_settle vdet_settle {stop 10e-9}} {
+    set omega [expr {2 * $::pi * 10e9}]
+    set rows {}
+    for {set k 0} {$k * 2e-12 <= $stop + 1e-15} {incr k} {
+        set t [expr {$k * 2e-12}]
+        set output [expr {$amplitude * min($t / $out_settle, 1.0) * sin($omega * $t + 0.4)}]
+        set vdet [expr {$level * min($t / $vdet_settle, 1.0) + 0.02 * sin($omega * $t + 1.1)}]
+        lappend rows [list $t $output $vdet]
+    }
+    write_table $path {time vout vdet} $rows
+}
+
+check "model clamp: known settled amplitude and vdet" {
+    set path [clamp_record [scratch_file clamp.dat] 3.12 0.412 4e-9 5e-9]
+    set figures [figures_of [model_fit clamp $path]]
+    expect_near $figures clamp_out_v 3.12 1e-4
+    expect_near $figures clamp_vdet_v 0.412 1e-6
+    # a 1 ns window reads the same
+    set figures [figures_of [model_fit clamp $path -window 1e-9]]
+    expect_near $figures clamp_out_v 3.12 1e-4
+    expect_near $figures clamp_vdet_v 0.412 1e-6
+}
+
+check "model clamp: unsettled output or vdet, short records and missing input fail" {
+    set path [clamp_record [scratch_file clamp.dat] 3.12 0.412 9e-9 4e-9]
+    expect_failure [model_fit clamp $path] "output amplitude moves"
+    set path [clamp_record [scratch_file clamp.dat] 3.12 0.412 4e-9 9e-9]
+    expect_failure [model_fit clamp $path] "vdet moves"
+    set path [clamp_record [scratch_file clamp.dat] 3.12 0.412 1e-9 1e-9 3e-9]
+    expect_failure [model_fit clamp $path] "no two windows"
+    set path [clamp_record [scratch_file clamp.dat] 3.12 -0.05 4e-9 4e-9]
+    expect_failure [model_fit clamp $path] "vdet is"
+    set path [clamp_record [scratch_file clamp.dat] 0.0 0.412 4e-9 4e-9]
+    expect_failure [model_fit clamp $path] "no output"
+    set path [clamp_record [scratch_file clamp.dat] 3.12 0.412 4e-9 4e-9]
+    expect_failure [model_fit clamp [rename_column $path [scratch_file clamp_columns.dat] vdet vd]] "no column vdet"
+    expect_failure [model_fit clamp $path -window 1e-11] "no whole period"
+    expect_failure [model_fit clamp [scratch_file absent.dat]] "does not exist"
 }
 
 # WAKE-UP
@@ -143,4 +199,127 @@ check "model wake: unsettled record, falling current and missing input fail" {
     expect_failure [model_fit wake [scratch_file absent.dat]] "does not exist"
     set path [write_table [scratch_file wake_columns.dat] {time ibias} {{0 0} {1e-9 1}}]
     expect_failure [model_fit wake $path] "no column icore"
+}
+
+# ENVELOPE MODEL
+
+set model_folder [file join [file dirname $tests_folder] model]
+
+# One of the model's testbenches, compiled once into the scratch folder, run on a fit file.
+proc model_testbench {name fit args} {
+    set program [scratch_file $name.vvp]
+    if {![file exists $program]} {
+        set sources [lmap source [list keepa_levels keepa $name] {file join $::model_folder $source.sv}]
+        exec iverilog -g2012 -o $program {*}$sources 2>@1
+    }
+    set out [scratch_file vvp.txt]
+    set code 0
+    if {[catch {exec vvp -n $program +keepa_fit=$fit {*}$args >$out 2>@1} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "cannot run $name: $message"
+        }
+        set code [lindex $status 2]
+    }
+    dict create code $code stdout [read_file $out] stderr ""
+}
+
+# Figures of a testbench run, which also prints the \$finish line.
+proc model_figures {result} {
+    if {[dict get $result code] != 0} {
+        error "the model stopped: [string trim [dict get $result stdout]]"
+    }
+    set figures {}
+    foreach line [split [dict get $result stdout] \n] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc expect_fatal {result pattern} {
+    if {[dict get $result code] == 0} {
+        error "the model ran where it must stop: [string trim [dict get $result stdout]]"
+    }
+    if {![string match "*FATAL*$pattern*" [dict get $result stdout]]} {
+        error "no \$fatal mentioning '$pattern': [string trim [dict get $result stdout]]"
+    }
+}
+
+# Input transfer of unit gain, and an AM-AM table that passes the clamp line's 4 V and 0.5 V
+# between its last two rows.
+set fit_lines {
+    "input 0.1 0.1"
+    "input 2 2"
+    "wake 10 0.5 4"
+    "amam 0.1 1.0 0.05"
+    "amam 1.0 3.0 0.3"
+    "amam 2.0 5.0 0.6"
+    "clamp 4.0 0.5"
+    "end"
+}
+
+proc fit_file {name lines} {
+    write_lines [scratch_file $name] $lines
+}
+
+# Row of an AM-AM record at an available power, as figures.
+proc record_row {path available_dbm} {
+    foreach line [split [read_file $path] \n] {
+        if {[string match #* $line] || [llength $line] != 5} {
+            continue
+        }
+        if {abs([lindex $line 0] - $available_dbm) < 1e-6} {
+            return [dict create base_v [lindex $line 1] output_dbm [lindex $line 2] gain_db [lindex $line 3] \
+                vdet_v [lindex $line 4]]
+        }
+    }
+    error "no row at $available_dbm dBm in $path"
+}
+
+check "model: the clamp line caps the output and vdet above the table, and only there" {
+    set record [scratch_file model_amam.txt]
+    model_figures [model_testbench amam_tb [fit_file fit.txt $::fit_lines] +record=$record]
+
+    # 6 dBm puts 1.7846 V on the bases, where the table reads 4.569 V and 0.535 V
+    set row [record_row $record 6.0]
+    expect_near $row base_v 1.78462 1e-5
+    expect_near $row output_dbm [expr {10 * log10(4.0 * 4.0 / 0.2)}] 0.0006
+    expect_near $row vdet_v 0.5 1e-5
+
+    # 0 dBm puts 0.894 V on the bases, below the clamp
+    set row [record_row $record 0.0]
+    set share [expr {(sqrt(0.8) - 0.1) / 0.9}]
+    set output [expr {1.0 + 2.0 * $share}]
+    expect_near $row output_dbm [expr {10 * log10($output * $output / 0.2)}] 0.0006
+    expect_near $row vdet_v [expr {0.05 + 0.25 * $share}] 1e-5
+
+    # below the first row the output falls linearly to the origin and vdet holds its rest level
+    set row [record_row $record -30.0]
+    expect_near $row gain_db 26.021 0.0006
+    expect_near $row vdet_v 0.05 1e-5
+}
+
+check "model: the bench's testbench prints Psat and vdet at the clamp" {
+    set figures [model_figures [model_testbench keepa_tb [fit_file fit.txt $::fit_lines]]]
+    expect_near $figures psat_model_dbm [expr {10 * log10(4.0 * 4.0 / 0.2)}] 1e-4
+    expect_near $figures vdet_sat_model_v 0.5 1e-6
+    expect_near $figures base_sat_model_v 1.78462 1e-5
+    set lines [lreplace $::fit_lines 6 6 "clamp 5.0 0.7"]
+    set figures [model_figures [model_testbench keepa_tb [fit_file fit.txt $lines]]]
+    set output [expr {3.0 + 2.0 * 0.78462}]
+    expect_near $figures psat_model_dbm [expr {10 * log10($output * $output / 0.2)}] 1e-3
+    expect_near $figures vdet_sat_model_v [expr {0.3 + 0.3 * 0.78462}] 1e-5
+}
+
+check "model: missing, non-positive, surplus and short fit lines stop the model" {
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6]]] "clamp lines"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 0 0.5"]]] "must be positive"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 4.0 -0.1"]]] "must be positive"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [linsert $::fit_lines 6 "clamp 4.0 0.5"]]] "surplus line clamp"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 4.0"]]] "short clamp line"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 4 4 "amam 1.0 3.0"]]] "short amam line"
+    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 5 5 "amam 2.0 5.0"]]] "short amam line"
+    expect_fatal [model_testbench keepa_tb [scratch_file absent.txt]] "cannot open"
 }

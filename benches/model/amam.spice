@@ -31,17 +31,22 @@ rin inn 0 50
 rlp outp 0 50
 rln outn 0 50
 
-xdut inp inn outp outn vdd 0 iref pd bpi bp bni bn cp cp cn cn cb vb vb ct keepa_open
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet bpi bp bni bn cp cp cn cn cb vb vb ct keepa_open
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(share) v(bp) v(bn) v(outp) v(outn)
+save v(share) v(bp) v(bn) v(outp) v(outn) v(vdet)
 option method=gear reltol=1e-4
 tran 2p 33n 0 2p
 let vbase = v(bp) - v(bn)
 let vout = v(outp) - v(outn)
-wrdata amam.dat share vbase vout
+wrdata amam.dat share vbase vout vdet
 .endc
 .end

@@ -30,7 +30,12 @@ rsn sn inn 50
 * against 0.85 V in the macro.
 rlp outp 0 50
 rln outn 0 50
-xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
 
 .control
 set num_threads=1

@@ -25,7 +25,12 @@ rln outn 0 50
 * collector current probes
 vicp cpc cpo dc 0
 vicn cnc cno dc 0
-xdut inp inn outp outn vdd 0 iref pd bp bp bn bn cpc cpo cnc cno cb vb vb ct keepa_open
+* DETECTOR READOUT
+* the element's ADC at its lightest
+rdet vdet 0 10k
+cdet vdet 0 2p
+
+xdut inp inn outp outn vdd 0 iref pd vdet bp bp bn bn cpc cpo cnc cno cb vb vb ct keepa_open
 
 .control
 set num_threads=1

@@ -4,7 +4,9 @@ KEEPA is a hard-macro X-band driver power amplifier for a phased-array radar ele
 SG13G2. It is a differential class-AB cascode of npn13G2 devices between a 100 ohm differential
 input match and a double-tuned transformer output into 100 ohm differential. A replica bias servo
 sets the lower-base voltage, and a power-down pin clamps it, so the macro is keyed on for each
-pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses.
+pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses. A
+clamp across each cascode device holds its collector-emitter peak at every drive level into the
+rated load, and vdet reads the collector swing out as an output power detector.
 
 ```
  inp ─┐ ┌──────────┐ bp ┌────────────────┐ cp ┌────────────┐ ┌─ outp
@@ -12,19 +14,25 @@ pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes betw
  inn ─┘ │ input    ├────┤ cascode pair,  ├────┤ output     │ └─ outn
         └────┬─────┘ bn │ cascode base R │ cn └─────┬──────┘
              │ ct       │ and bypass     │          │ centre tap to vdd
-        ┌────┴─────┐    └───────┬────────┘
- iref ──┤ keepa_   │            │ cb, 25 pH strap to the bypass
- pd ────┤ bias     │
-        └──────────┘
+        ┌────┴─────┐    └──┬─────────┬───┘
+ iref ──┤ keepa_   │       │ cb      │ mp, mn, cp, cn
+ pd ─┬──┤ bias     │       │ 25 pH   │
+     │  └──────────┘       │ strap   ┌┴────────────┐
+     │                     to bypass │ keepa_      ├── vdet
+     └───────────────────────────────┤ detector    │
+                                     │ Vce clamp,  │
+                                     │ peak readout│
+                                     └─────────────┘
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | keepa | circuits/keepa.spice | top level: wiring and the cascode-base path inductance |
-| keepa_input | circuits/keepa_input.spice | input transformer (0.42 nH to 0.78 nH), 39 fF trim, 5 pF bias decoupling |
+| keepa_input | circuits/keepa_input.spice | input transformer (0.42 nH to 0.74 nH), 39 fF trim, 5 pF bias decoupling |
 | keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.4 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
+| keepa_detector | circuits/keepa_detector.spice | a Vbe-multiplier clamp (npn13G2, Nx = 10) from each collector to its own upper emitter, with an rsil over rhigh divider; emitter followers on the collectors that hold the larger peak at vdet, biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
 | keepa (model) | model/keepa.sv | timed real-number envelope model, fitted at each corner by the model bench (scripts/model.tcl, benches/model) |
 
@@ -110,7 +118,9 @@ npn13G2 a side in A B B A order, each upper device over the lower one of its sid
 upper base resistors in a band between the rows. The emitter strap, the emitter and bypass
 resistors and the bypass capacitors lie below, and the collector tracks above.
 signoff/keepa_core.toml checks it on its own: no error in the kit's DRC deck, an LVS match,
-and row core_psat on the extracted netlist at every corner. The cb and cbyp pins are 15.2 um
+and row core_psat on the extracted netlist at every corner. The upper emitters mp and mn are
+pins too, labelled on the Metal4 tracks that join each side's columns, for keepa_detector.
+The cb and cbyp pins are 15.2 um
 apart, and the top level joins them by a strap of about 62 um, which circuits/keepa.spice holds
 as 25 pH (doc/notes.rst, Retune for the drawn core). The input and output networks are not
 drawn.
@@ -133,8 +143,10 @@ met on the way. doc/design_review.rst is the review table of the plan.
 | vss | ground | 0 V | also the substrate tie |
 | iref | in | 100 uA into the pin | pin at least 0.3 V below vdd, zero in power-down |
 | pd | in | CMOS, vdd levels | high is power-down, release is the falling edge |
+| vdet | out | DC, 0 to about 0.6 V | rises with the collector swing, so with output power into 100 ohm; for an ADC of at least 10 kohm and 2 pF; 0 V in power-down |
 
-Every bench feeds vdd through 100 pH and iref from an sg13_hv_pmos mirror on vdd.
+Every bench feeds vdd through 100 pH and iref from an sg13_hv_pmos mirror on vdd, and loads
+vdet with 10 kohm and 2 pF.
 
 ## Use
 
@@ -143,6 +155,8 @@ make          # the benches at tt and their results table
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
+make -j8 mismatch  # all eight phases of the 3:1 load at slow_cold and fast_cold (1.575 V, -40 C) and fast_hot
+make -j4 strap     # sparam and the worst mismatch phase with the cascode-base strap at 12.5 and 50 pH
 make model-records # long model records in doc/records, with the block fits of a signoff run
 make plots    # model records, curves in doc/ and the characteristics table from a signoff run
 make test     # unit tests of the measurements, the layout, then signoff run on every configuration
