@@ -6,11 +6,11 @@
 * drive or power state. Its current lifts the upper emitter as well as clipping the collector
 * peak. Cutting the drive could not hold the swing, because the Vce peak is not monotonic in
 * the drive (doc/notes.rst, Collector-peak clamp).
-* rsil over rhigh rises 0.54 %/K, which cancels the Vbe's fall and holds the knee near 1.5 V
+* rsil over rhigh rises 0.54 %/K, which offsets the Vbe's fall and keeps the knee nearly flat
 * from -40 to 105 C.
 xr1p cp xp vss rsil w=1u l=63u b=0          ; 420 ohm, low enough to feed the clamp's base
 xr2p xp mp vss rhigh w=4u l=3.5u b=0        ; 1.26 kohm
-xqcp cp xp mp vss npn13G2 Nx=10             ; 16 fF on the collector, about 30 mA at the knee
+xqcp cp xp mp vss npn13G2 Nx=10             ; 16 fF on the collector, 30 mA peaks at the card's 3 mA an emitter
 xc1p cp xp cap_cmim w=5.2u l=5.2u           ; 41 fF, carries the collector peak past the clamp's own base charge
 xr1n cn xn vss rsil w=1u l=63u b=0
 xr2n xn mn vss rhigh w=4u l=3.5u b=0

@@ -16,13 +16,20 @@ the collectors to the 100 ohm load. The cascode bases sit at vdd through a 115 o
 damped bypass, and a 1.15 ohm emitter resistor shared by both sides limits the current at full
 drive.
 
+A Vbe multiplier across each upper device, from its collector to its own emitter, conducts at
+the collector crest within the RF cycle and holds the collector-emitter peak below the model
+card's 1.6 V at every drive level up to 10 dBm into the rated load. It needs no bias, so it also
+holds in power-down and in the first cycles after release. Two emitter followers on the
+collectors hold the larger crest at vdet, which serves the element as an output power detector.
+
 A replica servo sets the lower-base voltage so that a one-emitter copy of the core carries the
 reference current at iref. In power-down, pd clamps the replica collector and the bias node and
 turns the servo's pull-up off. At release a kick capacitor starts the servo at full pull-up, so
 the bias node charges in a few nanoseconds.
 
-keepa_core and keepa_bias are drawn in Magic. The input and output transformers are lumped
-coupled-inductor models with a winding Q of 10 and are not drawn.
+keepa_core and keepa_bias are drawn in Magic. keepa_detector is a schematic with estimated
+wire loads. The input and output transformers are lumped coupled-inductor models with a winding
+Q of 10 and are not drawn.
 
 Use
 ---
@@ -33,7 +40,8 @@ Use
   characteristics below were taken with an sg13_hv_pmos mirror as that source.
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
   output. The output overshoots by up to 5 dB in the first few nanoseconds after the release.
-- Keep the available drive at or below 6 dBm (Absolute limits).
+- Keep the available drive at or below 10 dBm, and the load at 100 ohm (Absolute limits).
+- Read vdet with an ADC of at least 10 kohm and at most 2 pF. vdet falls to 0 V in power-down.
 
 Ports
 -----
@@ -47,6 +55,7 @@ vdd        supply    1.425 to 1.575 V    at most 100 pH of supply inductance to 
 vss        ground    0 V                 also the substrate tie
 iref       in        100 uA into the pin pin at least 0.3 V below vdd, zero in power-down
 pd         in        CMOS, vdd levels    high is power-down, release is the falling edge
+vdet       out       DC, 0 to 0.6 V      rises with the collector swing, 0 V in power-down
 ========== ========= =================== ===================================================
 
 Operating conditions
@@ -59,7 +68,8 @@ Supply vdd                          1.425 to 1.575 V
 Temperature                         -40 to 105 C
 Reference current iref              100 uA
 Source and load                     100 ohm            differential, at 10 GHz
-Available input power               up to 6 dBm
+Available input power               up to 10 dBm       Psat is characterised at 6 dBm
+vdet load                           10 kohm, 2 pF      or a lighter load
 =================================== ================== ====================================
 
 The five corners below cover these conditions: tt (1.5 V, 27 C), slow_cold (ss, 1.425 V,
@@ -76,50 +86,66 @@ Limit                                            Value        Notes
 Supply vdd                                       1.575 V      highest characterised supply
 Temperature                                      -40 to 105 C
 Upper cascode device collector-emitter voltage   1.6 V        vce_max of the npn13G2 model card
-Available input power                            6 dBm        the upper device's Vce peak reaches
-                                                              1.57 V at 6 dBm, slow_cold at 1.575 V
-                                                              and -40 C (row vce_soa_cold_high_supply)
+Available input power                            10 dBm       into 100 ohm the clamp holds the Vce
+                                                              peak over every drive step to 10 dBm
+                                                              (rows vce_soa and
+                                                              vce_soa_cold_high_supply)
+Load                                             100 ohm      into a 3:1 load the Vce peak reaches
+                                                              2.08 V (fast_cold, -40 C, 1.575 V,
+                                                              phase 135)
 ================================================ ============ ========================================
 
 The upper device is safe at 1.6 V only while its base is held at low impedance, which the
-cascode-base bypass and the 25 pH strap to it provide. Drive above 6 dBm was run only by the
-compress bench (to 9 dBm) to find P1dB, and its Vce peak there is not held to the limit.
+cascode-base bypass and the 25 pH strap to it provide. The clamp holds the swing into the rated
+load only. Into a 3:1 load the collectors swing from the knee to about twice the supply at the
+high-impedance phases, and the Vce peak passes 1.6 V at half the phases (doc/notes.rst, Load
+mismatch). The macro is therefore not rated for a mismatched load.
 
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit ce06923, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 5ec2c70, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
-only) in every bench, and keepa_input and keepa_output as schematics. signoff's own table
+only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
 labels these rows "on the schematic", while each run's cells.spice names both blocks as
 extracted by Magic.
 
-=================================  ==================================  =====  =====  =====  ====  ===========================
-Characteristic                     Condition                           Min    Typ    Max    Unit  Source
-=================================  ==================================  =====  =====  =====  ====  ===========================
-Small-signal gain                  Sdd21                               11.0   14.6   17.3   dB    sparam, extracted layout
-Stability factor mu                least from 1 to 30 GHz              1.036  1.036  1.036        sparam, extracted layout
-Saturated output power             6 dBm available input               15.6   17.3   17.9   dBm   compress, extracted layout
-Output power at 1 dB compression                                       15.6   17.0   17.8   dBm   compress, extracted layout
-Power-added efficiency at P1dB                                         28.3   34.2   35.2   \%    compress, extracted layout
-Second harmonic                    6 dBm available input               -62.3  -58.6  -56.5  dBc   compress, extracted layout
-Third harmonic                     6 dBm available input               -24.3  -23.0  -20.8  dBc   compress, extracted layout
-DC power at Psat                   6 dBm available input               115    148    170    mW    compress, extracted layout
-Quiescent current                  no drive                            9.77   10.83  11.90  mA    idle, extracted layout
-DC power in power-down             105 C, 1.575 V                      0.118  0.124  0.132  uW    idle, extracted layout
-Wake-up time                       pd release to within 1 dB           13.8   18.5   24.1   ns    wakeup, extracted layout
-Model Psat less transistor Psat    6 dBm available input               -0.30  0.13   0.23   dB    model, extracted layout
-Model wake-up time                 pd release to within 1 dB           14.4   19.3   25.2   ns    model, extracted layout
-Collector current gain imbalance   tt, mean and 3 sigma of 10 samples  -0.84  -0.06  0.73   dB    imbalance, extracted layout
-Collector current phase imbalance  tt, mean and 3 sigma of 10 samples  -2.3   0.9    4.0    deg   imbalance, extracted layout
-=================================  ==================================  =====  =====  =====  ====  ===========================
+==================================  ============================================================  =====  =====  =====  =====  ===========================
+Characteristic                      Condition                                                     Min    Typ    Max    Unit   Source
+==================================  ============================================================  =====  =====  =====  =====  ===========================
+Small-signal gain                   Sdd21                                                         10.7   14.1   16.6   dB     sparam, extracted layout
+Stability factor mu                 least from 1 to 30 GHz                                        1.036  1.036  1.036         sparam, extracted layout
+Saturated output power              6 dBm available input                                         15.1   16.7   17.6   dBm    compress, extracted layout
+Output power at 1 dB compression                                                                  14.3   16.3   17.6   dBm    compress, extracted layout
+Power-added efficiency at P1dB                                                                    24.6   29.6   31.5   \%     compress, extracted layout
+Second harmonic                     6 dBm available input                                         -57.8  -55.0  -53.2  dBc    compress, extracted layout
+Third harmonic                      6 dBm available input                                         -24.9  -22.8  -20.2  dBc    compress, extracted layout
+DC power at Psat                    6 dBm available input                                         113    145    173    mW     compress, extracted layout
+Cascode Vce peak                    -40 to 10 dBm available input, worst step                     1.302  1.365  1.396  V      compress, extracted layout
+Detector output at Psat             6 dBm available input                                         0.349  0.420  0.469  V      compress, extracted layout
+Detector range                      output power over which vdet rises                            41.3   43.2   45.4   dB     compress, extracted layout
+Detector slope                      least over the detector range                                 0.006  0.019  0.051  mV/dB  compress, extracted layout
+Quiescent current                   no drive                                                      9.79   10.85  11.94  mA     idle, extracted layout
+DC power in power-down              105 C, 1.575 V                                                0.017  0.018  0.022  uW     idle, extracted layout
+Wake-up time                        pd release to within 1 dB                                     14.3   19.1   24.9   ns     wakeup, extracted layout
+Model Psat less transistor Psat     6 dBm available input                                         -0.44  -0.12  -0.12  dB     model, extracted layout
+Model wake-up time                  pd release to within 1 dB                                     14.6   19.4   25.3   ns     model, extracted layout
+Collector current gain imbalance    tt, mean and 3 sigma of 10 samples                            -0.84  -0.05  0.73   dB     imbalance, extracted layout
+Collector current phase imbalance   tt, mean and 3 sigma of 10 samples                            -2.7   0.9    4.5    deg    imbalance, extracted layout
+Cascode Vce peak, mismatched load   -40 C, 1.575 V, 3:1 load, worst phase                         1.892  2.024  2.079  V      mismatch, extracted layout
+Output power, mismatched load       6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  15.2   15.3   15.3   dBm    mismatch, extracted layout
+Detector ringdown, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                         0.256  0.607  0.607         mismatch, extracted layout
+==================================  ============================================================  =====  =====  =====  =====  ===========================
 
 The power-down row is at 105 C and 1.575 V at each corner, with the reference current off. The
 imbalance is that of the pair's fundamental collector currents at tt before any trim, as the
 mean and 3 sigma of ten fixed-seed mismatch samples, and is not a limit. H2 and H3 are those of
 the differential output over the same periods of the 6 dBm step of compress as Psat. compress
-runs with no mismatch, so its H2 is not that of a real pair.
+runs with no mismatch, so its H2 is not that of a real pair. The mismatched load rows are
+from the mismatch bench at tt, slow_cold and fast_cold at -40 C and 1.575 V, on phases 90 and
+135 of the 3:1 load, typ being tt, and they are not held to the limit (Absolute limits). The
+detector's least slope is set by the bottom 15 dB of output, where vdet rests near 50 mV.
 
 Curves
 ------
@@ -141,6 +167,13 @@ Output after the release of pd at -40 dBm, against an identical amplifier held a
 wakeup bench. The ringing at turn-on comes from the kick that starts the servo at full
 pull-up.
 
+.. image:: keepa_detector.png
+
+vdet against output power at tt and the two extreme corners, from the compress steps of the
+same run, and below it the spread: the output power that each corner needs to give the vdet
+of tt, less that of tt, over the range where every curve rises. vdet holds about 50 mV with no
+drive and rises by under 1 mV over the bottom 15 dB of output.
+
 Envelope model
 --------------
 
@@ -152,7 +185,10 @@ Its inputs are the available drive amplitude and pd, and its output is the envel
 - output amplitude from the base amplitude, by the AM-AM table of the core and output network,
   which keeps the class-AB gain expansion;
 - a bias share of 0 until a delay after the release of pd, then relaxing to 1 from its first
-  extreme with the bias time constant, which scales the output.
+  extreme with the bias time constant, which scales the output;
+- a ceiling on the output, the settled output of the core with its clamp at the top of the
+  AM-AM sweep;
+- vdet from a third column of the AM-AM table, capped by the settled vdet in the same way.
 
 The model bench fits these tables at each corner from block simulations of the extracted core
 and bias block, runs the model in Icarus, and runs a 6 dBm transient of the whole macro to
@@ -165,11 +201,11 @@ the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
-tt         17.30              17.42        +0.13       18.5                  19.3
-slow_cold  16.60              16.53        -0.07       23.2                  25.0
-slow_hot   15.42              15.12        -0.30       24.1                  25.2
-fast_hot   17.86              17.90        +0.04       15.8                  15.7
-fast_cold  17.94              18.17        +0.23       13.8                  14.4
+tt         16.71              16.59        -0.12       19.1                  19.4
+slow_cold  15.49              15.36        -0.13       24.1                  25.2
+slow_hot   14.97              14.53        -0.44       24.9                  25.3
+fast_hot   17.61              17.38        -0.23       16.1                  15.7
+fast_cold  17.62              17.46        -0.16       14.3                  14.6
 =========  =================  ===========  ==========  ====================  ==============
 
 .. image:: keepa_model.png
@@ -186,13 +222,13 @@ block fits of the same signoff run.
 
 - A train of 120 keyed pulses at 6 dBm (doc/records/model_pulses_CORNER.txt), with widths of
   100 ns to 1 us and gaps of 100 ns to 3 us in a seeded order. Every pulse at every corner
-  came within 1 dB of its flat top in the model's wake-up time (14.4 to 25.3 ns at 0.1 ns
+  came within 1 dB of its flat top in the model's wake-up time (14.6 to 25.4 ns at 0.1 ns
   sampling), and the output was zero at the end of every gap. The model's bias keeps no memory
   of earlier pulses, so the record checks the keying of the model rather than any pulse-to-pulse
   effect of the circuit.
-- The AM-AM curve from -30 to 6 dBm in 0.25 dB steps (doc/records/model_amam_CORNER.txt). At
-  tt the model's gain rises from 14.5 dB at small signal to 18.4 dB at -4 dBm and falls to
-  11.4 dB at 6 dBm. The plot above draws it at three corners.
+- The AM-AM curve from -30 to 6 dBm in 0.25 dB steps (doc/records/model_amam_CORNER.txt), with
+  the model's vdet beside it. At tt the model's gain rises from 14.0 dB at -30 dBm to 16.6 dB
+  at -7 dBm and falls to 10.6 dB at 6 dBm. The plot above draws it at three corners.
 
 Layout
 ------
@@ -200,7 +236,7 @@ Layout
 .. image:: keepa_core_layout.png
 
 keepa_core, 428 um by 76 um. Both rows hold eight npn13G2 a side in A B B A order, each upper
-device over the lower one of its side.
+device over the lower one of its side. The upper emitters mp and mn are pins for keepa_detector.
 
 .. image:: keepa_bias_layout.png
 
@@ -214,4 +250,7 @@ Not covered
 - The crossings of the corners (fast transistors with slow passives and the reverse, hot at low
   supply, cold at high supply) were run by ``make crossings`` outside CI, and doc/notes.rst keeps
   their table.
-- Noise, load pull and drive above 6 dBm for the Vce limit were not run.
+- keepa_detector and the macro's top level are not drawn yet.
+- The Vce peak into a mismatched load is not held (Absolute limits). Noise and load pull were
+  not run.
+- The crossings were not rerun with keepa_detector in place.

@@ -210,7 +210,7 @@ it. A bench named here prints its figure at every locked corner unless the row s
        drive (1.62 V ff, 1.65 V tt, 1.655 V ss) and reaches 1.76 to 1.99 V at 10 dBm.
      - high
      - compress steps on to 10 dBm and reads the Vce peak over every step; the collector-peak
-       clamp in keepa_detector holds it (1.30 to 1.40 V worst over the sweep).
+       clamp in keepa_detector holds it (1.30 to 1.40 V worst over the sweep at the corners).
      - Rows vce_soa and vce_soa_cold_high_supply over the whole sweep; tests of the step
        reading in tests/measure_test.tcl.
    * - W2
@@ -218,7 +218,8 @@ it. A bench named here prints its figure at every locked corner unless the row s
        of eight phases, up to 1.91 V.
      - high
      - Not fixed. The clamp holds the matched load only, and at the high-impedance phases of
-       a 3:1 load the swing runs from the knee to twice the supply (2.02 V at tt, phase 135).
+       a 3:1 load the swing runs from the knee to twice the supply (2.08 V at fast_cold,
+       phase 135).
        Three attempts are in doc/notes.rst (Load mismatch).
      - mismatch bench, row vce_soa_mismatch on the two worst phases, open in signoff/pending;
        ``make mismatch`` runs all eight phases.

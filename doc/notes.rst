@@ -822,6 +822,51 @@ The clamp does not hold 3:1. At tt, -40 C, 1.575 V the eight phases gave:
      - 15.50 dBm
      - 0.122
 
+``make mismatch`` ran all eight phases once at slow_cold and fast_cold at -40 C and 1.575 V,
+and at fast_hot at 105 C and 1.575 V, with the circuits of commit 5ec2c70 and both blocks
+extracted. Each cell gives vce_peak_v and pout_dbm. Phases 90, 135 and 180 miss at every
+corner, 45 at the fast corners and 270 at slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 0
+     - 1.588 V, 14.4 dBm
+     - 1.585 V, 15.1 dBm
+     - 1.520 V, 15.1 dBm
+   * - 45
+     - 1.540 V, 14.5 dBm
+     - 1.777 V, 14.9 dBm (missed)
+     - 1.737 V, 14.8 dBm (missed)
+   * - 90
+     - 1.766 V, 15.2 dBm (missed)
+     - 1.944 V, 15.2 dBm (missed)
+     - 1.941 V, 15.1 dBm (missed)
+   * - 135
+     - 1.892 V, 15.7 dBm (missed)
+     - 2.079 V, 16.0 dBm (missed)
+     - 2.056 V, 15.9 dBm (missed)
+   * - 180
+     - 1.722 V, 15.0 dBm (missed)
+     - 1.968 V, 16.8 dBm (missed)
+     - 1.932 V, 16.8 dBm (missed)
+   * - 225
+     - 1.562 V, 14.6 dBm
+     - 1.542 V, 17.4 dBm
+     - 1.492 V, 17.6 dBm
+   * - 270
+     - 1.608 V, 14.5 dBm (missed)
+     - 1.529 V, 16.9 dBm
+     - 1.437 V, 17.4 dBm
+   * - 315
+     - 1.585 V, 14.6 dBm
+     - 1.495 V, 16.0 dBm
+     - 1.476 V, 16.1 dBm
+
 Where the load shows the collectors a high impedance, the swing runs from the lower device's
 knee to about twice the supply less that knee, so the Vce peak is about 2 vdd - 0.45 V - 0.78 V,
 1.9 V at 1.575 V, almost whatever the drive. Our attempts, each at -40 C and 1.575 V on the
@@ -841,11 +886,47 @@ worst phases (a 50 ohm line load then, before it was replaced):
    1.64 V settled at phase 135, because the 1 pF in series adds 16 ohm on each side. Its
    capacitance cost 0.5 dB of gain at slow_hot, so it was taken out.
 
-Row vce_soa_mismatch therefore stays open (signoff/pending) with 2.02 V at tt, phase 135. Its
+Row vce_soa_mismatch therefore stays open (signoff/pending). Its worst in the CI run of commit
+5ec2c70 is 2.08 V at fast_cold, phase 135, and 2.02 V at tt. Its
 fix is either about 12 dB of drive cut at those phases or a clamp that carries 90 mA peaks.
 Row clamp_ringdown stays open too. The clamp has no loop to ring, and the figure reads the slow
 settling of vdet on its 20 kohm bleed and 2 pF after the step, which at some phases is smaller
 than its drift.
+
+Cascode base strap
+------------------
+
+The 25 pH between cb and cbyp is an estimate from the drawn pin gap that nothing extracts.
+``make strap`` runs sparam at fast_cold, where cm_mu has least margin, and the mismatch bench at
+slow_cold, -40 C, 1.575 V on phase 135, with the strap at half and at twice that value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - mu_min
+     - mu_cm_min
+     - cm_decay
+     - Mismatch vce_peak_v
+   * - 12.5 pH
+     - 1.036
+     - 1.035
+     - 0.036
+     - 1.902 V
+   * - 25 pH
+     - 1.036
+     - 1.024
+     - 0.036
+     - 1.892 V
+   * - 50 pH
+     - 1.036
+     - 1.016 (14.5 GHz)
+     - 0.036
+     - 1.845 V
+
+The 25 pH row is from ``signoff sim`` of sparam at fast_cold and the slow_cold run of ``make
+mismatch``. Every sparam row holds at both ends (flatness, a stretch row, stays missed), and the
+mismatch row misses at all three.
 
 Open items
 ----------
