@@ -16,12 +16,14 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 all: typical
 
 # TYPICAL CORNER
-# The benches read the drawn blocks' GDS, so the layouts come first.
+# The benches read the drawn blocks' GDS, so the layouts come first. Every bench runs and every
+# table is printed, and the target then fails if any bench missed a row or stopped.
 typical: layout
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/keepa.toml $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat build/signoff/keepa.sim.$$bench/spec/table.md; done
+	@missed=""; for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/keepa.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	for bench in $(BENCHES); do cat build/signoff/keepa.sim.$$bench/spec/table.md || missed="$$missed $$bench"; done; \
+	if [ -n "$$missed" ]; then echo "typical: a row missed or a run stopped in:$$missed (signoff/pending lists the open rows)"; exit 1; fi
 
 # LAYOUT
 # Each block's Magic script reads the npn13G2 sizes that it names from build/npn.

@@ -165,7 +165,7 @@ vdet with 10 kohm and 2 pF.
 ## Use
 
 ```
-make          # the benches at tt and their results table
+make          # the benches at tt and their results tables; fails while a row misses at tt
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
