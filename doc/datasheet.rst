@@ -41,7 +41,8 @@ Use
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
   output. The output overshoots by up to 5 dB in the first few nanoseconds after the release.
 - Keep the available drive at or below 10 dBm, and the load at 100 ohm (Absolute limits).
-- Read vdet with an ADC of at least 10 kohm and at most 2 pF. vdet falls to 0 V in power-down.
+- Read vdet with an ADC of about 10 kohm and at most 2 pF, the load it is characterised with.
+  A lighter load raises vdet by up to about 30 mV. vdet falls to 0 V in power-down.
 
 Ports
 -----

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by readers who had no part in it a
 requirements and the plan. A second reading of the plan added four cases (S1 to S4). The first whole amplifier was
 then read as netlists and waveforms (V1 to V4), and the changed plan was read once more (T1 to T5). Runs of the
 drawn amplifier over the drive range and into mismatched loads added W1 to W3, and the plan for the clamp was read
-again (U1 to U5). Each row gives
+again (U1 to U5). The clamp as built departs from that plan, and one more reader who had no part in it read the
+specification, the plan, the detector's netlist and its notes, without simulating (X1 to X6). Each row gives
 the failing case they showed, how bad it is, what we changed, and the bench or run that now covers
 it. A bench named here prints its figure at every locked corner unless the row says otherwise.
 
@@ -227,7 +228,8 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - ``make`` on a fresh clone ran the benches before the layouts existed, so every bench
        stopped on a missing GDS.
      - medium
-     - The typical target builds the layouts first.
+     - The typical target builds the layouts first, runs every bench and prints every table,
+       and only then fails if a row missed at tt (today the two open mismatch rows).
      - ``make`` in a fresh clone.
    * - U1
      - A threshold referred to cb less one Vbe misreads the upper emitter, which sits 0.65 to
@@ -263,3 +265,44 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - low
      - The budget follows today's design: 15.1 dBm at slow_hot with the clamp.
      - Row psat.
+   * - X1
+     - At 10 dBm the clamp must take about 0.7 V across 11.5 ohm a side, near 60 mA, twice the
+       card's 3 mA an emitter for Nx = 10, where rcx and rci drop 0.6 V. The passes at 10 dBm
+       are then extrapolations of the card, and no bench prints the clamp current.
+     - high
+     - Not fixed in this step. The clamp current is to be printed and held to the card, with
+       the clamp spread over more devices if needed.
+     - Open in signoff/pending (clamp_current).
+   * - X2
+     - The detector loads each collector with about 31 fF (9.5 fF collector to substrate,
+       17 fF through the speed-up capacitor and the clamp's Cbc, 4 fF through the detector's
+       coupling), against the plan's 25 fF, with no wire load on cp or mp.
+     - medium
+     - The notes name the clamp device's 16 fF only. The loading costs 0.4 dB of gain at
+       slow_hot, and the input retune gives 0.15 dB back; the wire loads come with the drawn
+       detector.
+     - Row gain at every corner (10.71 dB at slow_hot); keepa_detector layout, pending.
+   * - X3
+     - Entering power-down with drive present is not simulated, because it stopped ngspice at
+       -40 C.
+     - medium
+     - Not fixed. The mismatch bench starts asleep with the drive present and releases it, so
+       the clamp is seen working without bias, but not the way into power-down.
+     - doc/notes.rst, Load mismatch.
+   * - X4
+     - In power-down the divider lifts mp to vdd, so the lower devices and the detector
+       followers sit at 1.575 V collector-emitter, 25 mV under the card's 1.6 V.
+     - low
+     - Not fixed. No bench prints these voltages in power-down.
+     - Open in signoff/pending (powerdown_vce).
+   * - X5
+     - vdet depends on the ADC's input resistance: with no ADC load the followers carry a
+       third of the current, and vdet rises by about 29 mV (0.5 dB).
+     - low
+     - The datasheet gives vdet into 10 kohm and 2 pF, the load of every bench.
+     - doc/datasheet.rst, Ports and Use.
+   * - X6
+     - doc/notes.rst gave two margins for cm_mu.
+     - low
+     - Open items corrected to the 25 pH figure, 1.024 at fast_cold.
+     - Row cm_mu.

@@ -722,7 +722,8 @@ more than either path gives.
 We kept a clamp on the upper Vce itself: a Vbe multiplier from each collector to its own upper
 emitter (keepa_detector). It conducts at the collector crest, within the cycle, and needs no
 bias, so it also holds in power-down and in the first cycles after release. With one Nx = 10
-clamp a side (16 fF on the collector), the worst Vce over the sweep at -40 C, 1.575 V was:
+clamp a side (16 fF of its own on the collector, about 31 fF with its divider and the
+detector), the worst Vce over the sweep at -40 C, 1.575 V was:
 
 .. list-table::
    :header-rows: 1
@@ -747,7 +748,7 @@ clamp a side (16 fF on the collector), the worst Vce over the sweep at -40 C, 1.
 The multiplier's knee falls with the Vbe. rsil rises 0.31 %/K and rhigh falls 0.23 %/K, so
 their ratio raises the multiplier as the Vbe falls, and the knee stays near 1.45 V from cold to
 hot. rhigh spreads 25 % over its corners against 14 % for rsil, but both move the same way, so
-the ratio moves by 15 % at most (bcs) and the knee by about 0.04 V. At 10 dBm the clamp's own
+the ratio moves by +14 % at bcs and -8 % at wcs, and the knee by about +0.05 and -0.03 V. At 10 dBm the clamp's own
 base charge held the divider back (1.59 V at tt, -40 C, 1.575 V), and a 41 fF capacitor across
 the upper resistor brought that to 1.50 V. The clamp costs about 0.5 dB of Psat at the cold
 corners, where it clips the crest, and 0.4 dB of small-signal gain at slow_hot, because its
@@ -935,5 +936,7 @@ Open items
   flatness). The input match is a high-Q resonance of the base capacitance, and the one
   attempt to lower that Q broke the gain row (Flatness, above).
 - vce_soa_mismatch and clamp_ringdown (Load mismatch, above).
-- cm_mu has 0.013 of margin on the extracted core.
+- cm_mu has 0.024 of margin at fast_cold on the extracted core.
+- The clamp current at 10 dBm and the Vce of the lower devices in power-down are not printed by
+  any bench (doc/design_review.rst, X1 and X4).
 - keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with it.
