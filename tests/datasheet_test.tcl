@@ -48,16 +48,14 @@ proc expect_no_file {path} {
 
 # COMPRESS CURVE
 
-# Drive steps of 3 ns (the last 5 ns) on an uneven grid, with the output's second and
-# third harmonics at fixed levels against its fundamental.
-proc harmonic_record {path pins_dbm gains_db pdcs_mw h2_dbc h3_dbc} {
+# Drive steps of 3 ns (the last 5 ns) on an uneven grid: time, step index, drive amplitude,
+# output amplitude and the phase of the 10 GHz tone at each sample.
+proc drive_samples {pins_dbm gains_db} {
     set omega [expr {2 * $::pi * 10e9}]
-    set k2 [expr {pow(10, $h2_dbc / 20.0)}]
-    set k3 [expr {pow(10, $h3_dbc / 20.0)}]
     set count [llength $pins_dbm]
     set t_stop [expr {3e-9 * ($count - 1) + 5e-9}]
     set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
-    set rows {}
+    set samples {}
     set t 0.0
     set k 0
     while {$t <= $t_stop} {
@@ -65,11 +63,22 @@ proc harmonic_record {path pins_dbm gains_db pdcs_mw h2_dbc h3_dbc} {
         set pin [lindex $pins_dbm $index]
         set vamp [expr {sqrt(800.0 * 1e-3 * pow(10, $pin / 10.0))}]
         set amplitude [expr {sqrt(200.0 * 1e-3 * pow(10, ($pin + [lindex $gains_db $index]) / 10.0))}]
-        set phase [expr {$omega * $t + 0.7}]
+        lappend samples [list $t $index $vamp $amplitude [expr {$omega * $t + 0.7}]]
+        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
+    }
+    return $samples
+}
+
+# The output's second and third harmonics at fixed levels against its fundamental.
+proc harmonic_record {path pins_dbm gains_db pdcs_mw h2_dbc h3_dbc} {
+    set k2 [expr {pow(10, $h2_dbc / 20.0)}]
+    set k3 [expr {pow(10, $h3_dbc / 20.0)}]
+    set rows {}
+    foreach sample [drive_samples $pins_dbm $gains_db] {
+        lassign $sample t index vamp amplitude phase
         set vout [expr {$amplitude * (cos($phase) + $k2 * cos(2 * $phase + 1.1) + $k3 * cos(3 * $phase - 0.4))}]
         set psup [expr {[lindex $pdcs_mw $index] * 1e-3 * (1.0 + 0.2 * cos(2 * $phase))}]
         lappend rows [list $t $vout $vamp $psup]
-        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
     write_table $path {time vout vamp psup} $rows
 }
@@ -116,23 +125,13 @@ check "curves compress: missing, garbled and short input fail" {
 
 # DETECTOR CURVE
 
-# Drive steps as in harmonic_record with a known vdet in each. vdet holds the level of the step
+# Drive steps as in drive_samples with a known vdet in each. vdet holds the level of the step
 # before for the first 1.2 ns of a step, which the last half leaves out, and carries a 1 mV
 # ripple at 20 GHz, which whole periods average out.
 proc detector_record {path pins_dbm gains_db levels} {
-    set omega [expr {2 * $::pi * 10e9}]
-    set count [llength $pins_dbm]
-    set t_stop [expr {3e-9 * ($count - 1) + 5e-9}]
-    set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
     set rows {}
-    set t 0.0
-    set k 0
-    while {$t <= $t_stop} {
-        set index [expr {min(int($t / 3e-9), $count - 1)}]
-        set pin [lindex $pins_dbm $index]
-        set vamp [expr {sqrt(800.0 * 1e-3 * pow(10, $pin / 10.0))}]
-        set amplitude [expr {sqrt(200.0 * 1e-3 * pow(10, ($pin + [lindex $gains_db $index]) / 10.0))}]
-        set phase [expr {$omega * $t + 0.7}]
+    foreach sample [drive_samples $pins_dbm $gains_db] {
+        lassign $sample t index vamp amplitude phase
         if {$t - 3e-9 * $index < 1.2e-9} {
             set level [expr {$index > 0 ? [lindex $levels [expr {$index - 1}]] : 0.0}]
         } else {
@@ -141,7 +140,6 @@ proc detector_record {path pins_dbm gains_db levels} {
         lappend rows [list $t [expr {$amplitude * cos($phase)}] $vamp 0.05 \
             [expr {1.2 + 0.5 * $amplitude * cos($phase)}] [expr {1.2 - 0.5 * $amplitude * cos($phase)}] \
             [expr {$level + 1e-3 * cos(2 * $phase)}]]
-        set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
     write_table $path {time vout vamp psup vce_p vce_n vdet} $rows
 }
