@@ -109,16 +109,16 @@ proc read_curve_table {path} {
     dict create path $path names $names columns $columns rows $rows
 }
 
-# Pout along vdet over the steps where both rise, as measure.tcl takes the detector range.
+# Pout along vdet over the detector range, as measure.tcl takes it.
 proc detector_run {path} {
     set table [read_curve_table $path]
     set pouts [column $table pout_dbm]
     set levels [column $table vdet_v]
     set steps [lmap pout $pouts level $levels {
-        dict create pout [expr {pow(10.0, ($pout - 30.0) / 10.0)}] vdet $level
+        dict create pout [expr {pow(10.0, ($pout - 30.0) / 10.0)}] pout_dbm $pout vdet $level
     }]
-    lassign [detector_range $table $steps] first last
-    list [lrange $pouts $first $last] [lrange $levels $first $last]
+    set run [dict get [detector_range $table $steps] steps]
+    list [lmap step $run {dict get $step pout_dbm}] [lmap step $run {dict get $step vdet}]
 }
 
 # Pout in dBm at a vdet level inside a rising run, linear in vdet between steps.

@@ -1,11 +1,11 @@
 set usage {usage: tclsh measure.tcl SUBCOMMAND FILE ?-option value ...?
-  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6?
+  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6? ?-slope 2?
   sparam    FILE ?-f0 10e9? ?-band 1e9,30e9? ?-flat 8e9,12e9?
   network   FILE ?-f0 10e9? ?-rl 100?
   wakeup    FILE ?-f0 10e9? ?-t0 10e-9? ?-tol 1?
   loopgain  FILE
   decay     FILE -t0 T ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
-  mismatch  FILE -pout T1,T2 -ring T0 ?-f0 10e9? ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
+  mismatch  FILE -pout T1,T2 -pd T1,T2 -ring T0 ?-f0 10e9? ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
   imbalance FILE ?-f0 10e9?}
 
 set pi [expr {acos(-1.0)}]
@@ -457,12 +457,37 @@ proc running_fourier_at {times values running omega t} {
     c+ [lindex $running $i] $partial
 }
 
+# DEVICE CURRENTS
+
+# Peak collector current per emitter of the clamp and of the steering devices, either side,
+# over the whole record. Current into the collector counts positive, so a kind whose peak
+# never rises above zero is taken as a bench writing the opposite sign.
+proc current_figures {table} {
+    set times [time_column $table]
+    set peaks {}
+    foreach kind {clamp steer} {
+        set current [larger_column $table ic_${kind}_p ic_${kind}_n]
+        lassign [window_peak $times $current [lindex $times 0] [lindex $times end]] peak peak_time
+        if {$peak <= 0} {
+            fail "[dict get $table path]: ic_${kind}_p and ic_${kind}_n never rise above zero\
+                (current into the collector is positive)"
+        }
+        note [format "ic_%s peak %.4g mA at %.3f ns" $kind [expr {$peak * 1e3}] [expr {$peak_time * 1e9}]]
+        lappend peaks $peak
+    }
+    lassign $peaks clamp steer
+    figure ic_clamp_peak_ma [expr {1e3 * $clamp}]
+    figure ic_steer_peak_ma [expr {1e3 * $steer}]
+    figure ic_emitter_peak_ma [expr {1e3 * max($clamp, $steer)}]
+}
+
 # COMPRESS
 
 # Figures of every drive step, over the whole periods in the last half of its plateau.
 # With detector set, each step also carries its Vce peak, read from the end of the
-# plateau before it so that the ramp into the step counts, and its mean vdet.
-proc compress_steps {table f0 rs rl {detector 0}} {
+# plateau before it so that the ramp into the step counts, and its mean vdet. With
+# currents set, it carries the clamp and steering current peaks over that same span.
+proc compress_steps {table f0 rs rl {detector 0} {currents 0}} {
     set path [dict get $table path]
     set times [time_column $table]
     set vout [column $table vout]
@@ -473,6 +498,10 @@ proc compress_steps {table f0 rs rl {detector 0}} {
     if {$detector} {
         set vce [larger_column $table vce_p vce_n]
         set vdet [column $table vdet]
+    }
+    if {$currents} {
+        set clamp [larger_column $table ic_clamp_p ic_clamp_n]
+        set steer [larger_column $table ic_steer_p ic_steer_n]
     }
 
     # plateaus of the drive
@@ -552,14 +581,21 @@ proc compress_steps {table f0 rs rl {detector 0}} {
             $number [expr {$t1 * 1e9}] [expr {$t_end * 1e9}] $level [dbm $pin] [dbm $pout] $gain_db [expr {$pdc * 1e3}] [expr {$pae * 100}]]
         set step [dict create number $number t1 $t1 t2 $t_end level $level pin $pin pout $pout pdc $pdc \
             gain_db $gain_db pae $pae]
+        set t_from [expr {$previous_end eq "" ? $t_begin : $previous_end}]
         if {$detector} {
-            set t_from [expr {$previous_end eq "" ? $t_begin : $previous_end}]
             lassign [window_peak $times $vce $t_from $t_end] vce_peak vce_peak_time
             set vdet_mean [window_mean $times $vdet $t1 $t_end]
             append text [format ", vce peak %.4f V at %.3f ns, vdet %.5g V" $vce_peak [expr {$vce_peak_time * 1e9}] $vdet_mean]
             dict set step vce_peak $vce_peak
             dict set step vce_peak_time $vce_peak_time
             dict set step vdet $vdet_mean
+        }
+        if {$currents} {
+            set clamp_peak [lindex [window_peak $times $clamp $t_from $t_end] 0]
+            set steer_peak [lindex [window_peak $times $steer $t_from $t_end] 0]
+            append text [format ", clamp peak %.4g mA, steering peak %.4g mA" [expr {$clamp_peak * 1e3}] [expr {$steer_peak * 1e3}]]
+            dict set step ic_clamp_peak $clamp_peak
+            dict set step ic_steer_peak $steer_peak
         }
         set previous_end $t_end
         note $text
@@ -586,33 +622,38 @@ proc saturation_step {table steps psat_in} {
     return $sat_step
 }
 
-# First and last index of the longest run of steps over which vdet and pout both rise
-# strictly from each step to the next. Of two runs with as many steps, the one spanning
-# more dB of pout is taken.
-proc detector_range {table steps} {
-    # A flat vdet still differs by rounding from step to step, so a rise must pass the
-    # 10 digits that wrdata keeps.
-    set largest 0.0
+# Longest run of steps, taken in order of rising pout, over which vdet climbs by at least
+# slope mV per dB of pout from each step to the next. Of two runs with as many steps, the
+# one spanning more dB of pout is taken. Returns its steps, the least slope inside it and
+# the pout at its ends in dBm.
+proc detector_range {table steps {slope 2.0}} {
+    set path [dict get $table path]
     foreach step $steps {
-        set largest [expr {max($largest, abs([dict get $step vdet]))}]
+        foreach name {pout vdet} {
+            if {![dict exists $step $name] || ![finite [dict get $step $name]]} {
+                fail "$path: a step has no finite $name ([dict get $step])"
+            }
+        }
     }
-    set resolution [expr {1e-9 * $largest}]
+    set keyed [lmap step $steps {list [dbm [dict get $step pout]] $step}]
+    set sorted [lsort -real -index 0 $keyed]
 
     set best {}
     set best_span {}
     set first 0
-    set count [llength $steps]
+    set count [llength $sorted]
     for {set k 1} {$k <= $count} {incr k} {
         if {$k < $count} {
-            set a [lindex $steps [expr {$k - 1}]]
-            set b [lindex $steps $k]
-            if {[dict get $b vdet] - [dict get $a vdet] > $resolution && [dict get $b pout] > [dict get $a pout]} {
+            lassign [lindex $sorted [expr {$k - 1}]] pa a
+            lassign [lindex $sorted $k] pb b
+            set rise [expr {$pb - $pa}]
+            if {$rise > 0 && 1e3 * ([dict get $b vdet] - [dict get $a vdet]) >= $slope * $rise} {
                 continue
             }
         }
         set last [expr {$k - 1}]
         if {$last > $first} {
-            set span [expr {[dbm [dict get [lindex $steps $last] pout]] - [dbm [dict get [lindex $steps $first] pout]]}]
+            set span [expr {[lindex $sorted $last 0] - [lindex $sorted $first 0]}]
             set length [expr {$last - $first}]
             set best_length [expr {$best eq "" ? 0 : [lindex $best 1] - [lindex $best 0]}]
             if {$length > $best_length || ($length == $best_length && $span > $best_span)} {
@@ -623,20 +664,32 @@ proc detector_range {table steps} {
         set first $k
     }
     if {$best eq ""} {
-        fail "[dict get $table path]: vdet and pout rise together between no two neighbouring steps,\
+        fail "$path: vdet and pout rise together by $slope mV/dB or more between no two neighbouring steps,\
             so the detector has no range"
     }
-    return $best
+
+    lassign $best first last
+    set run [lrange $sorted $first $last]
+    set least {}
+    foreach a [lrange $run 0 end-1] b [lrange $run 1 end] {
+        set ratio [expr {1e3 * ([dict get [lindex $b 1] vdet] - [dict get [lindex $a 1] vdet]) / ([lindex $b 0] - [lindex $a 0])}]
+        if {$least eq "" || $ratio < $least} {
+            set least $ratio
+        }
+    }
+    dict create steps [lmap pair $run {lindex $pair 1}] slope $least \
+        low [lindex $run 0 0] high [lindex $run end 0]
 }
 
 proc measure_compress {path arguments} {
-    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6}]
+    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6 slope 2}]
     set f0 [number_option $options f0]
     set rs [number_option $options rs]
     set rl [number_option $options rl]
     set psat_in [number_option $options psat 0]
+    set slope [number_option $options slope]
     set table [read_table $path]
-    set steps [compress_steps $table $f0 $rs $rl 1]
+    set steps [compress_steps $table $f0 $rs $rl 1 1]
 
     # compression figures
     set gain_ss [dict get [lindex $steps 0] gain_db]
@@ -684,18 +737,7 @@ proc measure_compress {path arguments} {
         }
     }
 
-    lassign [detector_range $table $steps] first last
-    set slope {}
-    for {set k $first} {$k < $last} {incr k} {
-        set a [lindex $steps $k]
-        set b [lindex $steps [expr {$k + 1}]]
-        set ratio [expr {1e3 * ([dict get $b vdet] - [dict get $a vdet]) / ([dbm [dict get $b pout]] - [dbm [dict get $a pout]])}]
-        if {$slope eq "" || $ratio < $slope} {
-            set slope $ratio
-        }
-    }
-    set detector_low [dbm [dict get [lindex $steps $first] pout]]
-    set detector_high [dbm [dict get [lindex $steps $last] pout]]
+    set detector [detector_range $table $steps $slope]
 
     figure pout_sat_dbm [dbm [dict get $sat_step pout]]
     figure gain_ss_db $gain_ss
@@ -707,10 +749,11 @@ proc measure_compress {path arguments} {
     figure vce_peak_v [dict get $worst vce_peak]
     figure vce_peak_dbm [dbm [dict get $worst pin]]
     figure vdet_sat_v [dict get $sat_step vdet]
-    figure det_range_db [expr {$detector_high - $detector_low}]
-    figure det_slope_mv_db $slope
-    figure det_low_dbm $detector_low
-    figure det_high_dbm $detector_high
+    figure det_range_db [expr {[dict get $detector high] - [dict get $detector low]}]
+    figure det_slope_mv_db [dict get $detector slope]
+    figure det_low_dbm [dict get $detector low]
+    figure det_high_dbm [dict get $detector high]
+    current_figures $table
 }
 
 # SPARAM
@@ -1149,25 +1192,13 @@ proc measure_decay {path arguments} {
 
 # MISMATCH
 
-proc measure_mismatch {path arguments} {
-    set options [parse_options mismatch $arguments {pout {} ring {} f0 10e9 early 0.5e-9,1.5e-9 late 1e-9}]
-    lassign [range_option $options pout] window_begin window_end
-    set t0 [number_option $options ring 0]
-    set f0 [number_option $options f0]
-    lassign [decay_options $options] early_begin early_end late
-    set table [read_table $path]
+# Power delivered to a load at f0 over the whole periods at the end of a window, and the
+# load impedance. The sign is left to the caller.
+proc delivered_power {table voltage_name current_name window_begin window_end f0} {
+    set path [dict get $table path]
     set times [time_column $table]
-    set vce [larger_column $table vce_p vce_n]
-    set vout [column $table vout]
-    set iout [column $table iout]
-    set period [expr {1.0 / $f0}]
-    set omega [expr {2.0 * $::pi * $f0}]
     set t_start [lindex $times 0]
     set t_stop [lindex $times end]
-
-    lassign [window_peak $times $vce $t_start $t_stop] vce_peak vce_peak_time
-
-    # delivered power over whole periods at the end of the window
     if {$window_begin < $t_start || $window_end > $t_stop} {
         fail "$path runs from $t_start to $t_stop s, so the power window $window_begin to $window_end s lies outside the record"
     }
@@ -1175,26 +1206,72 @@ proc measure_mismatch {path arguments} {
     if {$whole < 4} {
         fail "$path: the power window $window_begin to $window_end s holds $whole whole periods, and 4 are needed"
     }
-    set t1 [expr {$window_end - $whole * $period}]
-    set voltage [fundamental $times $vout $omega $t1 $window_end]
-    set current [fundamental $times $iout $omega $t1 $window_end]
+    set omega [expr {2.0 * $::pi * $f0}]
+    set t1 [expr {$window_end - $whole / $f0}]
+    set voltage [fundamental $times [column $table $voltage_name] $omega $t1 $window_end]
+    set current [fundamental $times [column $table $current_name] $omega $t1 $window_end]
     set delivered [expr {0.5 * [lindex [c* $voltage [conj $current]] 0]}]
-    if {$delivered <= 0} {
-        fail "$path: the power delivered to the load at f0 is [format %.4g $delivered] W, and it must be positive\
-            (check the sign of iout, which must flow into the load)"
+    set load {}
+    if {[cabs $current] > 0} {
+        set load [c/ $voltage $current]
     }
-    set load [c/ $voltage $current]
-    note [format "load at f0: %.4g %+.4gj ohm over %.3f to %.3f ns" \
-        [lindex $load 0] [lindex $load 1] [expr {$t1 * 1e9}] [expr {$window_end * 1e9}]]
+    list $delivered $load $t1
+}
 
+proc measure_mismatch {path arguments} {
+    set options [parse_options mismatch $arguments {pout {} pd {} ring {} f0 10e9 early 0.5e-9,1.5e-9 late 1e-9}]
+    lassign [range_option $options pout] window_begin window_end
+    lassign [range_option $options pd] pd_begin pd_end
+    set t0 [number_option $options ring 0]
+    set f0 [number_option $options f0]
+    lassign [decay_options $options] early_begin early_end late
+    if {$pd_end > $window_begin} {
+        usage_error "-pd must end before -pout begins"
+    }
+    set table [read_table $path]
+    set times [time_column $table]
+    set vce [larger_column $table vce_p vce_n]
+    set t_start [lindex $times 0]
+    set t_stop [lindex $times end]
+
+    lassign [window_peak $times $vce $t_start $t_stop] vce_peak vce_peak_time
+
+    # delivered power of each macro, awake and powered down
+    foreach macro {low high} suffix {{} _high} {
+        lassign [delivered_power $table vout$suffix iout$suffix $window_begin $window_end $f0] delivered load t1
+        if {$delivered <= 0} {
+            fail "$path: the power delivered to the load of x$macro at f0 is [format %.4g $delivered] W, and it must be positive\
+                (check the sign of iout$suffix, which must flow into the load)"
+        }
+        note [format "x%s load at f0: %.4g %+.4gj ohm over %.3f to %.3f ns" \
+            $macro [lindex $load 0] [lindex $load 1] [expr {$t1 * 1e9}] [expr {$window_end * 1e9}]]
+        set leak [lindex [delivered_power $table vout$suffix iout$suffix $pd_begin $pd_end $f0] 0]
+        if {$leak <= 0} {
+            fail "$path: x$macro delivers [format %.4g $leak] W to its load in power-down, from $pd_begin to $pd_end s,\
+                and isolation needs a positive power (check the sign of iout$suffix and that -pd ends before the release)"
+        }
+        set pout_$macro [dbm $delivered]
+        set pd_$macro [dbm $leak]
+        set isolation_$macro [expr {[set pout_$macro] - [set pd_$macro]}]
+        note [format "x%s isolation %.2f dB" $macro [set isolation_$macro]]
+    }
+
+    # ring-down of the loop after the step
     set windows [decay_windows $table $t0 $early_begin $early_end $late]
-    lassign [decay_ratio $table vdet $windows] ringdown vdet_final
+    lassign [decay_ratio $table loop $windows] ringdown loop_final
+    set vdet_final [window_mean $times [column $table vdet] [lindex $windows 2] $t_stop]
 
     figure vce_peak_v $vce_peak
     figure vce_peak_ns [expr {$vce_peak_time * 1e9}]
-    figure pout_dbm [dbm $delivered]
+    figure pout_dbm $pout_low
+    figure pout_high_dbm $pout_high
+    figure pout_pd_dbm $pd_low
+    figure pout_high_pd_dbm $pd_high
+    figure isolation_db [expr {min($isolation_low, $isolation_high)}]
     figure vdet_final_v $vdet_final
+    figure loop_final_v $loop_final
     figure ringdown $ringdown
+    current_figures $table
 }
 
 # IMBALANCE

@@ -8,7 +8,7 @@ check "missing file fails for every subcommand" {
         expect_failure [measure $command [scratch_file absent.txt]] "does not exist"
     }
     expect_failure [measure decay [scratch_file absent.txt] -t0 1e-9] "does not exist"
-    expect_failure [measure mismatch [scratch_file absent.txt] -pout 1e-9,3e-9 -ring 4e-9] "does not exist"
+    expect_failure [measure mismatch [scratch_file absent.txt] -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "does not exist"
 }
 
 check "unknown subcommand and option fail" {
@@ -40,38 +40,49 @@ check "second sweep block after a blank line fails" {
 # COMPRESS
 
 # Stepped tone with the given input power, gain and supply power per step. The detector
-# dict may give per step the Vce peaks (vce_p, vce_n) and vdet, and spikes as a list of
-# {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak.
+# dict may give per step the Vce peaks (vce_p, vce_n), vdet and the collector current peaks
+# (ic_clamp_p, ic_clamp_n, ic_steer_p, ic_steer_n, in A), and spikes as a list of
+# {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each
+# collector current is a clipped tone too, with its flat top at the peak and its floor at
+# -0.2 of it, the n side half a period after the p side.
 proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector {}}} {
     set omega [expr {2 * $::pi * 10e9}]
     set count [llength $pins_dbm]
+    set currents {ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n}
     set defaults {}
     foreach pin $pins_dbm gain $gains_db {
         dict lappend defaults vce_p [expr {2.0 + 0.01 * ($pin + 40)}]
         dict lappend defaults vce_n [expr {1.98 + 0.01 * ($pin + 40)}]
         dict lappend defaults vdet [expr {0.2 + 0.01 * ($pin + $gain + 40)}]
+        dict lappend defaults ic_clamp_p [expr {1e-5 * ($pin + 45)}]
+        dict lappend defaults ic_clamp_n [expr {0.8e-5 * ($pin + 45)}]
+        dict lappend defaults ic_steer_p [expr {1e-3 + 2e-5 * ($pin + 40)}]
+        dict lappend defaults ic_steer_n [expr {1.1e-3 + 2e-5 * ($pin + 40)}]
     }
     dict set defaults spikes {}
     set detector [dict merge $defaults $detector]
-    foreach name {vce_p vce_n vdet} {
+    foreach name [list vce_p vce_n vdet {*}$currents] {
         if {[llength [dict get $detector $name]] != $count} {
             error "detector $name needs $count values"
         }
     }
 
-    set stride 7
-    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0}
+    set stride 11
+    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0}
     set t 0.5e-9
     set index 0
     foreach pin $pins_dbm gain $gains_db pdc $pdcs_mw vce_p [dict get $detector vce_p] \
-        vce_n [dict get $detector vce_n] vdet [dict get $detector vdet] {
+        vce_n [dict get $detector vce_n] vdet [dict get $detector vdet] \
+        clamp_p [dict get $detector ic_clamp_p] clamp_n [dict get $detector ic_clamp_n] \
+        steer_p [dict get $detector ic_steer_p] steer_n [dict get $detector ic_steer_n] {
         incr index
         set vamp [expr {sqrt(8.0 * $rs * 1e-3 * pow(10, $pin / 10.0))}]
         set amplitude [expr {sqrt(2.0 * $rl * 1e-3 * pow(10, ($pin + $gain) / 10.0))}]
+        set levels [list $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet $clamp_p $clamp_n $steer_p $steer_n]
         set t [expr {$t + 0.1e-9}]
-        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet
+        lappend corners $t {*}$levels
         set t [expr {$t + ($index == $count ? 5e-9 : 3e-9)}]
-        lappend corners $t $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet
+        lappend corners $t {*}$levels
     }
     set t_stop $t
     set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
@@ -89,7 +100,7 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         set tb [lindex $b 0]
         set x [expr {$tb > $ta ? ($t - $ta) / ($tb - $ta) : 1.0}]
         lassign [lmap va [lrange $a 1 end] vb [lrange $b 1 end] {expr {$va + $x * ($vb - $va)}}] \
-            vamp amplitude pdc peak_p peak_n level
+            vamp amplitude pdc peak_p peak_n level clamp_p clamp_n steer_p steer_n
         # bias still settling in the first third of each step
         if {[lindex $a 1] == [lindex $b 1] && $t - $ta < ($tb - $ta) / 3.0} {
             set amplitude [expr {1.3 * $amplitude}]
@@ -107,10 +118,13 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
             }
         }
         set vdet [expr {$level + 0.001 * cos(2 * $omega * $t + 0.3)}]
-        lappend rows [list $t $vout $vamp $psup $vce_p $vce_n $vdet]
+        set pulse_p [expr {max(-0.2, min(1.0, 1.25 * sin($omega * $t + 0.7)))}]
+        set pulse_n [expr {max(-0.2, min(1.0, -1.25 * sin($omega * $t + 0.7)))}]
+        lappend rows [list $t $vout $vamp $psup $vce_p $vce_n $vdet [expr {$clamp_p * $pulse_p}] [expr {$clamp_n * $pulse_n}] \
+            [expr {$steer_p * $pulse_p}] [expr {$steer_n * $pulse_n}]]
         set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
-    write_table $path {time vout vamp psup vce_p vce_n vdet} $rows
+    write_table $path [list time vout vamp psup vce_p vce_n vdet {*}$currents] $rows
 }
 
 set compress_main [compress_record [scratch_file compress_main.txt] \
@@ -247,13 +261,13 @@ check "compress: missing psup column fails" {
 check "compress: empty file and header alone fail" {
     set path [write_lines [scratch_file compress_empty.txt] {""}]
     expect_failure [measure compress $path] "is empty"
-    set path [write_lines [scratch_file compress_header.txt] {"time  vout  vamp  psup  vce_p  vce_n  vdet"}]
+    set path [write_lines [scratch_file compress_header.txt] {"time  vout  vamp  psup  vce_p  vce_n  vdet  ic_clamp_p  ic_clamp_n  ic_steer_p  ic_steer_n"}]
     expect_failure [measure compress $path] "no data"
 }
 
 check "compress: garbled rows fail" {
-    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01 1.6 1.6 0.4"]
-    expect_failure [measure compress $path] "line 500"
+    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01 1.6 1.6 0.4 1e-4 1e-4 1e-3 1e-3"]
+    expect_failure [measure compress $path] "line 500 holds 'oops'"
     set path [damage_table $::compress_main [scratch_file compress_short.txt] 500 "1.0e-10 0.1 0.01"]
     expect_failure [measure compress $path] "3 fields"
 }
@@ -353,6 +367,148 @@ check "compress: missing or garbled Vce and vdet input fail" {
     set fields [regexp -all -inline {\S+} [lindex $lines 499]]
     set path [damage_table $::compress_main [scratch_file compress_badvdet.txt] 500 [join [lreplace $fields end end 0.3.1] "  "]]
     expect_failure [measure compress $path] "line 500 holds '0.3.1'"
+}
+
+# DETECTOR SLOPE
+
+# Pout -22 to 6 dBm in 4 dB steps, then 9.2, 12.4, 15.6, 20.4 and 22 dBm. vdet creeps up
+# 0.1 mV/dB over the foot to 6 dBm and climbs 5 mV/dB above it.
+set foot_pins {-40 -36 -32 -28 -24 -20 -16 -12 -8 -4 0 6 8}
+set foot_pouts {-22 -18 -14 -10 -6 -2 2 6 9.2 12.4 15.6 20.4 22}
+
+proc foot_level {pout} {
+    if {$pout <= 6} {
+        return [expr {0.1 + 1e-4 * ($pout + 22)}]
+    }
+    expr {0.1028 + 5e-3 * ($pout - 6)}
+}
+
+set foot_path [detector_record vdet_foot [list vdet [lmap pout $foot_pouts {foot_level $pout}]] $foot_pins]
+
+check "compress: a flat foot of vdet is no detector range" {
+    set figures [figures_of [measure compress $::foot_path]]
+    # 44 dB if the foot counted
+    expect_near $figures det_range_db 16.0 0.02
+    expect_near $figures det_low_dbm 6.0 0.01
+    expect_near $figures det_high_dbm 22.0 0.01
+    expect_near $figures det_slope_mv_db 5.0 0.05
+}
+
+check "compress: -slope moves the threshold" {
+    set figures [figures_of [measure compress $::foot_path -slope 0.05]]
+    expect_near $figures det_range_db 44.0 0.02
+    expect_near $figures det_low_dbm -22.0 0.01
+    expect_near $figures det_slope_mv_db 0.1 0.005
+    expect_failure [measure compress $::foot_path -slope 6] "no two neighbouring steps"
+    expect_failure [measure compress $::foot_path -slope 0] "must be positive"
+    expect_failure [measure compress $::foot_path -slope two] "not a number"
+}
+
+check "compress: foot record without vdet or with a garbled vdet fails" {
+    set path [rename_column $::foot_path [scratch_file foot_novdet.txt] vdet vdet_p]
+    expect_failure [measure compress $path] "no column vdet"
+    set lines [split [string trimright [read_file $::foot_path] \n] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines 6999]]
+    set path [damage_table $::foot_path [scratch_file foot_badvdet.txt] 7000 [join [lreplace $fields 6 6 0.1O2] "  "]]
+    expect_failure [measure compress $path] "line 7000 holds '0.1O2'"
+}
+
+# measure.tcl in a child interpreter, to call its procs directly
+proc measure_procs {} {
+    set child [interp create]
+    $child eval [list source [file join $::scripts_folder measure.tcl]]
+    return $child
+}
+
+# Pout -35 to 15 dBm in 5 dB steps, vdet at 0.1 mV/dB up to -10 dBm and 5 mV/dB above.
+proc foot_steps {} {
+    set steps {}
+    for {set pout -35} {$pout <= 15} {incr pout 5} {
+        set vdet [expr {$pout <= -10 ? 0.1 + 1e-4 * ($pout + 35) : 0.1025 + 5e-3 * ($pout + 10)}]
+        lappend steps [dict create pout [expr {pow(10, ($pout - 30) / 10.0)}] vdet $vdet]
+    }
+    return $steps
+}
+
+check "detector_range: the same run with the steps in any order" {
+    set child [measure_procs]
+    set steps [foot_steps]
+    set shuffled [concat [lrange $steps 6 end] [lreverse [lrange $steps 0 5]]]
+    set answers {}
+    foreach order [list $steps [lreverse $steps] $shuffled] {
+        set range [$child eval [list detector_range {path foot} $order]]
+        lappend answers [lmap name {low high slope} {dict get $range $name}]
+    }
+    interp delete $child
+    foreach answer $answers {
+        lassign $answer low high slope
+        # 50 dB if the foot counted
+        if {abs($high - $low - 25.0) > 1e-9 || abs($low + 10.0) > 1e-9 || abs($slope - 5.0) > 1e-9} {
+            error "range $low to $high dBm at $slope mV/dB, expected -10 to 15 dBm at 5 mV/dB"
+        }
+    }
+}
+
+check "detector_range: a step with no vdet or a garbled one fails" {
+    set child [measure_procs]
+    set steps [foot_steps]
+    set missing [lreplace $steps 3 3 [dict remove [lindex $steps 3] vdet]]
+    set garbled [lreplace $steps 8 8 [dict replace [lindex $steps 8] vdet 0.1O2]]
+    foreach broken [list $missing $garbled] {
+        if {![catch {$child eval [list detector_range {path foot} $broken]} message options]} {
+            error "a broken step measured: $message"
+        }
+        if {[dict get $options -errorcode] ne "MEASURE" || ![string match "*no finite vdet*" $message]} {
+            error "unexpected failure: $message"
+        }
+    }
+    interp delete $child
+}
+
+# COMPRESS DEVICE CURRENTS
+
+# Per step in A; the clamp peaks at step 3 on the p side, the steering devices at step 6 on the n side.
+set clamp_high {0.1e-3 0.3e-3 1.2e-3 0.9e-3 0.7e-3 0.8e-3}
+set clamp_low {0.05e-3 0.2e-3 0.6e-3 0.5e-3 0.4e-3 0.45e-3}
+set steer_low {1.0e-3 1.1e-3 1.2e-3 1.3e-3 1.4e-3 1.5e-3}
+set steer_high {1.1e-3 1.3e-3 1.6e-3 1.9e-3 2.1e-3 2.2e-3}
+
+check "compress: clamp and steering current peaks on either side" {
+    foreach name {currents_p currents_n} detector [list \
+        [list ic_clamp_p $::clamp_high ic_clamp_n $::clamp_low ic_steer_p $::steer_low ic_steer_n $::steer_high] \
+        [list ic_clamp_p $::clamp_low ic_clamp_n $::clamp_high ic_steer_p $::steer_high ic_steer_n $::steer_low]] {
+        set result [measure compress [detector_record $name $detector]]
+        set figures [figures_of $result]
+        expect_near $figures ic_clamp_peak_ma 1.2 1e-6
+        expect_near $figures ic_steer_peak_ma 2.2 1e-6
+        expect_near $figures ic_emitter_peak_ma 2.2 1e-6
+        if {![regexp {# step 3:[^\n]*, clamp peak 1.2 mA, steering peak 1.6 mA} [dict get $result stderr]]} {
+            error "step 3 does not carry its current peaks: [dict get $result stderr]"
+        }
+    }
+}
+
+check "compress: emitter peak from the clamp when it carries more" {
+    set clamp {0.1e-3 0.3e-3 3.5e-3 0.9e-3 0.7e-3 0.8e-3}
+    set detector [list ic_clamp_p $clamp ic_clamp_n $::clamp_low ic_steer_p $::steer_low ic_steer_n $::steer_high]
+    set figures [figures_of [measure compress [detector_record currents_clamp $detector]]]
+    expect_near $figures ic_clamp_peak_ma 3.5 1e-6
+    expect_near $figures ic_steer_peak_ma 2.2 1e-6
+    expect_near $figures ic_emitter_peak_ma 3.5 1e-6
+}
+
+check "compress: missing, garbled or never positive device currents fail" {
+    foreach name {ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n} {
+        set path [rename_column $::compress_main [scratch_file compress_no$name.txt] $name ${name}_a]
+        expect_failure [measure compress $path] "no column $name"
+    }
+    set lines [split [string trimright [read_file $::compress_main] \n] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines 499]]
+    set path [damage_table $::compress_main [scratch_file compress_badsteer.txt] 500 [join [lreplace $fields end end 1e-3.1] "  "]]
+    expect_failure [measure compress $path] "line 500 holds '1e-3.1'"
+    set zeros {0 0 0 0 0 0}
+    set path [detector_record currents_none [list ic_steer_p $zeros ic_steer_n $zeros]]
+    expect_failure [measure compress $path] "ic_steer_p and ic_steer_n never rise above zero"
 }
 
 # SPARAM
@@ -630,20 +786,40 @@ check "decay: quiet signal, short record and missing input fail" {
 
 # MISMATCH
 
-# Tone into a complex load, v peak 1 V and i peak 10 mA lagging 60 degrees, so Re(V I*)/2 is 2.5 mW.
+# Two macros, each into a complex load and released at 0.8 ns. xlow gives v peak 1 V and
+# i peak 10 mA lagging 60 degrees, so Re(V I*)/2 is 2.5 mW; xhigh gives 1.5 V and 15 mA
+# lagging 30 degrees, 9.743 mW. Before the release each macro gives its own tone scaled by
+# its leak, {low high}, in voltage and current, with the current's sign leak_sign.
 # Vce is a clipped tone with a triangular spike on each side, given as {time level}.
-# vdet is 0.5 V before the drive step at 4 ns and then follows the given command of s = t - 4 ns.
+# vdet and loop are 0.5 V before the drive step at 4 ns and then follow the given commands
+# of s = t - 4 ns. The collector currents are clipped tones with their flat tops at the
+# clamp and steer peaks {p n} and their floors at -0.2 of them.
 proc mismatch_record {path args} {
-    set options [dict merge {sign 1 spike_p {2.5e-9 2.8} spike_n {5.2e-9 3.0} vdet {s {expr {0.3 + 0.1 * exp(-$s / 0.8e-9)}}}} $args]
+    set options [dict merge {
+        sign 1 leak {0.01 0.02} leak_sign 1 spike_p {2.5e-9 2.8} spike_n {5.2e-9 3.0}
+        vdet {s {expr {0.42 + 0.02 * exp(-$s / 0.3e-9)}}}
+        loop {s {expr {0.3 + 0.1 * exp(-$s / 0.8e-9)}}}
+        clamp {1.2e-3 0.8e-3} steer {2.0e-3 3.0e-3}
+    } $args]
     set omega [expr {2 * $::pi * 10e9}]
-    set radians [expr {60 * $::pi / 180}]
+    set lag_low [expr {60 * $::pi / 180}]
+    set lag_high [expr {30 * $::pi / 180}]
+    lassign [dict get $options leak] leak_low leak_high
+    lassign [dict get $options clamp] clamp_p clamp_n
+    lassign [dict get $options steer] steer_p steer_n
     set steps {0.7e-12 1.3e-12 2.1e-12 0.9e-12}
     set rows {}
     set t 0.0
     set k 0
     while {$t <= 9e-9} {
-        set vout [expr {cos($omega * $t + 0.4)}]
-        set iout [expr {[dict get $options sign] * 0.01 * cos($omega * $t + 0.4 - $radians)}]
+        set awake [expr {$t >= 0.8e-9}]
+        set scale_low [expr {$awake ? 1.0 : $leak_low}]
+        set scale_high [expr {$awake ? 1.0 : $leak_high}]
+        set current_sign [expr {[dict get $options sign] * ($awake ? 1 : [dict get $options leak_sign])}]
+        set vout [expr {$scale_low * cos($omega * $t + 0.4)}]
+        set iout [expr {$current_sign * $scale_low * 0.01 * cos($omega * $t + 0.4 - $lag_low)}]
+        set vout_high [expr {$scale_high * 1.5 * cos($omega * $t + 1.1)}]
+        set iout_high [expr {$current_sign * $scale_high * 0.015 * cos($omega * $t + 1.1 - $lag_high)}]
         set swing [expr {max(-0.6, min(1.0, 1.25 * sin($omega * $t)))}]
         set vce_p [expr {1.6 + 0.8 * $swing}]
         set vce_n [expr {1.6 - 0.8 * max(-1.0, min(0.6, 1.25 * sin($omega * $t)))}]
@@ -651,77 +827,181 @@ proc mismatch_record {path args} {
             lassign [dict get $options spike_$side] spike_time spike_level
             set vce_$side [expr {max([set vce_$side], $spike_level - 1e9 * abs($t - $spike_time))}]
         }
-        set vdet [expr {$t < 4e-9 ? 0.5 : [apply [dict get $options vdet] [expr {$t - 4e-9}]]}]
-        lappend rows [list $t $vce_p $vce_n $vout $iout $vdet]
+        foreach name {vdet loop} {
+            set $name [expr {$t < 4e-9 ? 0.5 : [apply [dict get $options $name] [expr {$t - 4e-9}]]}]
+        }
+        set pulse_p [expr {max(-0.2, min(1.0, 1.25 * sin($omega * $t)))}]
+        set pulse_n [expr {max(-0.2, min(1.0, -1.25 * sin($omega * $t)))}]
+        lappend rows [list $t $vce_p $vce_n $vout $iout $vout_high $iout_high $vdet $loop \
+            [expr {$clamp_p * $pulse_p}] [expr {$clamp_n * $pulse_n}] [expr {$steer_p * $pulse_p}] [expr {$steer_n * $pulse_n}]]
         set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
-    write_table $path {time vce_p vce_n vout iout vdet} $rows
+    write_table $path {time vce_p vce_n vout iout vout_high iout_high vdet loop ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n} $rows
 }
 
-# Ratio of the rms deviations of 0.3 + a exp(-s/tau) from its mean over the late window,
+set pout_low_dbm [expr {10 * log10(2.5)}]
+set pout_high_dbm [expr {10 * log10(0.5 * 1.5 * 15 * cos($pi / 6))}]
+
+# Ratio of the rms deviations of offset + a exp(-s/tau) from its mean over the late window,
 # late over early, in closed form, and that mean.
-proc exponential_ringdown {a tau early_begin early_end late_begin late_end} {
-    set mean [expr {0.3 + $a * $tau * (exp(-$late_begin / $tau) - exp(-$late_end / $tau)) / ($late_end - $late_begin)}]
+proc exponential_ringdown {offset a tau early_begin early_end late_begin late_end} {
+    set mean [expr {$offset + $a * $tau * (exp(-$late_begin / $tau) - exp(-$late_end / $tau)) / ($late_end - $late_begin)}]
     set rms {}
     foreach {s1 s2} [list $early_begin $early_end $late_begin $late_end] {
-        set offset [expr {0.3 - $mean}]
+        set deviation [expr {$offset - $mean}]
         set linear [expr {$a * $tau * (exp(-$s1 / $tau) - exp(-$s2 / $tau))}]
         set square [expr {$a * $a * $tau / 2 * (exp(-2 * $s1 / $tau) - exp(-2 * $s2 / $tau))}]
-        lappend rms [expr {sqrt(($square + 2 * $offset * $linear + $offset * $offset * ($s2 - $s1)) / ($s2 - $s1))}]
+        lappend rms [expr {sqrt(($square + 2 * $deviation * $linear + $deviation * $deviation * ($s2 - $s1)) / ($s2 - $s1))}]
+    }
+    list [expr {[lindex $rms 1] / [lindex $rms 0]}] $mean
+}
+
+# Simpson's rule on 20000 pieces for a lambda of s, given any leading arguments.
+proc simpson {s1 s2 function args} {
+    set n 20000
+    set h [expr {($s2 - $s1) / $n}]
+    set sum [expr {[apply $function {*}$args $s1] + [apply $function {*}$args $s2]}]
+    for {set k 1} {$k < $n} {incr k} {
+        set sum [expr {$sum + ($k % 2 ? 4 : 2) * [apply $function {*}$args [expr {$s1 + $k * $h}]]}]
+    }
+    expr {$sum * $h / 3.0}
+}
+
+# As exponential_ringdown for any signal of s, by quadrature of the signal itself.
+proc quadrature_ringdown {signal early_begin early_end late_begin late_end} {
+    set mean [expr {[simpson $late_begin $late_end $signal] / ($late_end - $late_begin)}]
+    set square {{signal mean s} {expr {([apply $signal $s] - $mean) ** 2}}}
+    set rms {}
+    foreach {s1 s2} [list $early_begin $early_end $late_begin $late_end] {
+        lappend rms [expr {sqrt([simpson $s1 $s2 $square $signal $mean] / ($s2 - $s1))}]
     }
     list [expr {[lindex $rms 1] / [lindex $rms 0]}] $mean
 }
 
 set mismatch_path [mismatch_record [scratch_file mismatch.txt]]
+set mismatch_windows {-pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9}
 
 check "mismatch: known complex load, Vce peak and ringdown" {
-    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3.05e-9 -ring 4e-9]]
-    expect_near $figures pout_dbm [expr {10 * log10(2.5)}] 0.01
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3.05e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9]]
+    expect_near $figures pout_dbm $::pout_low_dbm 0.01
+    expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
     expect_near $figures vce_peak_v 3.0 0.002
     expect_near $figures vce_peak_ns 5.2 0.002
-    lassign [exponential_ringdown 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+    expect_near $figures loop_final_v $mean 1e-6
+    lassign [exponential_ringdown 0.42 0.02 0.3e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
     expect_near $figures vdet_final_v $mean 1e-6
 }
 
 check "mismatch: other early and late windows" {
-    set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -ring 4e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
-    expect_near $figures pout_dbm [expr {10 * log10(2.5)}] 0.01
-    lassign [exponential_ringdown 0.1 0.8e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
+    expect_near $figures pout_dbm $::pout_low_dbm 0.01
+    expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+    expect_near $figures loop_final_v $mean 1e-6
+    lassign [exponential_ringdown 0.42 0.02 0.3e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
     expect_near $figures vdet_final_v $mean 1e-6
 }
 
 check "mismatch: Vce peak on either side of the pair" {
     set path [mismatch_record [scratch_file mismatch_vcep.txt] spike_p {5.2e-9 2.8} spike_n {2.5e-9 3.0}]
-    set figures [figures_of [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9]]
+    set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
     expect_near $figures vce_peak_v 3.0 0.002
     expect_near $figures vce_peak_ns 2.5 0.002
     set path [mismatch_record [scratch_file mismatch_vcen.txt] spike_p {2.5e-9 3.0} spike_n {5.2e-9 2.8}]
-    set figures [figures_of [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9]]
+    set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
     expect_near $figures vce_peak_v 3.0 0.002
     expect_near $figures vce_peak_ns 2.5 0.002
 }
 
 check "mismatch: current out of the load fails" {
     set path [mismatch_record [scratch_file mismatch_reversed.txt] sign -1]
-    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "must be positive"
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "must be positive"
 }
 
-check "mismatch: vdet that does not move after the step fails" {
-    set path [mismatch_record [scratch_file mismatch_still.txt] vdet {s {expr {0.3}}}]
-    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "vdet does not move"
+check "mismatch: loop that does not move after the step fails, a still vdet does not" {
+    set path [mismatch_record [scratch_file mismatch_still.txt] loop {s {expr {0.3}}}]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "loop does not move"
+    set path [mismatch_record [scratch_file mismatch_still_vdet.txt] vdet {s {expr {0.3}}}]
+    set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+    expect_near $figures vdet_final_v 0.3 1e-9
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+}
+
+check "mismatch: ringing loop with a known decay" {
+    set signal {s {expr {0.6 + 0.05 * exp(-$s / 1.2e-9) * sin(2 * acos(-1) * 2.5e9 * $s)}}}
+    set path [mismatch_record [scratch_file mismatch_ringing.txt] loop $signal]
+    set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+    lassign [quadrature_ringdown $signal 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
+    expect_near $figures loop_final_v $mean 1e-6
+}
+
+check "mismatch: isolation is that of the worse macro, in either order" {
+    foreach leak {{0.01 0.02} {0.02 0.01}} {
+        set path [mismatch_record [scratch_file mismatch_leak.txt] leak $leak]
+        set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+        lassign $leak leak_low leak_high
+        expect_near $figures pout_dbm $::pout_low_dbm 0.01
+        expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
+        expect_near $figures pout_pd_dbm [expr {$::pout_low_dbm + 20 * log10($leak_low)}] 0.01
+        expect_near $figures pout_high_pd_dbm [expr {$::pout_high_dbm + 20 * log10($leak_high)}] 0.01
+        # 40 dB for the leak of 0.01, 33.98 dB for 0.02
+        expect_near $figures isolation_db [expr {-20 * log10(0.02)}] 0.01
+    }
+}
+
+check "mismatch: power-down output of nothing or of the wrong sign fails" {
+    foreach leak {{0 0.02} {0.01 0}} macro {xlow xhigh} {
+        set path [mismatch_record [scratch_file mismatch_noleak.txt] leak $leak]
+        expect_failure [measure mismatch $path {*}$::mismatch_windows] "$macro delivers 0 W to its load in power-down"
+    }
+    set path [mismatch_record [scratch_file mismatch_leak_reversed.txt] leak_sign -1]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "in power-down"
+}
+
+check "mismatch: power-down window outside the record, short or after -pout fails" {
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd -1e-9,0.5e-9 -ring 4e-9] "outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.4e-9,0.75e-9 -ring 4e-9] "4 are needed"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.5e-9,1.5e-9 -ring 4e-9] "-pd must end before -pout"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -ring 4e-9] "needs -pd"
+}
+
+check "mismatch: clamp and steering current peaks, either side, either kind the larger" {
+    foreach clamp {{1.2e-3 0.8e-3} {0.8e-3 1.2e-3} {4.0e-3 1.0e-3}} steer {{2.0e-3 3.0e-3} {3.0e-3 2.0e-3} {2.0e-3 3.0e-3}} \
+        expected {{1.2 3.0 3.0} {1.2 3.0 3.0} {4.0 3.0 4.0}} {
+        set path [mismatch_record [scratch_file mismatch_currents.txt] clamp $clamp steer $steer]
+        set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+        lassign $expected clamp_ma steer_ma emitter_ma
+        expect_near $figures ic_clamp_peak_ma $clamp_ma 1e-6
+        expect_near $figures ic_steer_peak_ma $steer_ma 1e-6
+        expect_near $figures ic_emitter_peak_ma $emitter_ma 1e-6
+    }
+}
+
+check "mismatch: clamp current that never flows into the collector fails" {
+    set path [mismatch_record [scratch_file mismatch_noclamp.txt] clamp {0 0}]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "ic_clamp_p and ic_clamp_n never rise above zero"
 }
 
 check "mismatch: missing input, windows outside the record and short windows fail" {
-    set path [rename_column $::mismatch_path [scratch_file mismatch_noiout.txt] iout iload]
-    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "no column iout"
-    expect_failure [measure mismatch $::mismatch_path -pout 8e-9,10e-9 -ring 4e-9] "outside the record"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,1.35e-9 -ring 4e-9] "4 are needed"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -ring 7.5e-9] "too short"
-    expect_failure [measure mismatch $::mismatch_path -ring 4e-9] "needs -pout"
-    set path [damage_table $::mismatch_path [scratch_file mismatch_bad.txt] 300 "2e-10 1.6 1.6 0.5 x 0.5"]
-    expect_failure [measure mismatch $path -pout 1e-9,3e-9 -ring 4e-9] "line 300"
+    foreach {old new} {iout iload vout_high vout2 iout_high iout2 loop vloop vdet vdet2 ic_clamp_n ic_clamp ic_steer_p ic_steer} {
+        set path [rename_column $::mismatch_path [scratch_file mismatch_no$old.txt] $old $new]
+        expect_failure [measure mismatch $path {*}$::mismatch_windows] "no column $old"
+    }
+    expect_failure [measure mismatch $::mismatch_path -pout 8e-9,10e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,1.35e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "4 are needed"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 7.5e-9] "too short"
+    expect_failure [measure mismatch $::mismatch_path -pd 0.2e-9,0.75e-9 -ring 4e-9] "needs -pout"
+    set path [damage_table $::mismatch_path [scratch_file mismatch_bad.txt] 300 "2e-10 1.6 1.6 0.5 x 0.5 0.5 0.5 0.3 1e-4 1e-4 1e-3 1e-3"]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "line 300 holds 'x'"
+    set path [damage_table $::mismatch_path [scratch_file mismatch_badloop.txt] 300 "2e-10 1.6 1.6 0.5 0.005 0.5 0.005 0.5 O.5 1e-4 1e-4 1e-3 1e-3"]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "line 300 holds 'O.5'"
+    set path [damage_table $::mismatch_path [scratch_file mismatch_badsteer.txt] 300 "2e-10 1.6 1.6 0.5 0.005 0.5 0.005 0.5 0.5 1e-4 1e-4 1e-3 1e-3e"]
+    expect_failure [measure mismatch $path {*}$::mismatch_windows] "line 300 holds '1e-3e'"
 }
 
 # IMBALANCE
