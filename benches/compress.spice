@@ -47,6 +47,8 @@ set wr_singlescale
 set wr_vecnames
 save v(ext) i(vsup) v(amp) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xopen.mp)
 + v(xdut.xopen.mn) v(xdut.bp) v(xdut.bn) v(xdut.xopen.xcore.ve) v(xdut.cb) v(vdet)
++ i(v.xdut.xopen.xdetector.vclampp) i(v.xdut.xopen.xdetector.vclampn)
++ l.xdut.xopen.lsp#branch l.xdut.xopen.lsn#branch
 option method=gear reltol=1e-4
 tran 2p 72.5n 0 2p
 let vout = v(outp) - v(outn)
@@ -55,7 +57,14 @@ let psup = -v(ext)*i(vsup)
 let vce_p = v(xdut.cp) - v(xdut.xopen.mp)
 let vce_n = v(xdut.cn) - v(xdut.xopen.mn)
 let vdet = v(vdet)
-wrdata compress.dat vout vamp psup vce_p vce_n vdet
+
+* device currents an emitter
+* one clamp of Nx = 10 and seven steering devices of Nx = 10 a side
+let ic_clamp_p = i(v.xdut.xopen.xdetector.vclampp)/10
+let ic_clamp_n = i(v.xdut.xopen.xdetector.vclampn)/10
+let ic_steer_p = l.xdut.xopen.lsp#branch/70
+let ic_steer_n = l.xdut.xopen.lsn#branch/70
+wrdata compress.dat vout vamp psup vce_p vce_n vdet ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n
 
 * 6 DBM STEP
 * Every measure below reads this window, which must move with the step plan.

@@ -34,7 +34,7 @@ xdut inp inn outp outn vddm 0 iref pd vdet keepa
 
 .control
 set num_threads=1
-save v(ext) v(iref) i(vmeas) i(viref)
+save v(ext) v(iref) i(vmeas) i(viref) v(vddm) v(vdet) v(xdut.xopen.mp) v(xdut.xopen.mn) v(xdut.xopen.xcore.ve)
 option method=gear reltol=1e-4
 tran 0.1n 1400n 0 1n
 let imacro = i(vmeas) + i(viref)
@@ -49,5 +49,18 @@ echo "iq_ma = $&iq_ma"
 echo "ipd_ua = $&ipd_ua"
 echo "iref_pin_v = $&viref_pin"
 echo "iref_headroom_v = $&iref_headroom_v"
+
+* VCE IN POWER-DOWN
+* The clamp dividers lift mp and mn to vdd, so the lower devices and the detector followers
+* stand off the whole supply.
+let vce_lower_p = v(xdut.xopen.mp) - v(xdut.xopen.xcore.ve)
+let vce_lower_n = v(xdut.xopen.mn) - v(xdut.xopen.xcore.ve)
+let vce_follower = v(vddm) - v(vdet)
+meas tran vce_lower_p_pd max vce_lower_p from=700n to=1200n
+meas tran vce_lower_n_pd max vce_lower_n from=700n to=1200n
+meas tran vce_follower_pd max vce_follower from=700n to=1200n
+let vce_lower_pd = (vce_lower_p_pd + vce_lower_n_pd + abs(vce_lower_p_pd - vce_lower_n_pd))/2
+let powerdown_vce_v = (vce_lower_pd + vce_follower_pd + abs(vce_lower_pd - vce_follower_pd))/2
+echo "powerdown_vce_v = $&powerdown_vce_v"
 .endc
 .end

@@ -25,6 +25,12 @@ cdet vdet 0 2p
 
 xdut inp inn outp outn vdd 0 iref pd vdet bp bp bn bn cp cp cn cn cb vb vb ct keepa_open
 
+* STEERING HELD
+* hold sinks a DC current from the cascode base, which holds the steering partly on with no
+* drive, as the protection loop does into a mismatched load
+.param hold = 0
+ihold cb 0 dc {hold}
+
 * COLLECTOR PROBE
 * off for the S-parameters, 1 A differential for the collector-side impedance
 icol cn cp dc 0 ac 0

@@ -19,7 +19,7 @@ xinput inp inn bpi bni ct vss keepa_input
 xcore bpc bnc cpc cnc cb cbyp mp mn vdd vss keepa_core
 xbias iref pd vdrive vsense ct vdd vss keepa_bias
 xoutput cpo cno outp outn vdd vss keepa_output
-xdetector cpc cnc mp mn pd vdet vdd vss keepa_detector
+xdetector cpc cnc mp mn sp sn cbyp vsc pd vdet vdd vss keepa_detector
 
 * cascode base path
 * The bypass path inductance lives here, outside the core, so that it stays in every run after
@@ -28,4 +28,12 @@ xdetector cpc cnc mp mn pd vdet vdd vss keepa_detector
 * A direct 6 pH strap stiffens the upper bases at 2f and raises the upper device's Vce peak,
 * and 30 pH leaves the collectors a common-mode mu of 0.99 near 19 GHz at fast_cold.
 lcb cb cbyp 25p
+
+* steering paths
+* The steering devices sit along the core's mp and mn tracks, about 25 um from the lower
+* collectors, and return to vdd over about 75 um. In full steering they carry the lower
+* row's current, so both paths keep their inductance here until they are extracted.
+lsp sp mp 10p
+lsn sn mn 10p
+lsc vsc vdd 30p
 .ends keepa_open

@@ -69,12 +69,13 @@ xre1 ve vss vss rppd w=87u l=0.5u b=0
 xre2 ve vss vss rppd w=87u l=0.5u b=0
 
 * TURN-OFF SNUBBER
-* 0.4 pF at each lower collector holds the upper emitter of the side that turns off, which
-* took 0.15 V off the upper device's Vce peak at fast_cold. 1 pF costs 1 dB more gain and
-* gives the peak back. Every MIM here has its top plate on vss, so the ground shield above
+* 0.1 pF at each lower collector holds the upper emitter of the side that turns off. The
+* steering devices' base-emitter capacitance (keepa_detector) now sits on the same node and
+* does most of that work, so the 0.4 pF that the clamp-only design needed would cost 0.4 dB
+* of gain for nothing. Every MIM here has its top plate on vss, so the ground shield above
 * the core lands on the top plates directly.
-xcmp vss mp cap_cmim w=16.3u l=16.3u
-xcmn vss mn cap_cmim w=16.3u l=16.3u
+xcmp vss mp cap_cmim w=8u l=8u
+xcmn vss mn cap_cmim w=8u l=8u
 
 * CASCODE BASE FEED
 * 115 ohm keeps the sag near 25 mV at 200 uA of upper base current

@@ -1,21 +1,99 @@
-.subckt keepa_detector cp cn mp mn pd vdet vdd vss
+.subckt keepa_detector cp cn mp mn sp sn cbyp vsc pd vdet vdd vss
 
-* COLLECTOR CLAMP
-* Each side's own upper Vce (cp against mp) drives a Vbe multiplier across that device, so the
-* clamp conducts from collector to emitter at the collector peak, within the cycle, at any
-* drive or power state. Its current lifts the upper emitter as well as clipping the collector
-* peak. Cutting the drive could not hold the swing, because the Vce peak is not monotonic in
-* the drive (doc/notes.rst, Collector-peak clamp).
+* CLAMP DIVIDERS
 * rsil over rhigh rises 0.54 %/K, which offsets the Vbe's fall and keeps the knee nearly flat
-* from -40 to 105 C.
+* from -40 to 105 C. The clamp holds the rated load under 1.45 V on its own.
 xr1p cp xp vss rsil w=1u l=63u b=0          ; 420 ohm, low enough to feed the clamp's base
 xr2p xp mp vss rhigh w=4u l=3.5u b=0        ; 1.26 kohm
-xqcp cp xp mp vss npn13G2 Nx=10             ; 16 fF on the collector, 30 mA peaks at the card's 3 mA an emitter
 xc1p cp xp cap_cmim w=5.2u l=5.2u           ; 41 fF, carries the collector peak past the clamp's own base charge
 xr1n cn xn vss rsil w=1u l=63u b=0
 xr2n xn mn vss rhigh w=4u l=3.5u b=0
-xqcn cn xn mn vss npn13G2 Nx=10
 xc1n cn xn cap_cmim w=5.2u l=5.2u
+
+* SENSE DIVIDERS
+* The sense devices run at a tenth of the clamp's current density, so their own rsil over
+* rhigh divider sets the loop's threshold near 1.45 V, and keeps it as flat over temperature
+* as the clamp's knee. A tap of the clamp divider put the threshold at 1.20 V at 27 C and
+* 1.44 V at -40 C. The speed-up capacitor keeps the tap in phase with the collector: without
+* it the tap lagged, the sense base went below its emitter at the crest, and the loop let go
+* (2.0 V at fast_cold, phase 135).
+xrsp cp xsp vss rsil w=1u l=90u b=0         ; 600 ohm
+xrs2p xsp mp vss rhigh w=4u l=3.5u b=0      ; 1.26 kohm
+xcsp cp xsp cap_cmim w=7.1u l=7.1u          ; 76 fF, about the divider's time constant
+xrsn cn xsn vss rsil w=1u l=90u b=0
+xrs2n xsn mn vss rhigh w=4u l=3.5u b=0
+xcsn cn xsn cap_cmim w=7.1u l=7.1u
+
+* COLLECTOR CLAMP
+* A Vbe multiplier across each upper device conducts at the collector crest, within the
+* cycle, in any power state. The 0 V sources read its collector current for the benches.
+vclampp cp cpk 0
+xqcp cpk xp mp vss npn13G2 Nx=10            ; 30 mA peaks at the card's 3 mA an emitter
+vclampn cn cnk 0
+xqcn cnk xn mn vss npn13G2 Nx=10
+
+* VCE SENSE
+* Each sense device conducts on the crests where its side's Vce passes the threshold. Its
+* collector sits on a node near vdd, because mp is already one Vbe below vdd and a
+* collector near mp would saturate it. The loop device pulls the loop node vg, the sink
+* device pulls the cascode base feed directly.
+xqgp vg xsp mp vss npn13G2 Nx=1
+xqgn vg xsn mn vss npn13G2 Nx=1
+xqsp cbyp xsp mp vss npn13G2 Nx=4           ; sink on the 115 ohm feed; Nx = 8 pulled v1 down too and held 50 mV less
+xqsn cbyp xsn mn vss npn13G2 Nx=4
+
+* LOOP NODE
+* vg rests at cbyp through 2 kohm and holds 2.5 pF, so the sense crests pull it down within
+* a few cycles and it lets go over about 5 ns. pd falling kicks it 0.6 V down, so the loop
+* wakes engaged and holds the swing while the bias overshoots after release.
+xrg cbyp vg vss rppd w=0.5u l=3.9u b=0      ; 2 kohm
+xcg cbyp vg cap_cmim w=32u l=32u            ; 1.5 pF
+xck pd vg cap_cmim w=25u l=25u              ; 0.94 pF
+
+* STEERING SWITCH
+* A pair compares vg with v1, 60 mV under cbyp. At rest qa carries the tail from the steering
+* base node vs, which then sits 0.19 to 0.22 V under vdd (the tail is set by vq over rppd),
+* and the steering devices stay off. When the sense pulls vg under v1, the tail moves to qb:
+* vs rises to vdd and the same current sinks from cbyp.
+xrv vdd vs vss rppd w=1u l=0.97u b=0        ; 250 ohm, also carries the steering base current; 375 ohm leaked 6 mA at the rated load
+xqa vs vg vq vss npn13G2 Nx=2
+xqb cbyp v1 vq vss npn13G2 Nx=2
+xrt vq sw vss rppd w=1u l=3.6u b=0          ; 920 ohm, 0.75 mA cold to 0.9 mA hot
+xr1 cbyp v1 vss rppd w=0.5u l=11.6u b=0     ; 6 kohm
+xr2 v1 sw vss rppd w=0.5u l=140u b=0        ; 72 kohm, 20 uA
+xmsw sw pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
+* The bypass goes to vdd. Tied to cb, vs followed the sink down at release and the Vce peak
+* came out 70 mV higher.
+xrsb vs vsb vss rppd w=5u l=0.5u b=0        ; 26 ohm, damps the bypass
+xcsb vdd vsb cap_cmim w=20u l=20u           ; 0.6 pF
+
+* STEERING DEVICES
+* Seven Nx = 10 a side carry the lower row's current into vdd when vs rises above cb. Sized
+* from their peaks at the deepest hold (3:1, 10 dBm, fast_hot), 2.8 mA an emitter. Five a
+* side reached 1.65 V at fast_hot, and each two more cost 0.2 dB of gain at slow_hot.
+xqst1p vsc vs sp vss npn13G2 Nx=10
+xqst2p vsc vs sp vss npn13G2 Nx=10
+xqst3p vsc vs sp vss npn13G2 Nx=10
+xqst4p vsc vs sp vss npn13G2 Nx=10
+xqst5p vsc vs sp vss npn13G2 Nx=10
+xqst6p vsc vs sp vss npn13G2 Nx=10
+xqst7p vsc vs sp vss npn13G2 Nx=10
+xqst1n vsc vs sn vss npn13G2 Nx=10
+xqst2n vsc vs sn vss npn13G2 Nx=10
+xqst3n vsc vs sn vss npn13G2 Nx=10
+xqst4n vsc vs sn vss npn13G2 Nx=10
+xqst5n vsc vs sn vss npn13G2 Nx=10
+xqst6n vsc vs sn vss npn13G2 Nx=10
+xqst7n vsc vs sn vss npn13G2 Nx=10
+
+* STEERING COLLECTOR DECOUPLING
+* The steered current is the lower row's RF current. 5.4 pF behind 1.3 ohm holds vsc near
+* vdd at 10 GHz and damps the tank it forms with the path to vdd (lsc in keepa.spice).
+xrsd vsc vscd vss rppd w=100u l=0.5u b=0    ; 1.3 ohm
+xcsd1 vss vscd cap_cmim w=30u l=30u
+xcsd2 vss vscd cap_cmim w=30u l=30u
+xcsd3 vss vscd cap_cmim w=30u l=30u
+xcsd4 vss vscd cap_cmim w=30u l=30u
 
 * POWER-DOWN BUFFER
 xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -38,7 +116,11 @@ xrbleed vdet vss vss rppd w=0.5u l=38u b=0  ; 20 kohm, lets vdet fall with the d
 * WIRE LOADS
 cwxp xp vss 3f
 cwxn xn vss 3f
+cwsp xsp vss 3f
+cwsn xsn vss 3f
 cwdp dp vss 3f
 cwdn dn vss 3f
+cwvg vg vss 5f
+cwvs vs vss 20f
 cwvdet vdet vss 10f
 .ends keepa_detector

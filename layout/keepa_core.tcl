@@ -16,8 +16,8 @@ set rbu_w 20.0               ;# one upper base resistor under each upper device
 set rbu_l 0.5
 set re_w 87.0                ;# two emitter resistors
 set re_l 0.5
-set cm_w 16.3                ;# turn-off snubber at each mid node
-set cm_l 16.3
+set cm_w 8                ;# turn-off snubber at each mid node
+set cm_l 8
 
 # STRAPS
 # Every column carries its current vertically over its full 18.5 um, because the thin metals

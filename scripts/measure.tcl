@@ -420,6 +420,51 @@ proc window_rms {times values t1 t2 level} {
     expr {sqrt($sum / ($t2 - $t1))}
 }
 
+# Mean over the period centred on each sample, exact for the piecewise-linear record. It runs
+# from half a period after the record's start to half a period before its end.
+proc period_mean {times values period} {
+    set n [llength $times]
+    set integral [list 0.0]
+    for {set i 1} {$i < $n} {incr i} {
+        set j [expr {$i - 1}]
+        lappend integral [expr {[lindex $integral $j] + 0.5 * ([lindex $values $j] + [lindex $values $i]) \
+            * ([lindex $times $i] - [lindex $times $j])}]
+    }
+    set half [expr {0.5 * $period}]
+    set t_first [expr {[lindex $times 0] + $half}]
+    set t_last [expr {[lindex $times end] - $half}]
+    if {$t_last <= $t_first} {
+        fail "the record is shorter than one period of [format %.4g $period] s"
+    }
+    set points [list $t_first]
+    foreach t $times {
+        if {$t > $t_first && $t < $t_last} {
+            lappend points $t
+        }
+    }
+    lappend points $t_last
+    set means {}
+    set low 0
+    set high 0
+    foreach t $points {
+        set bounds {}
+        foreach edge [list [expr {$t - $half}] [expr {$t + $half}]] pointer {low high} {
+            while {[set $pointer] < $n - 2 && [lindex $times [expr {[set $pointer] + 1}]] <= $edge} {
+                incr $pointer
+            }
+            set k [set $pointer]
+            set ta [lindex $times $k]
+            set tb [lindex $times [expr {$k + 1}]]
+            set va [lindex $values $k]
+            set vb [lindex $values [expr {$k + 1}]]
+            set v [expr {$tb > $ta ? $va + ($vb - $va) * ($edge - $ta) / ($tb - $ta) : $va}]
+            lappend bounds [expr {[lindex $integral $k] + 0.5 * ($va + $v) * ($edge - $ta)}]
+        }
+        lappend means [expr {([lindex $bounds 1] - [lindex $bounds 0]) / $period}]
+    }
+    list $points $means
+}
+
 # Largest value inside t1..t2 and its time, exact for the piecewise-linear record.
 proc window_peak {times values t1 t2} {
     lassign [clip $times $values $t1 $t2] ts vs
@@ -1121,8 +1166,10 @@ proc decay_options {options} {
 }
 
 # Early window after a kick at t0 and the late window at the end of the record.
-proc decay_windows {table t0 early_begin early_end late} {
-    set times [time_column $table]
+proc decay_windows {table t0 early_begin early_end late {times {}}} {
+    if {[llength $times] == 0} {
+        set times [time_column $table]
+    }
     set t_start [lindex $times 0]
     set t_stop [lindex $times end]
     set e1 [expr {$t0 + $early_begin}]
@@ -1137,10 +1184,12 @@ proc decay_windows {table t0 early_begin early_end late} {
 
 # Rms deviation from the final mean in the late window against that in the early window.
 # Returns the ratio and the final mean.
-proc decay_ratio {table name windows} {
+proc decay_ratio {table name windows {times {}} {values {}}} {
     lassign $windows e1 e2 l1 t_stop
-    set times [time_column $table]
-    set values [column $table $name]
+    if {[llength $times] == 0} {
+        set times [time_column $table]
+        set values [column $table $name]
+    }
     set final [window_mean $times $values $l1 $t_stop]
     set early [window_rms $times $values $e1 $e2 $final]
     set tail [window_rms $times $values $l1 $t_stop $final]
@@ -1257,9 +1306,12 @@ proc measure_mismatch {path arguments} {
     }
 
     # ring-down of the loop after the step
-    set windows [decay_windows $table $t0 $early_begin $early_end $late]
-    lassign [decay_ratio $table loop $windows] ringdown loop_final
-    set vdet_final [window_mean $times [column $table vdet] [lindex $windows 2] $t_stop]
+    # The sense pulls the loop node on every crest, so the loop is read as its mean over one
+    # period of f0. Its ripple at f0 would otherwise read as a ring that never decays.
+    lassign [period_mean $times [column $table loop] [expr {1.0 / $f0}]] loop_times loop_values
+    set windows [decay_windows $table $t0 $early_begin $early_end $late $loop_times]
+    lassign [decay_ratio $table loop $windows $loop_times $loop_values] ringdown loop_final
+    set vdet_final [window_mean $times [column $table vdet] [expr {$t_stop - $late}] $t_stop]
 
     figure vce_peak_v $vce_peak
     figure vce_peak_ns [expr {$vce_peak_time * 1e9}]

@@ -878,6 +878,20 @@ proc quadrature_ringdown {signal early_begin early_end late_begin late_end} {
     list [expr {[lindex $rms 1] / [lindex $rms 0]}] $mean
 }
 
+# Mean of offset + a exp(-s/tau) sin(2 pi f s) over the period centred on s, in closed form:
+# the ring times sinh(z p/2)/(z p/2) with z = -1/tau + j 2 pi f.
+proc period_mean_of_ring {offset a tau f period} {
+    set x [expr {-$period / (2 * $tau)}]
+    set y [expr {acos(-1) * $f * $period}]
+    set re [expr {sinh($x) * cos($y)}]
+    set im [expr {cosh($x) * sin($y)}]
+    set d [expr {$x * $x + $y * $y}]
+    set kr [expr {($re * $x + $im * $y) / $d}]
+    set ki [expr {($im * $x - $re * $y) / $d}]
+    list s [format {expr {%s + %s * exp(-$s / %s) * (%s * sin(2 * acos(-1) * %s * $s) + %s * cos(2 * acos(-1) * %s * $s))}} \
+        $offset $a $tau $kr $f $ki $f]
+}
+
 set mismatch_path [mismatch_record [scratch_file mismatch.txt]]
 set mismatch_windows {-pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9}
 
@@ -887,7 +901,7 @@ check "mismatch: known complex load, Vce peak and ringdown" {
     expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
     expect_near $figures vce_peak_v 3.0 0.002
     expect_near $figures vce_peak_ns 5.2 0.002
-    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 3.95e-9 4.95e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
     expect_near $figures loop_final_v $mean 1e-6
     lassign [exponential_ringdown 0.42 0.02 0.3e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
@@ -898,7 +912,7 @@ check "mismatch: other early and late windows" {
     set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
     expect_near $figures pout_dbm $::pout_low_dbm 0.01
     expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
-    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.2e-9 0.6e-9 2.95e-9 4.95e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
     expect_near $figures loop_final_v $mean 1e-6
     lassign [exponential_ringdown 0.42 0.02 0.3e-9 0.2e-9 0.6e-9 3e-9 5e-9] ratio mean
@@ -927,7 +941,7 @@ check "mismatch: loop that does not move after the step fails, a still vdet does
     set path [mismatch_record [scratch_file mismatch_still_vdet.txt] vdet {s {expr {0.3}}}]
     set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
     expect_near $figures vdet_final_v 0.3 1e-9
-    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 3.95e-9 4.95e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
 }
 
@@ -935,9 +949,19 @@ check "mismatch: ringing loop with a known decay" {
     set signal {s {expr {0.6 + 0.05 * exp(-$s / 1.2e-9) * sin(2 * acos(-1) * 2.5e9 * $s)}}}
     set path [mismatch_record [scratch_file mismatch_ringing.txt] loop $signal]
     set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
-    lassign [quadrature_ringdown $signal 0.5e-9 1.5e-9 4e-9 5e-9] ratio mean
+    set mean_signal [period_mean_of_ring 0.6 0.05 1.2e-9 2.5e9 0.1e-9]
+    lassign [quadrature_ringdown $mean_signal 0.5e-9 1.5e-9 3.95e-9 4.95e-9] ratio mean
     expect_near $figures ringdown $ratio [expr {1e-3 * $ratio}]
     expect_near $figures loop_final_v $mean 1e-6
+}
+
+check "mismatch: loop ripple at f0 is averaged out of the ring-down" {
+    set signal {s {expr {0.3 + 0.1 * exp(-$s / 0.8e-9) + 0.02 * sin(2 * acos(-1) * 10e9 * $s)}}}
+    set path [mismatch_record [scratch_file mismatch_ripple.txt] loop $signal]
+    set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+    lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.5e-9 1.5e-9 3.95e-9 4.95e-9] ratio mean
+    expect_near $figures ringdown $ratio [expr {0.02 * $ratio}]
+    expect_near $figures loop_final_v $mean 1e-4
 }
 
 check "mismatch: isolation is that of the worse macro, in either order" {
