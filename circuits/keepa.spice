@@ -19,7 +19,7 @@ xinput inp inn bpi bni ct vss keepa_input
 xcore bpc bnc cpc cnc cb cbyp mp mn vdd vss keepa_core
 xbias iref pd vdrive vsense ct vdd vss keepa_bias
 xoutput cpo cno outp outn vdd vss keepa_output
-xdetector cpc cnc mp mn sp sn cbyp vsc pd vdet vdd vss keepa_detector
+xdetector cpc cnc mp mn sp sn cbyp vsc outp outn pd vdet vdd vss keepa_detector
 
 * cascode base path
 * The bypass path inductance lives here, outside the core, so that it stays in every run after

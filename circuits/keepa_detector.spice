@@ -1,4 +1,4 @@
-.subckt keepa_detector cp cn mp mn sp sn cbyp vsc pd vdet vdd vss
+.subckt keepa_detector cp cn mp mn sp sn cbyp vsc op on pd vdet vdd vss
 
 * CLAMP DIVIDERS
 * rsil over rhigh rises 0.54 %/K, which offsets the Vbe's fall and keeps the knee nearly flat
@@ -100,15 +100,17 @@ xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xinvp pdb pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT POWER DETECTOR
-* Emitter followers on the two collectors, tied at vdet, hold the larger peak on the ADC's
+* Emitter followers on the two output pins, tied at vdet, hold the larger peak on the ADC's
 * 2 pF. Their bases rest one diode drop up, set by a replica diode that only pdb feeds,
-* so vdet sits near 0 V with no drive and falls to 0 V in power-down.
+* so vdet sits near 0 V with no drive and falls to 0 V in power-down. They read the output
+* and not the collectors, because the loop holds the collector crest from 13 dBm on at tt
+* while the output still rises, and the output swing is twice the collector's at the foot.
 xrref pdb ref vss rppd w=0.5u l=62u b=0      ; 32 kohm, 20 uA into the diode
 xqref ref ref vss vss npn13G2 Nx=1
 xrdp ref dp vss rppd w=0.5u l=38u b=0       ; 20 kohm, keeps the diode off the RF
 xrdn ref dn vss rppd w=0.5u l=38u b=0
-xccp cp dp cap_cmim w=3.2u l=3.2u           ; 15 fF
-xccn cn dn cap_cmim w=3.2u l=3.2u
+xccp op dp cap_cmim w=4.6u l=4.6u           ; 21 fF, 30 fF gave the same range at slow_hot
+xccn on dn cap_cmim w=4.6u l=4.6u
 xqdp vdd dp vdet vss npn13G2 Nx=1
 xqdn vdd dn vdet vss npn13G2 Nx=1
 xrbleed vdet vss vss rppd w=0.5u l=38u b=0  ; 20 kohm, lets vdet fall with the drive
@@ -120,6 +122,8 @@ cwsp xsp vss 3f
 cwsn xsn vss 3f
 cwdp dp vss 3f
 cwdn dn vss 3f
+cwop op vss 5f
+cwon on vss 5f
 cwvg vg vss 5f
 cwvs vs vss 20f
 cwvdet vdet vss 10f

@@ -701,7 +701,7 @@ proc detector_range {table steps {slope 2.0}} {
             set span [expr {[lindex $sorted $last 0] - [lindex $sorted $first 0]}]
             set length [expr {$last - $first}]
             set best_length [expr {$best eq "" ? 0 : [lindex $best 1] - [lindex $best 0]}]
-            if {$length > $best_length || ($length == $best_length && $span > $best_span)} {
+            if {$best eq "" || $span > $best_span || ($span == $best_span && $length > $best_length)} {
                 set best [list $first $last]
                 set best_span $span
             }

@@ -351,6 +351,17 @@ check "compress: of two runs as long, the one wider in dB" {
     expect_near $figures det_high_dbm 20.4 0.01
 }
 
+check "compress: a wide run of few steps beats a narrow run of many" {
+    # pout -22, -12, -2 and 6 dBm, a dip, then 6.8 to 10.8 dBm in 0.8 dB steps and 20.4 dBm
+    set pins {-40 -30 -20 -12 -11 -10 -9 -8 -7 -6 6}
+    set vdet {0.10 0.15 0.20 0.25 0.24 0.26 0.28 0.30 0.32 0.34 0.40}
+    set figures [figures_of [measure compress [detector_record vdet_dense_top [list vdet $vdet] $pins]]]
+    expect_near $figures det_range_db 28.0 0.01
+    expect_near $figures det_low_dbm -22.0 0.01
+    expect_near $figures det_high_dbm 6.0 0.01
+    expect_near $figures det_slope_mv_db 5.0 0.02
+}
+
 check "compress: vdet that never rises fails" {
     set path [detector_record vdet_falling {vdet {0.36 0.35 0.31 0.25 0.18 0.10}}]
     expect_failure [measure compress $path] "no two neighbouring steps"
