@@ -887,12 +887,142 @@ worst phases (a 50 ohm line load then, before it was replaced):
    1.64 V settled at phase 135, because the 1 pF in series adds 16 ohm on each side. Its
    capacitance cost 0.5 dB of gain at slow_hot, so it was taken out.
 
-Row vce_soa_mismatch therefore stays open (signoff/pending). Its worst in the CI run of commit
-5ec2c70 is 2.08 V at fast_cold, phase 135, and 2.02 V at tt. Its
-fix is either about 12 dB of drive cut at those phases or a clamp that carries 90 mA peaks.
-Row clamp_ringdown stays open too. The clamp has no loop to ring, and the figure reads the slow
-settling of vdet on its 20 kohm bleed and 2 pF after the step, which at some phases is smaller
-than its drift.
+The clamp alone therefore could not hold vce_soa_mismatch (2.08 V at fast_cold, phase 135, in
+the CI run of commit 5ec2c70), and the macro now lowers the current delivered to the load
+instead (Current steering and protection loop, below).
+
+Current steering and protection loop
+------------------------------------
+
+keepa_detector now also holds the current steering and its loop. Seven Nx = 10 npn13G2 a side
+run from the upper emitter (mp, mn) to vdd, with their bases on one steering node vs. A per-side
+sense device, on its own rsil over rhigh divider from the collector to the upper emitter,
+conducts on the crests where that side's Vce passes about 1.45 V and pulls the loop node vg
+(2 kohm to cbyp, 1.5 pF). A differential pair compares vg with v1, 60 mV under cbyp, and moves
+its tail from the steering node's pull-down to the cascode base feed, so the steering bases rise
+to vdd and cb falls together. A second sense device a side (Nx = 4) sinks directly from cbyp
+for the attack within the first cycles. pd falling kicks vg 0.6 V down through 0.94 pF, so the
+loop wakes engaged and lets go over about 5 ns. The collector clamp stays as the backstop, with
+its knee above the loop's threshold.
+
+We kept the path that steers the current and pulls cb, and not a sink on the bias node: the
+sink on the bias node cannot lower the swing at 10 dBm, where the bases swing past one Vbe on
+drive alone (Load mismatch, attempt 2). The loop takes nothing from the servo's nodes.
+
+The figures below are from design runs on the extracted keepa_core and keepa_bias, each
+``signoff sim signoff/keepa.toml mismatch --corner C`` of a copy of the tree with one change
+(fast_hot at 105 C, 1.575 V, phases 90 and 135, worst of the two):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steering devices a side
+     - Sense sink Nx
+     - Threshold divider
+     - fast_hot vce_peak_v
+     - slow_hot gain_db
+   * - 5
+     - 4
+     - 643 ohm over 1.26 kohm
+     - 1.654 V (missed)
+     - 10.62 dB
+   * - 7
+     - 4
+     - 643 ohm over 1.26 kohm
+     - 1.610 V (missed)
+     - 10.42 dB
+   * - 7
+     - 8
+     - 643 ohm over 1.26 kohm
+     - 1.662 V (missed)
+     -
+   * - 7
+     - 8
+     - 600 ohm over 1.26 kohm
+     - 1.645 V (missed)
+     -
+   * - 7
+     - 4
+     - 600 ohm over 1.26 kohm
+     - 1.593 V
+     -
+
+The last row is the design (commit ccf0e85). The threshold does not move the small-signal
+gain, and the gain of the design with the detector on the output pins is given below. At
+fast_cold the five-device design held 1.541 V and the seven-device design 1.517 V (phase 90,
+the worse one). Our design failures on
+the way, each found with a single-macro probe deck (one macro into the same 3:1 load, drive
+present at release) run by hand outside the benches, are these:
+
+- The sense tap lagged the collector through the divider's own capacitance. The sense base then
+  fell below its emitter at the Vce crest, its base-collector junction conducted into vg, and
+  the loop let go: 2.0 V at ff, -40 C, phase 135. A 76 fF speed-up capacitor across the upper
+  resistor of each sense divider keeps the tap in phase, at no measurable gain.
+- With 375 ohm from vdd to the steering node and a 0.5 mA tail, the steering devices sat only
+  0.19 V off at rest and leaked about 6 mA on average at the rated load (-0.4 dB of output).
+  750 ohm stopped the leak, but then the steering base current dropped vs and the steering lost
+  its authority. 250 ohm with a tail of 0.75 to 0.9 mA does both.
+- A second sense device on the clamp's tap (Nx = 2) held 1.57 V at the cold corners but cost
+  0.9 dB at the rated load at tt, because that tap sits lower.
+- A sense divider with a larger ratio (840 ohm over 1.26 kohm) did not act at the rated load
+  but held only 1.64 V into 3:1.
+- Retuning the collector tank (0.46 to 0.39 pF) or the input inductance (0.74 to 0.66 nH) did
+  not raise the 10 GHz gain at slow_hot, because its peak is broad there.
+
+The steering devices load mp with their base-emitter capacitance, which holds the turning-off
+emitter as the 0.4 pF snubber did. The snubber is now 0.1 pF a side, which gives back 0.4 dB
+of gain at slow_hot at the same Vce.
+
+The loop node carries a ripple at 10 GHz, because the sense pulls it on every crest. Row
+clamp_ringdown therefore reads the loop node's mean over each 10 GHz period. Read on the raw
+node, the same records gave 0.99, the ripple's own level, and after averaging 0.01 to 0.10.
+tests/measure_test.tcl holds a known exponential with a ripple at f0 that must read as the
+exponential alone.
+
+With commit ccf0e85 ``signoff sim signoff/keepa.toml mismatch`` gave, at -40 C and 1.575 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vce_peak_v
+     - ringdown
+     - ic_emitter_peak_ma
+     - isolation_db
+   * - slow_cold
+     - 1.365 V (phase 90)
+     - 0.038
+     - 1.71 mA
+     - 31.5 dB
+   * - fast_cold
+     - 1.499 V (phase 90)
+     - 0.034
+     - 2.54 mA
+     - 42.4 dB
+
+Output power detector on the output pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the loop in place, a detector on the collectors cannot meet det_range. The loop holds the
+collector crest from about 13 dBm of output at tt while the output still rises by 2.4 dB, and
+the sense sink lowers cb as it engages, so vdet fell by 1.2 mV between two steps where the
+output rose. At the foot, the collector swing of one side at -11 dBm of output is too small for
+the followers to lift vdet by 2 mV/dB. Read by slope, the collector detector gave 16.8 dB at tt
+and 14.9 dB at slow_hot (compress, commit ccf0e85).
+
+The followers now couple to the output pins, where the swing is about twice the collector's.
+``signoff sim signoff/keepa.toml compress`` on a copy with that change gave det_range_db of 24.0
+dB at tt (-11.0 to 13.0 dBm), 20.5 dB at slow_hot, 21.4 dB at slow_cold, 22.2 dB at fast_cold
+and 28.6 dB at fast_hot, with 21 fF of coupling. 30 fF gave the same 20.5 dB at slow_hot,
+because the foot is set by the followers' standing bias. The output load costs 0.06 dB of gain
+at slow_hot, and retuning the collector tank does not give it back (17.1 to 17.8 um of
+xccol moved the gain by 0.03 dB). With 5 fF of estimated wire load on each output pin, the gain
+at slow_hot is 10.32 dB.
+
+The range is now the widest run in dB where vdet rises by at least 2 mV/dB. It was the run of
+the most steps, which at tt picked the nine closely spaced steps above 13.8 dBm (1.7 dB) over
+the seven steps from -11 to 13 dBm. A test in tests/measure_test.tcl holds a wide run of few
+steps and a narrow run of many.
 
 Cascode base strap
 ------------------
@@ -935,8 +1065,10 @@ Open items
 - The gain is within 3 dB of its peak over a narrower band than 8 to 12 GHz (stretch row
   flatness). The input match is a high-Q resonance of the base capacitance, and the one
   attempt to lower that Q broke the gain row (Flatness, above).
-- vce_soa_mismatch and clamp_ringdown (Load mismatch, above).
 - cm_mu has 0.024 of margin at fast_cold on the extracted core.
-- The clamp current at 10 dBm and the Vce of the lower devices in power-down are not printed by
-  any bench (doc/design_review.rst, X1 and X4).
-- keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with it.
+- The gain at slow_hot keeps 0.32 dB of margin over the gain row, with the steering devices
+  and the detector's load on the output pins.
+- vce_soa_mismatch_hot holds with 7 mV of margin at fast_hot, phase 90.
+- powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
+- keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with
+  it and the steering in place.
