@@ -6,7 +6,9 @@ requirements and the plan. A second reading of the plan added four cases (S1 to 
 then read as netlists and waveforms (V1 to V4), and the changed plan was read once more (T1 to T5). Runs of the
 drawn amplifier over the drive range and into mismatched loads added W1 to W3, and the plan for the clamp was read
 again (U1 to U5). The clamp as built departs from that plan, and one more reader who had no part in it read the
-specification, the plan, the detector's netlist and its notes, without simulating (X1 to X6). Each row gives
+specification, the plan, the detector's netlist and its notes, without simulating (X1 to X6). The built clamp,
+run on a clean clone and into 3:1, gave Z1 to Z6, and the plan for current steering was read by one more reader
+who had no part in it (Y1 to Y5). Each row gives
 the failing case they showed, how bad it is, what we changed, and the bench or run that now covers
 it. A bench named here prints its figure at every locked corner unless the row says otherwise.
 
@@ -270,9 +272,9 @@ it. A bench named here prints its figure at every locked corner unless the row s
        card's 3 mA an emitter for Nx = 10, where rcx and rci drop 0.6 V. The passes at 10 dBm
        are then extrapolations of the card, and no bench prints the clamp current.
      - high
-     - Not fixed in this step. The clamp current is to be printed and held to the card, with
-       the clamp spread over more devices if needed.
-     - Open in signoff/pending (clamp_current).
+     - The steering now carries the lower row's current at high drive, and compress and
+       mismatch print the peak current an emitter of the clamp and of each steering device.
+     - Rows device_current and device_current_mismatch, at most 3 mA an emitter.
    * - X2
      - The detector loads each collector with about 31 fF (9.5 fF collector to substrate,
        17 fF through the speed-up capacitor and the clamp's Cbc, 4 fF through the detector's
@@ -293,8 +295,8 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - In power-down the divider lifts mp to vdd, so the lower devices and the detector
        followers sit at 1.575 V collector-emitter, 25 mV under the card's 1.6 V.
      - low
-     - Not fixed. No bench prints these voltages in power-down.
-     - Open in signoff/pending (powerdown_vce).
+     - Not changed. idle prints these voltages in power-down at 105 C and 1.575 V.
+     - Row powerdown_vce (1.575 V against 1.6 V).
    * - X5
      - vdet depends on the ADC's input resistance: with no ADC load the followers carry a
        third of the current, and vdet rises by about 29 mV (0.5 dB).
@@ -306,3 +308,72 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - low
      - Open items corrected to the 25 pH figure, 1.024 at fast_cold.
      - Row cm_mu.
+   * - Z1
+     - No circuit fault moved a figure of the model; the decoupling fault had been moved to
+       wakeup to save CI time.
+     - high
+     - The tenfold decoupling fault fails model_wakeup again, on a model bench of its own
+       (model_wake) that runs only the wake-up fit.
+     - Fault bias_decoupling_tenfold, row model_wakeup.
+   * - Z2
+     - det_range counted steps where vdet moved by under 0.1 mV/dB.
+     - medium
+     - The range counts only steps with at least 2 mV/dB, and it is the widest such run in
+       dB. The detector moved to the output pins to meet it (doc/notes.rst, Output power
+       detector on the output pins).
+     - Row det_range at every corner; tests in tests/measure_test.tcl.
+   * - Z3
+     - Into 3:1 the clamp alone gave 2.08 V and carried 39.6 mA, past the card's 30 mA.
+     - high
+     - Current steering at the upper emitters with a per-side Vce loop; the clamp is the
+       backstop.
+     - Rows vce_soa_mismatch, vce_soa_mismatch_hot, device_current_mismatch.
+   * - Z4
+     - CI took 31 min 28 s on a clean clone.
+     - medium
+     - Runs that repeated a condition were cut and the model bench split (doc/notes.rst, CI
+       budget).
+     - CI time in the closing note of the run.
+   * - Z5
+     - clamp_ringdown read the settling of vdet on its bleed, not a loop.
+     - low
+     - The row reads the loop node, as its mean over each 10 GHz period, after the 1 dB step.
+     - Row clamp_ringdown; a test in tests/measure_test.tcl.
+   * - Z6
+     - cb moves 0.46 V peak to peak at RF, so steering bases held still would open on its
+       troughs.
+     - medium
+     - The steering node rests 0.19 to 0.22 V under vdd and is bypassed to vdd; the loop
+       partly acts at the rated load at high drive.
+     - Rows gain, psat and pae_p1db with the steering in place; compress prints the steering
+       current.
+   * - Y1
+     - Power-down isolation by steering would need current that power-down does not allow.
+     - high
+     - The loop is reset and draws nothing in power-down. Isolation comes from the bias
+       clamp and is printed.
+     - Row isolation on the mismatch bench (at least 20 dB).
+   * - Y2
+     - A loop threshold above the clamp's knee leaves the clamp conducting on every crest.
+     - high
+     - The sense threshold is about 1.45 V, and the clamp's knee stays above it as the
+       backstop.
+     - Rows vce_soa, psat, pae_p1db, device_current.
+   * - Y3
+     - Four steering devices a side would carry about 48 mA each at fast_cold.
+     - high
+     - Seven Nx = 10 a side, sized from their printed peaks at 3:1, 10 dBm.
+     - Rows device_current_mismatch and gain at slow_hot.
+   * - Y4
+     - The steering path repeats the common-base structure that oscillated, and the hot end
+       has less authority.
+     - medium
+     - The steering bypass and collector decoupling are damped by rppd with their path
+       inductance in keepa.spice. sparam and the kick also run with 1.2 mA sunk from the
+       cascode base, and fast_hot joins the mismatch rows.
+     - Rows mu_steered, cm_mu_steered, cm_stability_steered, vce_soa_mismatch_hot.
+   * - Y5
+     - The CI budget did not close once the fault went back onto a model row.
+     - medium
+     - Each saving and addition is measured in doc/notes.rst, CI budget.
+     - CI time in the closing note of the run.
