@@ -5,8 +5,10 @@ SG13G2. It is a differential class-AB cascode of npn13G2 devices between a 100 o
 input match and a double-tuned transformer output into 100 ohm differential. A replica bias servo
 sets the lower-base voltage, and a power-down pin clamps it, so the macro is keyed on for each
 pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses. A
-clamp across each cascode device holds its collector-emitter peak at every drive level into the
-rated load, and vdet reads the collector swing out as an output power detector.
+per-side loop senses the collector-emitter voltage of each cascode device and opens steering
+devices that carry the lower row's current into vdd, so the peak stays under 1.6 V at every drive
+to 10 dBm into any load within 3:1, with a clamp across each cascode device as the backstop.
+vdet reads the output swing as an output power detector.
 
 ```
  inp ─┐ ┌──────────┐ bp ┌────────────────┐ cp ┌────────────┐ ┌─ outp
@@ -20,8 +22,10 @@ rated load, and vdet reads the collector swing out as an output power detector.
      │  └──────────┘       │ strap   ┌┴────────────┐
      │                     to bypass │ keepa_      ├── vdet
      └───────────────────────────────┤ detector    │
-                                     │ Vce clamp,  │
-                                     │ peak readout│
+                                     │ Vce loop,   ├── sp, sn to mp, mn
+                                     │ steering,   │
+                                     │ clamp, peak ├── op, on from outp, outn
+                                     │ readout     │
                                      └─────────────┘
 ```
 
@@ -29,10 +33,10 @@ rated load, and vdet reads the collector swing out as an output power detector.
 |---|---|---|
 | keepa | circuits/keepa.spice | top level: wiring and the cascode-base path inductance |
 | keepa_input | circuits/keepa_input.spice | input transformer (0.42 nH to 0.74 nH), 39 fF trim, 5 pF bias decoupling |
-| keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.4 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
+| keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.1 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
-| keepa_detector | circuits/keepa_detector.spice | a Vbe-multiplier clamp (npn13G2, Nx = 10) from each collector to its own upper emitter, with an rsil over rhigh divider; emitter followers on the collectors that hold the larger peak at vdet, biased from pd |
+| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (threshold about 1.45 V) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins that hold the larger peak at vdet; all biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
 | keepa (model) | model/keepa.sv | timed real-number envelope model, fitted at each corner by the model bench (scripts/model.tcl, benches/model) |
 
@@ -157,7 +161,7 @@ met on the way. doc/design_review.rst is the review table of the plan.
 | vss | ground | 0 V | also the substrate tie |
 | iref | in | 100 uA into the pin | pin at least 0.3 V below vdd, zero in power-down |
 | pd | in | CMOS, vdd levels | high is power-down, release is the falling edge |
-| vdet | out | DC, 0 to about 0.6 V | rises with the collector swing, so with output power into 100 ohm; for an ADC of at least 10 kohm and 2 pF; 0 V in power-down |
+| vdet | out | DC, 0 to about 0.9 V | rises with the output swing, so with output power into 100 ohm; for an ADC of at least 10 kohm and 2 pF; 0 V in power-down |
 
 Every bench feeds vdd through 100 pH and iref from an sg13_hv_pmos mirror on vdd, and loads
 vdet with 10 kohm and 2 pF.
