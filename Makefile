@@ -1,14 +1,20 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
-BENCHES := sparam compress mismatch wakeup idle bias_loop imbalance
+BENCHES := sparam compress mismatch wakeup idle bias_loop imbalance model model_wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := keepa_bias keepa_core
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
-MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+# Magic stops with a segmentation fault when HOME is unset. It gets an empty HOME of its own, and
+# signoff, whose extractions run Magic, gets the same folder when HOME is unset.
+MAGIC_HOME := $(CURDIR)/build/home
+ifeq ($(strip $(HOME)),)
+export HOME := $(MAGIC_HOME)
+endif
+MAGIC := HOME=$(MAGIC_HOME) magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
 .PHONY: all typical test unit signoff layout pictures crossings mismatch strap plots model-records clean
@@ -17,17 +23,24 @@ all: typical
 
 # TYPICAL CORNER
 # The benches read the drawn blocks' GDS, so the layouts come first. Every bench runs and every
-# table is printed, and the target then fails if any bench missed a row or stopped.
+# table is printed. As in signoff, a missed row that signoff/pending lists is open, a miss in a
+# sim that exits 0 gates nothing (a stretch row), and any other miss, a row not measured or a
+# failed sim without a miss fails the target. An earlier make's table is removed first, so that
+# a sim which stops before writing its own can't pass on it.
 typical: layout
-	@missed=""; for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/keepa.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	@mkdir -p build/typical; statuses=""; for bench in $(BENCHES); do \
+	  rm -f build/signoff/keepa.sim.$$bench/spec/table.md; \
+	  $(SIGNOFF) sim signoff/keepa.toml $$bench --corner tt 2>&1 | tee build/typical/$$bench.log; \
+	  statuses="$$statuses $$bench=$${PIPESTATUS[0]}"; \
 	done; \
-	for bench in $(BENCHES); do cat build/signoff/keepa.sim.$$bench/spec/table.md || missed="$$missed $$bench"; done; \
-	if [ -n "$$missed" ]; then echo "typical: a row missed or a run stopped in:$$missed (signoff/pending lists the open rows)"; exit 1; fi
+	tclsh scripts/typical.tcl signoff/keepa.toml signoff/pending $$statuses
 
 # LAYOUT
 # Each block's Magic script reads the npn13G2 sizes that it names from build/npn.
-layout: $(LAYOUTS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds) | $(MAGIC_HOME)
+
+$(MAGIC_HOME):
+	@mkdir -p $@
 
 build/npn/npn13g2_nx%.gds: layout/npn13g2.py
 	@mkdir -p $(@D)
@@ -37,7 +50,7 @@ npn_cells = $(patsubst %,build/npn/%.gds,$(sort $(shell grep -o 'npn13g2_nx[0-9]
 
 # Magic ends normally after a script error, so the missing GDS is what fails the rule.
 .SECONDEXPANSION:
-build/magic/%.gds: layout/%.tcl $$(call npn_cells,$$*)
+build/magic/%.gds: layout/%.tcl $$(call npn_cells,$$*) | $(MAGIC_HOME)
 	@mkdir -p $(@D)
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/magic/$*.log 2>&1
@@ -176,10 +189,11 @@ plots: model-records
 
 # MODEL RECORDS
 # Records too long for CI come from the envelope model, with the block fits that the model bench
-# left at each corner of a finished signoff run. They go to doc/records and are committed, misses
-# included: a record that misses still writes its file and then fails the target.
+# and the wake-up fit that the model_wake bench left at each corner of a finished signoff run.
+# They go to doc/records and are committed, misses included: a record that misses still writes
+# its file and then fails the target.
 MODEL_CORNERS := tt slow_cold slow_hot fast_hot fast_cold
-MODEL_SOURCES := model/keepa_levels.sv model/keepa.sv
+MODEL_SOURCES := model/keepa_levels.sv model/keepa_wake.sv model/keepa.sv
 
 model-records:
 	@test -f $(RUN)/spec/values.csv || { echo "model-records: $(RUN) holds no finished signoff run"; exit 1; }
@@ -188,10 +202,12 @@ model-records:
 	iverilog -g2012 -o build/model/pulses.vvp $(MODEL_SOURCES) model/pulses_tb.sv
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	  fit=$(RUN)/spec/model/$$corner/keepa_fit.txt; \
+	  wake=$(RUN)/spec/model_wake/$$corner/keepa_wake.txt; \
 	  test -f $$fit || { echo "model-records: no block fits at $$corner ($$fit)"; status=1; continue; }; \
+	  test -f $$wake || { echo "model-records: no wake-up fit at $$corner ($$wake)"; status=1; continue; }; \
 	  vvp -n build/model/amam.vvp +keepa_fit=$$fit +record=doc/records/model_amam_$$corner.txt \
 	    "+label=$(RUN_LABEL), $$corner" || status=1; \
-	  vvp -n build/model/pulses.vvp +keepa_fit=$$fit +record=doc/records/model_pulses_$$corner.txt \
+	  vvp -n build/model/pulses.vvp +keepa_fit=$$fit +keepa_wake=$$wake +record=doc/records/model_pulses_$$corner.txt \
 	    "+label=$(RUN_LABEL), $$corner" || status=1; \
 	  tail -n 1 doc/records/model_pulses_$$corner.txt; \
 	done; exit $$status

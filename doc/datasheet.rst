@@ -191,13 +191,16 @@ Its inputs are the available drive amplitude and pd, and its output is the envel
   AM-AM sweep;
 - vdet from a third column of the AM-AM table, capped by the settled vdet in the same way.
 
-The model bench fits these tables at each corner from block simulations of the extracted core
+The model bench fits the tables at each corner from block simulations of the extracted core
 and bias block, runs the model in Icarus, and runs a 6 dBm transient of the whole macro to
-compare (doc/notes.rst, Envelope model).
+compare (doc/notes.rst, Envelope model). The model_wake bench fits the bias share from its own
+power-down release of the same blocks and runs the model's wake-up in Icarus. The tables go to
+keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the first release.
 
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
-each corner, from the model bench and the wakeup row of the same run. Row model_psat holds
-the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns.
+each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
+the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
+is from the CI run of commit 5ec2c70, when one bench made both figures.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model

@@ -219,10 +219,10 @@ Crossings
 signoff/crossings/keepa_crossings.toml, outside CI. The first run, on the schematic before the
 core and bias block were drawn, found vce_soa missed at fast_cold_slow_passives (1.71 V) and
 slow_cold_high_supply (1.65 V), which step 3 above mended. The second case is now the project
-row vce_soa_cold_high_supply, which holds compress at 1.575 V and -40 C at every corner. The
-first one differs from fast_cold only in its passives, which a row cannot select. The table is
-from the last run, with both drawn blocks extracted and the changes of Retune for the drawn
-core below.
+row vce_soa_cold_high_supply, which holds compress at 1.575 V and -40 C for each process (CI
+budget, below). The first one differs from fast_cold only in its passives, which a row cannot
+select. The table is from the last run, with both drawn blocks extracted and the changes of
+Retune for the drawn core below.
 
 .. list-table::
    :header-rows: 1
@@ -557,9 +557,11 @@ Envelope model
 
 model/keepa.sv takes the available drive amplitude and pd, and gives the output amplitude at
 the 100 ohm load as bias share times the AM-AM output at the base amplitude that the input
-network delivers. The model bench (scripts/model.tcl) fits it at each corner from three block
-runs on the extracted core and bias block, then runs it in Icarus and runs a 6 dBm transient of
-the whole macro to compare Psat. We tried these input transfers first:
+network delivers. The model bench (scripts/model.tcl) fits the input and AM-AM tables at each
+corner from block runs on the extracted core and bias block, then runs the model in Icarus and
+runs a 6 dBm transient of the whole macro to compare Psat. The model_wake bench fits the bias
+share from a power-down release of the same blocks and runs the model's wake-up in Icarus. We
+tried these input transfers first:
 
 - The small-signal transfer of the input network loaded by the core (0.758 V at the bases per
   volt of drive at tt). It lands the 6 dBm point on the last row of the AM-AM sweep, 1.35 V at
@@ -624,8 +626,6 @@ The fit file holds these lines, and the model stops on a missing or short one:
      - Fields
    * - input
      - drive and base amplitude (V peak), one line a drive step
-   * - wake
-     - delay (ns), excess and time constant (ns) of the bias share
    * - amam
      - base amplitude and output amplitude (V peak) and vdet (V), one line a step
    * - clamp
@@ -633,8 +633,11 @@ The fit file holds these lines, and the model stops on a missing or short one:
    * - end
      - none
 
-A fit file of the earlier format stops the model at its first amam line. ``signoff sim
-signoff/keepa.toml model --corner tt`` and the same at ``--corner fast_cold`` gave:
+The bias share has a file of its own, keepa_wake.txt, with one wake line (delay in ns, excess
+and time constant in ns) and end. model/keepa_wake.sv reads it at the first fall of pd, so a
+run that holds pd low needs none. A fit file of an earlier format stops the model at its wake
+line. ``signoff sim signoff/keepa.toml model --corner tt`` and the same at ``--corner
+fast_cold`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -928,6 +931,62 @@ slow_cold, -40 C, 1.575 V on phase 135, with the strap at half and at twice that
 The 25 pH row is from ``signoff sim`` of sparam at fast_cold and the slow_cold run of ``make
 mismatch``. Every sparam row holds at both ends (flatness, a stretch row, stays missed), and the
 mismatch row misses at all three.
+
+CI budget
+---------
+
+We split the model bench in two, moved the tenfold bias decoupling fault onto the model's
+wake-up, and ran vce_soa_cold_high_supply at tt, slow_cold and fast_cold only. At -40 C and
+1.575 V, slow_hot is the same condition as slow_cold and fast_hot the same as fast_cold, so the
+two runs dropped were duplicates. Each time below is one ``signoff sim signoff/keepa.toml
+BENCH`` with the options shown, on the same machine, with other work sharing its 8 cores, so
+the CPU time is the better guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Run
+     - Options
+     - Wall
+     - CPU
+   * - model before the split (input, AM-AM, clamp, wake-up, saturation), commit 6ae0dd5
+     - ``--corner tt``
+     - 3 min 55 s
+     - 236 s
+   * - model (input, AM-AM, clamp, saturation)
+     - ``--corner tt``
+     - 3 min 45 s
+     - 225 s
+   * - model_wake (wake-up)
+     - ``--corner tt``
+     - 13 s
+     - 13 s
+   * - wakeup
+     - ``--corner tt``
+     - 2 min 36 s
+     - 155 s
+   * - compress, commit 6ae0dd5
+     - ``--corner slow_hot --at vdd=1.575 --at temp=-40``
+     - 3 min 8 s
+     - 187 s
+   * - compress, commit 6ae0dd5
+     - ``--corner fast_hot --at vdd=1.575 --at temp=-40``
+     - 4 min 1 s
+     - 240 s
+
+- The split costs about 2 s of CPU at tt, 238 s for the two benches against 236 s for one.
+- ``make`` now runs the model and model_wake benches at tt too, which adds about 4 minutes.
+- The fault reruns its row at every corner. On the wakeup row it ran the 155 s wakeup bench at
+  tt, and on model_wakeup it runs the 13 s model_wake bench, about 140 s less at that corner.
+- Dropping the two duplicate compress runs saves 427 s of CPU in each signoff run.
+
+In a copy of the tree with the fault's patch applied (50 pF of bias decoupling), ``signoff sim
+signoff/keepa.toml model_wake --corner tt`` gave model_wake_ns = 51.7 ns, so model_wakeup
+misses its 50 ns. The same run on the clean tree gave 19.39 ns. ``make test``, with ``-j 3``
+given to each ``signoff run``, took 41 minutes, and the faults check of keepa 54 s of it. The
+tenfold fault missed model_wakeup at three of the five corners, by most at slow_cold
+(64.67 ns).
 
 Open items
 ----------

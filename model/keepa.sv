@@ -14,9 +14,6 @@ module keepa #(
   localparam int ROWS_MAX = 64;
 
   // FITTED PARAMETERS
-  real delay_ns;                     // power-down release to the bias step's extreme
-  real excess;                       // bias share at that extreme, less 1
-  real tau_ns;                       // bias time constant
   real input_drive_v [0:ROWS_MAX-1]; // input table: drive, V peak
   real input_base_v  [0:ROWS_MAX-1]; // base amplitude that the drive gives, V peak
   real amam_base_v   [0:ROWS_MAX-1]; // AM-AM table: base amplitude, V peak
@@ -28,7 +25,6 @@ module keepa #(
   bit  clamp_read;
 
   bit  beyond_table;  // set once the drive or the bases have passed a table's last row
-  real release_ps;    // when pd last fell
 
   // LOAD
   initial begin
@@ -42,7 +38,6 @@ module keepa #(
       $fatal(1, "keepa: cannot open %s", path);
     inputs = 0;
     rows = 0;
-    tau_ns = 0.0;
     clamp_read = 0;
     forever begin
       count = $fscanf(file, "%s", key);
@@ -53,9 +48,7 @@ module keepa #(
       else if (key == "input" && inputs < ROWS_MAX) begin
         count = $fscanf(file, "%g %g", input_drive_v[inputs], input_base_v[inputs]) - 2;
         inputs++;
-      end else if (key == "wake")
-        count = $fscanf(file, "%g %g %g", delay_ns, excess, tau_ns) - 3;
-      else if (key == "amam" && rows < ROWS_MAX) begin
+      end else if (key == "amam" && rows < ROWS_MAX) begin
         count = $fscanf(file, "%g %g %g", amam_base_v[rows], amam_out_v[rows], amam_vdet_v[rows]) - 3;
         rows++;
       end else if (key == "clamp" && !clamp_read) begin
@@ -67,8 +60,8 @@ module keepa #(
         $fatal(1, "keepa: %s has a short %s line", path, key);
     end
     $fclose(file);
-    if (inputs < 2 || rows < 2 || tau_ns <= 0.0 || !clamp_read)
-      $fatal(1, "keepa: %s lacks the input, wake, AM-AM or clamp lines", path);
+    if (inputs < 2 || rows < 2 || !clamp_read)
+      $fatal(1, "keepa: %s lacks the input, AM-AM or clamp lines", path);
     if (!(clamp_out_v > 0.0 && clamp_vdet_v > 0.0))
       $fatal(1, "keepa: the clamp line of %s holds %g V and %g V, and both must be positive", path,
              clamp_out_v, clamp_vdet_v);
@@ -135,24 +128,7 @@ module keepa #(
   endfunction
 
   // BIAS
-  // Only a fall from 1 releases the bias, so a macro whose pd starts low has been awake for ever.
-  logic pd_before = 1'b0;
-  initial release_ps = -1.0e12;
-  always @(pd) begin
-    if (pd === 1'b0 && pd_before === 1'b1)
-      release_ps = $realtime;
-    pd_before = pd;
-  end
-
-  function automatic real bias_share(real now_ps);
-    real awake_ns;
-    if (pd !== 1'b0)
-      return 0.0;
-    awake_ns = (now_ps - release_ps) / 1000.0;
-    if (awake_ns < delay_ns)
-      return 0.0;
-    return 1.0 + excess * $exp(-(awake_ns - delay_ns) / tau_ns);
-  endfunction
+  keepa_wake wake (.pd(pd));
 
   // ENVELOPE
   // The collector clamp sets a ceiling on the settled output and on vdet. vdet follows the
@@ -164,7 +140,7 @@ module keepa #(
   end
   always #(STEP_PS) begin
     base_v = base_amplitude(drive_v);
-    out_v = bias_share($realtime) * min_of(output_amplitude(base_v), clamp_out_v);
+    out_v = wake.share($realtime) * min_of(output_amplitude(base_v), clamp_out_v);
     vdet_v = pd === 1'b0 ? min_of(detector_voltage(base_v), clamp_vdet_v) : 0.0;
   end
 

@@ -300,7 +300,7 @@ proc characteristics {run} {
     lappend rows [list "Model Psat less transistor Psat" "6 dBm available input" \
         {*}[spread [corner_figures $values model_psat] %.2f] dB [source_of $run model]]
     lappend rows [list "Model wake-up time" "pd release to within 1 dB" \
-        {*}[spread [corner_figures $values model_wakeup] %.1f] ns [source_of $run model]]
+        {*}[spread [corner_figures $values model_wakeup] %.1f] ns [source_of $run model_wake]]
 
     # IMBALANCE
     set samples [lmap folder [glob -nocomplain -types d -directory [file join $run spec imbalance] *] {file tail $folder}]
@@ -392,19 +392,20 @@ proc mismatch_rows {run} {
     dict create rows $rows phases $phases
 }
 
-# Psat and wake-up of the model and the transistors at each corner, from the model bench's
-# own figures and the wake-up row.
+# Psat and wake-up of the model and the transistors at each corner, from the figures of the
+# model's two benches and the wake-up row.
 proc model_agreement {run} {
     set values [read_values $run]
     set rows {}
     foreach corner $::corners wake [corner_figures $values wakeup] {
         set log [file join [bench_folder $run model $corner] command.log]
+        set wake_log [file join [bench_folder $run model_wake $corner] command.log]
         lappend rows [list $corner \
             [format %.2f [log_figure $log psat_circuit_dbm]] \
             [format %.2f [log_figure $log psat_model_dbm]] \
             [format %+.2f [log_figure $log psat_error_db]] \
             [format %.1f $wake] \
-            [format %.1f [log_figure $log model_wake_ns]]]
+            [format %.1f [log_figure $wake_log model_wake_ns]]]
     }
     return $rows
 }
@@ -473,7 +474,7 @@ proc write_characteristics {run out label} {
         "---------------" \
         "" \
         "Psat in dBm and wake-up time in ns of the transistors and of the envelope model at each corner." \
-        "The transistor wake-up time is the wakeup row, and the rest are the model bench's own figures." \
+        "The transistor wake-up time is the wakeup row, and the rest are the model benches' own figures." \
         "" \
         [simple_table {Corner "Psat, transistors" "Psat, model" Difference "Wake-up, transistors" "Wake-up, model"} \
             [model_agreement $run]] \

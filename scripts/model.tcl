@@ -1,5 +1,6 @@
 set model_usage {usage: tclsh model.tcl SUBCOMMAND ?FILE? ?-option value ...?
-  bench                         fit, run and check the model at the corner that signoff sets
+  bench                         fit, run and check the model's Psat at the corner that signoff sets
+  wake-bench                    fit and run the model's wake-up at the corner that signoff sets
   input FILE ?-f0 10e9?
   amam  FILE ?-f0 10e9?
   clamp FILE ?-f0 10e9? ?-window 2e-9?
@@ -9,7 +10,6 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # The 6 dBm point of the compress bench, the open-circuit differential amplitude from 100 ohm.
 set sat_drive_v 1.7846
-set model_decks {input amam clamp wake saturation}
 
 # STEPPED DRIVE
 
@@ -223,20 +223,26 @@ proc fit_wake {path arguments} {
         tau [expr {($t_tenth - $t_half) / log(5.0)}]
 }
 
-# FIT FILE
+# FIT FILES
 
-proc write_fit {path input rows clamp wake} {
+proc write_fit {path input rows clamp} {
     set channel [open $path w]
     foreach row $input {
         puts $channel [format "input %.8g %.8g" {*}$row]
     }
-    puts $channel [format "wake %.6g %.6g %.6g" [expr {[dict get $wake delay] * 1e9}] [dict get $wake excess] \
-        [expr {[dict get $wake tau] * 1e9}]]
     foreach row $rows {
         lassign $row share base output vdet
         puts $channel [format "amam %.8g %.8g %.8g" $base $output $vdet]
     }
     puts $channel [format "clamp %.8g %.8g" [dict get $clamp out] [dict get $clamp vdet]]
+    puts $channel end
+    close $channel
+}
+
+proc write_wake {path wake} {
+    set channel [open $path w]
+    puts $channel [format "wake %.6g %.6g %.6g" [expr {[dict get $wake delay] * 1e9}] [dict get $wake excess] \
+        [expr {[dict get $wake tau] * 1e9}]]
     puts $channel end
     close $channel
 }
@@ -254,7 +260,7 @@ proc run_ngspice {deck data} {
         fail "ngspice stopped with an error on $deck (see [file join [pwd] $log])"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {\merror\M|timestep too small|aborted} $line]} {
+        if {[regexp -nocase {\merror\M|timestep too small|aborted|no such command} $line]} {
             fail "$deck: $line"
         }
     }
@@ -263,26 +269,29 @@ proc run_ngspice {deck data} {
     }
 }
 
-proc run_model {root fit} {
-    set sources [lmap name {keepa_levels keepa keepa_tb} {file join $root model $name.sv}]
-    if {[catch {exec iverilog -g2012 -o model.vvp {*}$sources 2>@1} message]} {
+# Compiles a testbench of the model with its sources, runs it with the plusargs, and returns
+# the figures that it must print.
+proc run_model {root testbench sources plusargs names} {
+    set paths [lmap name [concat $sources $testbench] {file join $root model $name.sv}]
+    if {[catch {exec iverilog -g2012 -o $testbench.vvp {*}$paths 2>@1} message]} {
         fail "iverilog: $message"
     }
-    if {[catch {exec vvp -n model.vvp +keepa_fit=$fit 2>@1} text]} {
-        fail "the model run failed: $text"
-    }
-    set channel [open model.log w]
+    set status [catch {exec vvp -n $testbench.vvp {*}$plusargs 2>@1} text]
+    set channel [open $testbench.log w]
     puts $channel $text
     close $channel
+    if {$status} {
+        fail "the model run $testbench failed: $text"
+    }
     set figures {}
     foreach line [split $text \n] {
         if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
     }
-    foreach name {model_wake_ns psat_model_dbm base_sat_model_v vdet_sat_model_v} {
+    foreach name $names {
         if {![dict exists $figures $name] || ![finite [dict get $figures $name]]} {
-            fail "the model run printed no $name (see model.log)"
+            fail "the model run $testbench printed no $name (see $testbench.log)"
         }
     }
     return $figures
@@ -304,17 +313,17 @@ proc saturation_figures {path} {
         vdet_sat_circuit_v $vdet
 }
 
-proc model_bench {} {
+# Moves to the run folder that signoff gives, with its header and netlist, the macro's top
+# level without its includes, and the named decks. Returns the project's root.
+proc enter_run_folder {decks} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"
         }
     }
     set root [pwd]
-    set folder $::env(SIGNOFF_DIR)
-    cd $folder
+    cd $::env(SIGNOFF_DIR)
 
-    # run folder
     foreach {name source} [list header.spice $::env(SIGNOFF_HEADER) cells.spice $::env(SIGNOFF_NETLIST)] {
         if {[file normalize $source] ne [file normalize $name]} {
             file copy -force $source $name
@@ -332,9 +341,14 @@ proc model_bench {} {
         }
     }
     close $channel
-    foreach deck $::model_decks {
+    foreach deck $decks {
         file copy -force [file join $root benches model $deck.spice] $deck.spice
     }
+    return $root
+}
+
+proc model_bench {} {
+    set root [enter_run_folder {input amam clamp saturation}]
 
     # block fits
     run_ngspice input.spice input.dat
@@ -347,12 +361,11 @@ proc model_bench {} {
     set rows [fit_amam amam.dat {}]
     run_ngspice clamp.spice clamp.dat
     set clamp [fit_clamp clamp.dat {}]
-    run_ngspice wake.spice wake.dat
-    set wake [fit_wake wake.dat {}]
-    write_fit keepa_fit.txt $input $rows $clamp $wake
+    write_fit keepa_fit.txt $input $rows $clamp
 
     # model against the transistors
-    set model [run_model $root keepa_fit.txt]
+    set model [run_model $root psat_tb {keepa_levels keepa_wake keepa} +keepa_fit=keepa_fit.txt \
+        {psat_model_dbm base_sat_model_v vdet_sat_model_v}]
     run_ngspice saturation.spice saturation.dat
     set circuit [saturation_figures saturation.dat]
     cd $root
@@ -366,8 +379,20 @@ proc model_bench {} {
     figure vdet_sat_model_v [dict get $model vdet_sat_model_v]
     figure clamp_out_v [dict get $clamp out]
     figure clamp_vdet_v [dict get $clamp vdet]
+}
+
+proc wake_bench {} {
+    set root [enter_run_folder {wake}]
+
+    run_ngspice wake.spice wake.dat
+    set wake [fit_wake wake.dat {}]
+    write_wake keepa_wake.txt $wake
+    set model [run_model $root wake_tb {keepa_wake} +keepa_wake=keepa_wake.txt model_wake_ns]
+    cd $root
+
     figure model_wake_ns [dict get $model model_wake_ns]
     figure wake_delay_ns [expr {[dict get $wake delay] * 1e9}]
+    figure wake_excess [dict get $wake excess]
     figure wake_tau_ns [expr {[dict get $wake tau] * 1e9}]
 }
 
@@ -385,9 +410,9 @@ proc table_figures {rows names} {
 }
 
 proc model_main {arguments} {
-    set commands {bench input amam clamp wake}
+    set commands {bench wake-bench input amam clamp wake}
     set arguments [lassign $arguments command]
-    if {$command ni $commands || ($command ne "bench" && [llength $arguments] < 1)} {
+    if {$command ni $commands || ($command ni {bench wake-bench} && [llength $arguments] < 1)} {
         puts stderr $::model_usage
         return 2
     }
@@ -395,6 +420,9 @@ proc model_main {arguments} {
         switch $command {
             bench {
                 model_bench
+            }
+            wake-bench {
+                wake_bench
             }
             input {
                 table_figures [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {drive_v base_v}

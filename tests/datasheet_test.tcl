@@ -445,10 +445,12 @@ proc fake_run {folder record} {
         write_text [file join $folder spec idle ${corner}_temp_105_vdd_1.575 run.sp] \
             "* idle\n.temp 105\n.param vdd=1.575\n.include cells.spice\n.param vdd=1.575\n"
         write_text [file join $folder spec model $corner command.log] [format \
-            "psat_circuit_dbm = %s\npsat_model_dbm = %s\npsat_error_db = %s\nmodel_wake_ns = %s\n" \
+            "psat_circuit_dbm = %s\npsat_model_dbm = %s\npsat_error_db = %s\n" \
             [lindex [dict get $figures psat] $index] [lindex [dict get $figures psat_model] $index] \
-            [lindex [dict get $figures model_psat] $index] [lindex [dict get $figures model_wakeup] $index]]
-        foreach bench [list compress sparam wakeup model idle/$corner idle/${corner}_temp_105_vdd_1.575] {
+            [lindex [dict get $figures model_psat] $index]]
+        write_text [file join $folder spec model_wake $corner command.log] \
+            "model_wake_ns = [lindex [dict get $figures model_wakeup] $index]\n"
+        foreach bench [list compress sparam wakeup model model_wake idle/$corner idle/${corner}_temp_105_vdd_1.575] {
             set place [expr {[string match idle/* $bench] ? $bench : "$bench/$corner"}]
             write_text [file join $folder spec $place cells.spice] $cells
         }
@@ -530,7 +532,7 @@ check "characteristics: table of a synthetic run" {
     expect_row $out "Collector current gain imbalance" [list "Collector current gain imbalance" "tt, mean and 3 sigma of 4 samples" -0.80 -0.10 0.60 dB "imbalance, $source"]
     expect_row $out "Collector current phase imbalance" [list "Collector current phase imbalance" "tt, mean and 3 sigma of 4 samples" -2.0 1.5 5.0 deg "imbalance, $source"]
     expect_row $out "Model Psat less transistor Psat" [list "Model Psat less transistor Psat" "6 dBm available input" -0.29 0.16 0.24 dB "model, $source"]
-    expect_row $out "Model wake-up time" [list "Model wake-up time" "pd release to within 1 dB" 14.4 19.3 25.2 ns "model, $source"]
+    expect_row $out "Model wake-up time" [list "Model wake-up time" "pd release to within 1 dB" 14.4 19.3 25.2 ns "model_wake, $source"]
     expect_row $out slow_hot [list slow_hot 15.50 15.21 -0.29 24.0 25.2]
     expect_row $out fast_cold [list fast_cold 17.90 18.14 +0.24 13.0 14.4]
 }
@@ -627,6 +629,10 @@ check "characteristics: missing or garbled run data fail" {
             "no column vamp"
         {write_text [file join $folder spec model slow_cold command.log] "psat_circuit_dbm = 16.5\npsat_model_dbm = 16.46\n"}
             "prints psat_error_db 0 times"
+        {file delete -force [file join $folder spec model_wake fast_hot]}
+            "model_wake/fast_hot does not exist"
+        {write_text [file join $folder spec model_wake tt command.log] "model_wake_ns = nan\n"}
+            "model_wake_ns = nan, which is not a number"
         {write_text [file join $folder spec compress slow_hot post.log] "p1db_out_dbm = 15\npdc_sat_mw = 120\nvce_peak_v = 1.38\nvdet_sat_v = 0.398\ndet_slope_mv_db = 0.012\n"}
             "prints det_range_db 0 times"
         {harmonic_record [file join $folder spec compress slow_cold compress.dat] {-31 -20 0 6} {20 20 16 12} {10 10 40 50} -40 -20}

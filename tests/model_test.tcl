@@ -205,16 +205,16 @@ check "model wake: unsettled record, falling current and missing input fail" {
 
 set model_folder [file join [file dirname $tests_folder] model]
 
-# One of the model's testbenches, compiled once into the scratch folder, run on a fit file.
-proc model_testbench {name fit args} {
+# One of the model's testbenches, compiled once into the scratch folder, run with plusargs.
+proc model_testbench {name args} {
     set program [scratch_file $name.vvp]
     if {![file exists $program]} {
-        set sources [lmap source [list keepa_levels keepa $name] {file join $::model_folder $source.sv}]
-        exec iverilog -g2012 -o $program {*}$sources 2>@1
+        set sources [expr {$name eq "wake_tb" ? {keepa_wake wake_tb} : [list keepa_levels keepa_wake keepa $name]}]
+        exec iverilog -g2012 -o $program {*}[lmap source $sources {file join $::model_folder $source.sv}] 2>@1
     }
     set out [scratch_file vvp.txt]
     set code 0
-    if {[catch {exec vvp -n $program +keepa_fit=$fit {*}$args >$out 2>@1} message options]} {
+    if {[catch {exec vvp -n $program {*}$args >$out 2>@1} message options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] ne "CHILDSTATUS"} {
             error "cannot run $name: $message"
@@ -252,11 +252,16 @@ proc expect_fatal {result pattern} {
 set fit_lines {
     "input 0.1 0.1"
     "input 2 2"
-    "wake 10 0.5 4"
     "amam 0.1 1.0 0.05"
     "amam 1.0 3.0 0.3"
     "amam 2.0 5.0 0.6"
     "clamp 4.0 0.5"
+    "end"
+}
+
+# Bias step to 1.5 at 10 ns after release, relaxing with 4 ns: within 1 dB after 10 + 4 ln(0.5 / 0.12202) ns.
+set wake_lines {
+    "wake 10 0.5 4"
     "end"
 }
 
@@ -280,7 +285,7 @@ proc record_row {path available_dbm} {
 
 check "model: the clamp line caps the output and vdet above the table, and only there" {
     set record [scratch_file model_amam.txt]
-    model_figures [model_testbench amam_tb [fit_file fit.txt $::fit_lines] +record=$record]
+    model_figures [model_testbench amam_tb +keepa_fit=[fit_file fit.txt $::fit_lines] +record=$record]
 
     # 6 dBm puts 1.7846 V on the bases, where the table reads 4.569 V and 0.535 V
     set row [record_row $record 6.0]
@@ -302,24 +307,62 @@ check "model: the clamp line caps the output and vdet above the table, and only 
 }
 
 check "model: the bench's testbench prints Psat and vdet at the clamp" {
-    set figures [model_figures [model_testbench keepa_tb [fit_file fit.txt $::fit_lines]]]
+    set figures [model_figures [model_testbench psat_tb +keepa_fit=[fit_file fit.txt $::fit_lines]]]
     expect_near $figures psat_model_dbm [expr {10 * log10(4.0 * 4.0 / 0.2)}] 1e-4
     expect_near $figures vdet_sat_model_v 0.5 1e-6
     expect_near $figures base_sat_model_v 1.78462 1e-5
-    set lines [lreplace $::fit_lines 6 6 "clamp 5.0 0.7"]
-    set figures [model_figures [model_testbench keepa_tb [fit_file fit.txt $lines]]]
+    set lines [lreplace $::fit_lines 5 5 "clamp 5.0 0.7"]
+    set figures [model_figures [model_testbench psat_tb +keepa_fit=[fit_file fit.txt $lines]]]
     set output [expr {3.0 + 2.0 * 0.78462}]
     expect_near $figures psat_model_dbm [expr {10 * log10($output * $output / 0.2)}] 1e-3
     expect_near $figures vdet_sat_model_v [expr {0.3 + 0.3 * 0.78462}] 1e-5
 }
 
 check "model: missing, non-positive, surplus and short fit lines stop the model" {
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6]]] "clamp lines"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 0 0.5"]]] "must be positive"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 4.0 -0.1"]]] "must be positive"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [linsert $::fit_lines 6 "clamp 4.0 0.5"]]] "surplus line clamp"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 6 6 "clamp 4.0"]]] "short clamp line"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 4 4 "amam 1.0 3.0"]]] "short amam line"
-    expect_fatal [model_testbench keepa_tb [fit_file fit.txt [lreplace $::fit_lines 5 5 "amam 2.0 5.0"]]] "short amam line"
-    expect_fatal [model_testbench keepa_tb [scratch_file absent.txt]] "cannot open"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 5 5]]] "clamp lines"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 5 5 "clamp 0 0.5"]]] "must be positive"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 5 5 "clamp 4.0 -0.1"]]] "must be positive"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [linsert $::fit_lines 5 "clamp 4.0 0.5"]]] "surplus line clamp"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 5 5 "clamp 4.0"]]] "short clamp line"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 3 3 "amam 1.0 3.0"]]] "short amam line"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [lreplace $::fit_lines 4 4 "amam 2.0 5.0"]]] "short amam line"
+    expect_fatal [model_testbench psat_tb +keepa_fit=[scratch_file absent.txt]] "cannot open"
+}
+
+check "model: the block fits hold no wake line, which has a file of its own" {
+    expect_fatal [model_testbench psat_tb +keepa_fit=[fit_file fit.txt [linsert $::fit_lines 2 "wake 10 0.5 4"]]] \
+        "unknown or surplus line wake"
+}
+
+# WAKE-UP MODEL
+
+check "model wake: known wake-up after a step with overshoot and after a slow rise" {
+    set figures [model_figures [model_testbench wake_tb +keepa_wake=[fit_file wake.txt $::wake_lines]]]
+    expect_near $figures model_wake_ns [expr {10.0 + 4.0 * log(0.5 / (10 ** 0.05 - 1.0))}] 0.011
+    set figures [model_figures [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 2 -0.5 10" end}]]]
+    expect_near $figures model_wake_ns [expr {2.0 + 10.0 * log(0.5 / (1.0 - 10 ** -0.05))}] 0.011
+}
+
+check "model wake: missing, short, surplus and non-positive wake lines stop the model" {
+    expect_fatal [model_testbench wake_tb +keepa_wake=[scratch_file absent.txt]] "cannot open"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {end}]] "lacks the wake line"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 10 0.5" end}]] "short wake line"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 10 0.5 4" "wake 10 0.5 4" end}]] \
+        "surplus line wake"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 10 0.5 4" "amam 0.1 1.0 0.05" end}]] \
+        "unknown or surplus line amam"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 10 0.5 0" end}]] "time constant of 0"
+    expect_fatal [model_testbench wake_tb +keepa_wake=[fit_file wake.txt {"wake 10 0.5 4"}]] "without the line end"
+}
+
+check "model: keyed pulses read both fits, and a release without the wake fit stops the model" {
+    set record [scratch_file model_pulses.txt]
+    set figures [model_figures [model_testbench pulses_tb +keepa_fit=[fit_file fit.txt $::fit_lines] \
+        +keepa_wake=[fit_file wake.txt $::wake_lines] +record=$record]]
+    expect_near $figures pulses_missed 0 0
+    set first [lindex [lsearch -all -inline -not -glob [split [read_file $record] \n] #*] 0]
+    # 15.64 ns, on the 100 ps grid of the samples and of the envelope's updates
+    expect_near [dict create wake_ns [lindex $first 4]] wake_ns 15.65 0.051
+    expect_fatal [model_testbench pulses_tb +keepa_fit=[fit_file fit.txt $::fit_lines] \
+        +keepa_wake=[scratch_file absent.txt] +record=$record] "cannot open"
 }

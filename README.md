@@ -34,7 +34,7 @@ rated load, and vdet reads the collector swing out as an output power detector.
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
 | keepa_detector | circuits/keepa_detector.spice | a Vbe-multiplier clamp (npn13G2, Nx = 10) from each collector to its own upper emitter, with an rsil over rhigh divider; emitter followers on the collectors that hold the larger peak at vdet, biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
-| keepa (model) | model/keepa.sv | timed real-number envelope model, fitted at each corner by the model bench (scripts/model.tcl, benches/model) |
+| keepa (model) | model/keepa.sv, model/keepa_wake.sv | timed real-number envelope model and its bias share after release, fitted at each corner by the model and model_wake benches (scripts/model.tcl, benches/model) |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -165,7 +165,7 @@ vdet with 10 kohm and 2 pF.
 ## Use
 
 ```
-make          # the benches at tt and their results tables; fails while a row misses at tt
+make          # the benches at tt and their results tables; fails on a row missed at tt that signoff/pending does not list
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
