@@ -38,7 +38,7 @@ vdet reads the output swing as an output power detector.
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
 | keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (threshold about 1.45 V) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins that hold the larger peak at vdet; all biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
-| keepa (model) | model/keepa.sv | timed real-number envelope model, fitted at each corner by the model bench (scripts/model.tcl, benches/model) |
+| keepa (model) | model/keepa.sv, model/keepa_wake.sv | timed real-number envelope model and its bias share after release, fitted at each corner by the model and model_wake benches (scripts/model.tcl, benches/model) |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -169,7 +169,7 @@ vdet with 10 kohm and 2 pF.
 ## Use
 
 ```
-make          # the benches at tt and their results tables; fails while a row misses at tt
+make          # the benches at tt and their results tables; fails on a row missed at tt that signoff/pending does not list
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # every bench but imbalance at the crossings, outside CI
