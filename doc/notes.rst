@@ -1003,6 +1003,59 @@ With commit ccf0e85 ``signoff sim signoff/keepa.toml mismatch`` gave, at -40 C a
      - 2.54 mA
      - 42.4 dB
 
+``make mismatch`` ran all eight phases once at slow_cold and fast_cold at -40 C and 1.575 V,
+and at fast_hot at 105 C and 1.575 V, with the circuits of commit a35ae5e (the detector on the
+output pins). Each cell gives vce_peak_v, pout_dbm and the peak current an emitter of the clamp
+and steering devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 0
+     - 1.341 V, 10.7 dBm, 1.74 mA
+     - 1.465 V, 13.2 dBm, 2.86 mA
+     - 1.479 V, 13.4 dBm, 2.07 mA
+   * - 45
+     - 1.345 V, 11.2 dBm, 1.67 mA
+     - 1.485 V, 12.3 dBm, 2.26 mA
+     - 1.582 V, 12.9 dBm, 2.88 mA
+   * - 90
+     - 1.366 V, 10.9 dBm, 1.71 mA
+     - 1.494 V, 11.0 dBm, 2.59 mA
+     - 1.614 V, 12.2 dBm, 3.09 mA (missed)
+   * - 135
+     - 1.359 V, 9.8 dBm, 1.67 mA
+     - 1.474 V, 10.8 dBm, 2.65 mA
+     - 1.563 V, 12.0 dBm, 2.58 mA
+   * - 180
+     - 1.337 V, 10.0 dBm, 1.57 mA
+     - 1.420 V, 12.0 dBm, 2.00 mA
+     - 1.524 V, 13.2 dBm, 2.23 mA
+   * - 225
+     - 1.349 V, 11.3 dBm, 1.68 mA
+     - 1.393 V, 14.0 dBm, 1.45 mA
+     - 1.403 V, 15.2 dBm, 1.57 mA
+   * - 270
+     - 1.367 V, 11.0 dBm, 1.86 mA
+     - 1.389 V, 14.2 dBm, 1.62 mA
+     - 1.371 V, 15.0 dBm, 1.67 mA
+   * - 315
+     - 1.354 V, 10.6 dBm, 1.89 mA
+     - 1.408 V, 13.6 dBm, 2.03 mA
+     - 1.410 V, 14.1 dBm, 2.01 mA
+
+Every cold phase holds, the worst 1.494 V at fast_cold, phase 90. At fast_hot, phase 90 reaches
+1.614 V with 3.09 mA an emitter in the clamp, so vce_soa_mismatch_hot stays open
+(signoff/pending). The same phase gave 1.593 V with the detector on the collectors, so the
+15 fF that moved off each collector cost about 20 mV there. Our attempts at fast_hot are in the
+first table of this section: more steering devices (5 to 7), a larger sense sink (Nx = 4 to
+8), and a lower threshold (643 to 600 ohm). A still lower threshold acts sooner at the rated load,
+where Psat at slow_cold is 13.04 dBm against the 13 dBm that we budget at the worst corner.
+
 Output power detector on the output pins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1127,7 +1180,8 @@ Open items
 - cm_mu has 0.024 of margin at fast_cold on the extracted core.
 - The gain at slow_hot keeps 0.32 dB of margin over the gain row, with the steering devices
   and the detector's load on the output pins.
-- vce_soa_mismatch_hot holds with 7 mV of margin at fast_hot, phase 90.
+- vce_soa_mismatch_hot misses at fast_hot, phase 90 (1.614 V), and the clamp there carries
+  3.09 mA an emitter (Current steering and protection loop, above).
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
 - keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with
   it and the steering in place.
