@@ -16,11 +16,14 @@ the collectors to the 100 ohm load. The cascode bases sit at vdd through a 115 o
 damped bypass, and a 1.15 ohm emitter resistor shared by both sides limits the current at full
 drive.
 
-A Vbe multiplier across each upper device, from its collector to its own emitter, conducts at
-the collector crest within the RF cycle and holds the collector-emitter peak below the model
-card's 1.6 V at every drive level up to 10 dBm into the rated load. It needs no bias, so it also
-holds in power-down and in the first cycles after release. Two emitter followers on the
-collectors hold the larger crest at vdet, which serves the element as an output power detector.
+A per-side loop holds the collector-emitter peak of each upper device below the model card's
+1.6 V. Its sense conducts on the crests where that side's Vce passes about 1.45 V and pulls a
+loop node, which raises the bases of seven steering devices a side from the upper emitter to
+vdd and sinks from the cascode base feed. The steering devices then carry the lower row's
+current into vdd instead of the load. The loop wakes engaged at release and lets go over a few
+nanoseconds. A Vbe multiplier across each upper device, from its collector to its own emitter,
+stays as the backstop and needs no bias. Two emitter followers on the output pins hold the
+larger crest at vdet, which serves the element as an output power detector.
 
 A replica servo sets the lower-base voltage so that a one-emitter copy of the core carries the
 reference current at iref. In power-down, pd clamps the replica collector and the bias node and
@@ -40,7 +43,9 @@ Use
   characteristics below were taken with an sg13_hv_pmos mirror as that source.
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
   output. The output overshoots by up to 5 dB in the first few nanoseconds after the release.
-- Keep the available drive at or below 10 dBm, and the load at 100 ohm (Absolute limits).
+- Keep the available drive at or below 10 dBm, and the load within 3:1 of 100 ohm (Absolute
+  limits). The output into a mismatched load is held down by the loop, so it is not the output
+  that the same drive gives into 100 ohm.
 - Read vdet with an ADC of about 10 kohm and at most 2 pF, the load it is characterised with.
   A lighter load raises vdet by up to about 30 mV. vdet falls to 0 V in power-down.
 
@@ -56,7 +61,7 @@ vdd        supply    1.425 to 1.575 V    at most 100 pH of supply inductance to 
 vss        ground    0 V                 also the substrate tie
 iref       in        100 uA into the pin pin at least 0.3 V below vdd, zero in power-down
 pd         in        CMOS, vdd levels    high is power-down, release is the falling edge
-vdet       out       DC, 0 to 0.6 V      rises with the collector swing, 0 V in power-down
+vdet       out       DC, 0 to 0.9 V      rises with the output swing, 0 V in power-down
 ========== ========= =================== ===================================================
 
 Operating conditions
@@ -87,20 +92,27 @@ Limit                                            Value        Notes
 Supply vdd                                       1.575 V      highest characterised supply
 Temperature                                      -40 to 105 C
 Upper cascode device collector-emitter voltage   1.6 V        vce_max of the npn13G2 model card
-Available input power                            10 dBm       into 100 ohm the clamp holds the Vce
-                                                              peak over every drive step to 10 dBm
-                                                              (rows vce_soa and
+Available input power                            10 dBm       the loop holds the Vce peak over
+                                                              every drive step to 10 dBm into
+                                                              100 ohm (rows vce_soa and
                                                               vce_soa_cold_high_supply)
-Load                                             100 ohm      into a 3:1 load the Vce peak reaches
-                                                              2.08 V (fast_cold, -40 C, 1.575 V,
-                                                              phase 135)
+Load                                             3:1          any phase at -40 C and 1.575 V, at
+                                                              up to 10 dBm (row vce_soa_mismatch);
+                                                              at 105 C and 1.575 V, fast process,
+                                                              phase 90 reaches 1.614 V (open)
 ================================================ ============ ========================================
 
 The upper device is safe at 1.6 V only while its base is held at low impedance, which the
-cascode-base bypass and the 25 pH strap to it provide. The clamp holds the swing into the rated
-load only. Into a 3:1 load the collectors swing from the knee to about twice the supply at the
-high-impedance phases, and the Vce peak passes 1.6 V at half the phases (doc/notes.rst, Load
-mismatch). The macro is therefore not rated for a mismatched load.
+cascode-base bypass and the 25 pH strap to it provide. ``make mismatch`` on commit a35ae5e ran
+all eight phases of a 3:1 load at slow_cold and fast_cold (-40 C, 1.575 V) and at fast_hot,
+each released with 6 and 10 dBm present and then stepped by 1 dB. Every cold phase holds, the
+worst 1.494 V at fast_cold, phase 90. At fast_hot phases 45 and 90 reach 1.582 and 1.614 V
+(doc/notes.rst, Current steering and protection loop), so the 3:1 rating is still open at the
+hot fast corner.
+
+In power-down with drive present, the output stays at least 30 dB below the awake output into
+the same 3:1 load (row isolation, at least 20 dB), because the bias clamp holds the lower
+devices off. The loop draws nothing in power-down.
 
 Electrical characteristics
 --------------------------
