@@ -9,16 +9,6 @@ proc note {text} {}
 
 # RUN DATA
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc bench_folder {run bench corner} {
     set folder [file join $run spec $bench $corner]
     if {![file isdirectory $folder]} {

@@ -109,6 +109,16 @@ proc cangle {a} {
 # TABLE INPUT
 
 # Reads a wrdata file written after wr_singlescale and wr_vecnames.
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc read_table {path} {
     if {![file isfile $path]} {
         fail "$path does not exist"

@@ -5,16 +5,6 @@ set usage {usage: tclsh typical.tcl CONFIG PENDING BENCH=STATUS ...
   printed to build/typical/BENCH.log, STATUS being its exit status. In a sim that failed, a
   missed row is open when PENDING lists it, and any other row that is not met fails.}
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # PENDING LIST
 
 proc read_pending {path} {
