@@ -1185,3 +1185,9 @@ Open items
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
 - keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with
   it and the steering in place.
+- The CI run of commit 1bd7cf8 on a clean clone took 36 min 14 s and ended SIGNOFF FAIL for
+  keepa: model_psat gave no value at slow_cold and slow_hot, because vdet in the model's clamp
+  run still fell by 5.5 to 5.9 mV over its last 2 ns with the loop in place. The clamp run now
+  holds the drive for 14 ns instead of 10 ns; that change was not yet run. keepa_core and
+  keepa_bias ended SIGNOFF PASS and the faults check passed 5 of 5.
+

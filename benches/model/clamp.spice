@@ -16,11 +16,11 @@ xmo iref rm vdd vdd sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.7u pd=80.7
 vpd pd 0 dc 0
 
 * DRIVE
-* The last step of the AM-AM sweep, 5% past base_top, after a 0.1 ns ramp and held for 10 ns.
-* The core is driven from the centre tap as in the AM-AM sweep, with bpi and bni open. The
-* output still rises by about 0.2 % a nanosecond after 8 ns (tt), inside the 1 % that the fit
-* allows between the last two 2 ns windows.
-vshare share 0 pwl(0n 0 0.1n 1.05 10n 1.05)
+* The last step of the AM-AM sweep, 5% past base_top, after a 0.1 ns ramp and held for 14 ns.
+* The core is driven from the centre tap as in the AM-AM sweep, with bpi and bni open. With the
+* steering loop in place vdet still fell by 5.5 to 5.9 mV between the 6 and 8 ns and the 8 and
+* 10 ns windows at slow_cold and one other corner, past the 5 mV that the fit allows.
+vshare share 0 pwl(0n 0 0.1n 1.05 14n 1.05)
 bdp bp ct v = {0.5*base_top}*v(share)*sin(2*pi*10e9*time)
 bdn bn ct v = {-0.5*base_top}*v(share)*sin(2*pi*10e9*time)
 
@@ -43,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 save v(bp) v(bn) v(outp) v(outn) v(vdet)
 option method=gear reltol=1e-4
-tran 2p 10n 0 2p
+tran 2p 14n 0 2p
 let vbase = v(bp) - v(bn)
 let vout = v(outp) - v(outn)
 wrdata clamp.dat vbase vout vdet
