@@ -108,18 +108,7 @@ proc cangle {a} {
 
 # TABLE INPUT
 
-# Reads a wrdata file written after wr_singlescale and wr_vecnames.
 proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc read_table {path} {
     if {![file isfile $path]} {
         fail "$path does not exist"
     }
@@ -128,6 +117,12 @@ proc read_table {path} {
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a wrdata file written after wr_singlescale and wr_vecnames.
+proc read_table {path} {
+    set text [read_text $path]
 
     set lines [split $text \n]
     set header_number 0
