@@ -73,24 +73,30 @@ proc step_amplitudes {path level_name names f0 {means {}}} {
 
 # INPUT NETWORK
 
-# Base amplitude against the drive, the open-circuit differential amplitude of 100 ohm. The
-# last step must be the 6 dBm one, which sets the top of the AM-AM sweep.
+# Base amplitude against the drive, the open-circuit differential amplitude of 100 ohm, at the
+# steps up to 6 dBm. The 6 dBm step must be there: it sets the top of the input table, and
+# steps past it belong to the AM-AM table only.
 proc fit_input {path arguments} {
     set options [parse_options input $arguments {f0 10e9}]
-    set rows [step_amplitudes $path drive vbase [number_option $options f0]]
+    set rows {}
+    foreach row [step_amplitudes $path drive vbase [number_option $options f0]] {
+        if {[lindex $row 0] <= 1.001 * $::sat_drive_v} {
+            lappend rows $row
+        }
+    }
     set last [lindex $rows end 0]
-    if {abs($last - $::sat_drive_v) > 1e-3 * $::sat_drive_v} {
-        fail "$path ends at a drive of $last V, not at 6 dBm ($::sat_drive_v V)"
+    if {$last eq "" || abs($last - $::sat_drive_v) > 1e-3 * $::sat_drive_v} {
+        fail "the steps of $path up to 6 dBm end at a drive of $last V, not at 6 dBm ($::sat_drive_v V)"
     }
     return $rows
 }
 
 # AM-AM
 
-# Base and output amplitudes and the mean vdet at each share of the top base amplitude.
+# Base and output amplitudes and the mean vdet at each drive step.
 proc fit_amam {path arguments} {
     set options [parse_options amam $arguments {f0 10e9}]
-    step_amplitudes $path share {vbase vout} [number_option $options f0] vdet
+    step_amplitudes $path drive {vbase vout} [number_option $options f0] vdet
 }
 
 # CLAMP
@@ -348,19 +354,13 @@ proc enter_run_folder {decks} {
 }
 
 proc model_bench {} {
-    set root [enter_run_folder {input amam clamp saturation}]
+    set root [enter_run_folder {sweep saturation}]
 
-    # block fits
-    run_ngspice input.spice input.dat
-    set input [fit_input input.dat {}]
-    set base_top [lindex $input end 1]
-    set channel [open drive.spice w]
-    puts $channel [format ".param base_top = %.6g" $base_top]
-    close $channel
-    run_ngspice amam.spice amam.dat
-    set rows [fit_amam amam.dat {}]
-    run_ngspice clamp.spice clamp.dat
-    set clamp [fit_clamp clamp.dat {}]
+    # block fits, all from one stepped drive of the macro
+    run_ngspice sweep.spice sweep.dat
+    set input [fit_input sweep.dat {}]
+    set rows [fit_amam sweep.dat {}]
+    set clamp [fit_clamp sweep.dat {}]
     write_fit keepa_fit.txt $input $rows $clamp
 
     # model against the transistors
@@ -428,7 +428,7 @@ proc model_main {arguments} {
                 table_figures [fit_input [lindex $arguments 0] [lrange $arguments 1 end]] {drive_v base_v}
             }
             amam {
-                table_figures [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {share base_v out_v vdet_v}
+                table_figures [fit_amam [lindex $arguments 0] [lrange $arguments 1 end]] {drive_v base_v out_v vdet_v}
             }
             clamp {
                 set fit [fit_clamp [lindex $arguments 0] [lrange $arguments 1 end]]

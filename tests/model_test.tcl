@@ -57,16 +57,28 @@ check "model input: a sweep short of 6 dBm, a falling base and missing input fai
     expect_failure [model_fit nosuch $path] "usage"
 }
 
+check "model input: steps past 6 dBm stay out of the input table" {
+    set path [step_record [scratch_file input.dat] drive {0.089443 0.56435 1.126 1.7846 2.0024} vbase {vbase {0.07 0.45 0.7 0.85 0.9}}]
+    set figures [figures_of [model_fit input $path]]
+    expect_near $figures drive_v_3 1.7846 1e-9
+    expect_near $figures base_v_3 0.85 1e-4
+    if {[dict exists $figures drive_v_4]} {
+        error "the 7 dBm step entered the input table"
+    }
+    set path [step_record [scratch_file input.dat] drive {0.089443 0.56435 1.126 1.4176 2.0024} vbase {vbase {0.07 0.45 0.7 0.8 0.9}}]
+    expect_failure [model_fit input $path] "not at 6 dBm"
+}
+
 # AM-AM
 
-set shares {0.1 0.2 0.4 0.8}
+set amam_drives {0.1 0.2 0.4 0.8}
 set detector {vdet {0.046 0.12 0.3 0.41}}
 
 check "model amam: known steps" {
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     set figures [figures_of [model_fit amam $path]]
     foreach index {0 1 2 3} base {0.1 0.2 0.4 0.8} output {0.4 0.8 1.4 1.8} vdet [dict get $::detector vdet] {
-        expect_near $figures share_$index [lindex $::shares $index] 1e-9
+        expect_near $figures drive_v_$index [lindex $::amam_drives $index] 1e-9
         expect_near $figures base_v_$index $base 1e-4
         expect_near $figures out_v_$index $output 1e-4
         expect_near $figures vdet_v_$index $vdet 1e-6
@@ -74,22 +86,22 @@ check "model amam: known steps" {
 }
 
 check "model amam: falling base, silent output, garbled rows and missing input fail" {
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.15 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase vout} {vbase {0.1 0.2 0.15 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     expect_failure [model_fit amam $path] "does not rise"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 0.0 1.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 0.0 1.8}} $::detector]
     expect_failure [model_fit amam $path] "no output"
-    set path [step_record [scratch_file amam.dat] share {0.4 0.2 0.1 0.8} {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive {0.4 0.2 0.1 0.8} {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     expect_failure [model_fit amam $path] "does not rise"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}} $::detector]
     set garbled [damage_table $path [scratch_file amam_garbled.dat] 40 "4e-11 0.1 x 0 0.046"]
     expect_failure [model_fit amam $garbled] "not a finite number"
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase} {vbase {0.1 0.2 0.4 0.8}} $::detector]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase} {vbase {0.1 0.2 0.4 0.8}} $::detector]
     expect_failure [model_fit amam $path] "no column vout"
     expect_failure [model_fit amam [scratch_file absent.dat]] "does not exist"
 }
 
 check "model amam: a record without vdet fails" {
-    set path [step_record [scratch_file amam.dat] share $::shares {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
+    set path [step_record [scratch_file amam.dat] drive $::amam_drives {vbase vout} {vbase {0.1 0.2 0.4 0.8} vout {0.4 0.8 1.4 1.8}}]
     expect_failure [model_fit amam $path] "no column vdet"
 }
 
