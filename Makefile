@@ -135,7 +135,12 @@ build/strap/%/mismatch.log: build/strap/%/root
 	mv $@.part $@
 
 # CI
-test: unit signoff
+# The unit tests run beside the sign-off, and the configurations run at once, each with its log
+# in build/NAME.log: the drawn blocks' runs fill the cores that the macro's run leaves idle. The
+# macro's run prints as it goes, and the others when all have ended.
+FIRST_CONFIG := signoff/keepa.toml
+test:
+	@$(MAKE) --no-print-directory -j 2 unit signoff
 
 unit:
 	tclsh tests/run.tcl
@@ -144,10 +149,22 @@ unit:
 signoff: layout
 	@mkdir -p build
 	@{ git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD -- || echo -n -dirty; echo; } > build/commit.txt
-	@status=0; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/$$name.log build/$$name.status; \
+	done; \
+	for config in $(filter-out $(FIRST_CONFIG),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status; } & \
+	done; \
+	name=$$(basename $(FIRST_CONFIG) .toml); \
+	$(SIGNOFF) run $(FIRST_CONFIG) 2>&1 | tee build/$$name.log; echo $${PIPESTATUS[0]} > build/$$name.status; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  name=$$(basename $$config .toml); \
+	  test $$config = $(FIRST_CONFIG) || cat build/$$name.log; \
+	  test "$$(cat build/$$name.status 2>/dev/null)" = 0 || status=1; \
+	  tail -n 1 build/$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "Pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending; \
 	echo; for config in $(CONFIGS); do tail -n 1 build/$$(basename $$config .toml).log; done; \

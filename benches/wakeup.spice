@@ -50,8 +50,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(outp2) v(outn2)
-* 130 ns, so that a wake-up of up to about 90 ns still settles inside the measured record
-tran 2.5p 130n 0 2.5p
+* 80 ns, so that a wake-up of up to 54 ns, past the 50 ns row, still settles inside the first
+* 80% of the record that the measurement accepts
+tran 2.5p 80n 0 2.5p
 let vdut = v(outp) - v(outn)
 let vref = v(outp2) - v(outn2)
 wrdata wakeup.dat vdut vref

@@ -665,7 +665,8 @@ At both corners the settled output lies above the top row of the AM-AM table, wh
 the same drive, because the output still rises after the 3 ns step. The ceiling therefore does
 not act, and Psat is what it would be without the clamp term. At 6 dBm the model gives 19 mV
 (tt) and 20 mV (fast_cold) less vdet than the macro. The clamp run adds 36 s to the model
-bench, which took 4.8 minutes at tt.
+bench, which took 4.8 minutes at tt. The input, AM-AM and clamp runs were later made one run of the
+macro through its input network (Model fits with the protection loop, below).
 
 Collector-peak clamp
 --------------------
@@ -1080,6 +1081,50 @@ the most steps, which at tt picked the nine closely spaced steps above 13.8 dBm 
 the seven steps from -11 to 13 dBm. A test in tests/measure_test.tcl holds a wide run of few
 steps and a narrow run of many.
 
+Model fits with the protection loop
+-----------------------------------
+
+The CI run of commit 0df32f4 missed model_psat at slow_cold (-1.64 dB) and one more corner.
+``signoff sim signoff/keepa.toml model --corner slow_cold`` on that commit gave a model Psat of
+11.47 dBm against 13.11 dBm of the macro. The AM-AM sweep, a sine at the bases from the centre
+tap, rose to 1.49 V of output at 0.41 V of base amplitude and then stayed near 1.5 V while vdet
+fell from 0.60 to 0.55 V: the protection loop acted. In the macro at 6 dBm, with 0.80 V at the
+bases, the output reached 2.02 V. The loop reads the collector crests, and a sine at the bases
+drives harder crests than the input network gives at the same fundamental, whose base waveform
+carries its own harmonics (Envelope model, above). With the loop in the core's path, a sine at
+the bases no longer stands in for the macro near the top of the sweep.
+
+The model's tables now come from one run of the macro driven through its input network
+(benches/model/sweep.spice): the nine input steps from -30 to 6 dBm, 3 ns each, then 7 dBm held
+for 12 ns. The input table is read up to the 6 dBm step, the AM-AM table (base amplitude,
+output amplitude and vdet) over every step, and the clamp term over the last two 2 ns windows
+of the held step, with the same settling test as before. The runs of input.spice, amam.spice
+and clamp.spice, 74 ns together, became one run of 39 ns. ``signoff sim signoff/keepa.toml
+model`` with commit ac1aa26 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - psat_model_dbm
+     - psat_circuit_dbm
+     - psat_error_db
+   * - slow_cold
+     - 13.05 dBm
+     - 13.11 dBm
+     - -0.06 dB
+   * - slow_hot
+     - 13.25 dBm
+     - 13.37 dBm
+     - -0.12 dB
+   * - fast_cold
+     - 15.67 dBm
+     - 15.67 dBm
+     - -0.004 dB
+
+At slow_cold the model bench took 278 s against 421 s before, with two other benches sharing
+the machine in the later run.
+
 Cascode base strap
 ------------------
 
@@ -1170,6 +1215,58 @@ misses its 50 ns. The same run on the clean tree gave 19.39 ns. ``make test``, w
 given to each ``signoff run``, took 41 minutes, and the faults check of keepa 54 s of it. The
 tenfold fault missed model_wakeup at three of the five corners, by most at slow_cold
 (64.67 ns).
+
+The CI run of commit 0df32f4 took 1990 s (33 min 10 s), against the 30 minutes that CI has:
+keepa's spec check took 1320 s of it, and keepa_bias and keepa_core ran after it, one after the
+other. A run of ``signoff run signoff/keepa.toml`` alone with commit ac1aa26, on this machine
+with nothing else running, took 1434 s (spec 1370 s, faults 63 s) and 8713 s of CPU, so the
+8 cores were busy for 80 % of it. Each run's wall time, read from its folder's file times with 8
+runs sharing the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+   * - compress
+     - 8 (5 corners, 3 at -40 C and 1.575 V)
+     - 320 to 504 s
+   * - mismatch
+     - 8 (4 corners, 2 phases)
+     - 316 to 443 s
+   * - model
+     - 5
+     - 273 to 431 s
+   * - wakeup
+     - 5
+     - 239 to 394 s
+   * - sparam
+     - 10 (5 corners, 5 steered)
+     - 9 to 22 s
+   * - model_wake, idle, bias_loop, imbalance
+     - 5, 6, 5 and 10
+     - 1 to 15 s
+
+signoff starts the runs in the order of the rows, locked rows first, and the eight mismatch runs
+started last, from 641 to 957 s. A list schedule of these times on 8 cores, in the order of the
+rows, gives 1370 s, the measured spec time. We then made these changes:
+
+- The model bench's three fitting runs became one (Model fits with the protection loop): 421 s
+  at slow_cold before, 278 s after with two other benches running.
+- The wakeup record went from 130 to 80 ns. A wake-up of up to 54 ns, past the 50 ns row, still
+  reads inside the 80 % of the record that the measurement accepts. ``signoff sim
+  signoff/keepa.toml wakeup --corner slow_hot`` then took 132 s alone and read 24.51 ns. The
+  wakeup bench runs at five corners in keepa and again in keepa_bias.
+- vce_soa_cold_high_supply no longer runs at fast_cold, which is already -40 C and 1.575 V:
+  that run repeated fast_cold's own compress run (445 s), whose Vce peak row vce_soa reads
+  against the same 1.6 V.
+- The project rows now list the mismatch rows first, so their runs start right after the locked
+  rows' runs. The same list schedule gives 1235 s in that order with the old times.
+- ``make test`` runs the unit tests (81 s on one core) beside the sign-off, and the three
+  configurations at once, so keepa_core's five compress runs and keepa_bias's five wakeup runs
+  fill the cores that keepa's run leaves idle. The list schedule of all three gives about
+  1520 s of runs with the wakeup times scaled to the shorter record.
 
 Open items
 ----------
