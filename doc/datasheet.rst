@@ -199,13 +199,14 @@ Its inputs are the available drive amplitude and pd, and its output is the envel
   which keeps the class-AB gain expansion;
 - a bias share of 0 until a delay after the release of pd, then relaxing to 1 from its first
   extreme with the bias time constant, which scales the output;
-- a ceiling on the output, the settled output of the core with its clamp at the top of the
-  AM-AM sweep;
+- a ceiling on the output, the settled output with the protection loop and the clamp acting,
+  at 7 dBm, the top of the AM-AM sweep;
 - vdet from a third column of the AM-AM table, capped by the settled vdet in the same way.
 
-The model bench fits the tables at each corner from block simulations of the extracted core
-and bias block, runs the model in Icarus, and runs a 6 dBm transient of the whole macro to
-compare (doc/notes.rst, Envelope model). The model_wake bench fits the bias share from its own
+The model bench fits the tables at each corner from one stepped drive of the macro through its
+input network (-30 to 6 dBm, then 7 dBm held), with the extracted core and bias block, runs
+the model in Icarus, and runs a 6 dBm transient of the whole macro to compare (doc/notes.rst,
+Envelope model, and Model fits with the protection loop). The model_wake bench fits the bias share from its own
 power-down release of the same blocks and runs the model's wake-up in Icarus. The tables go to
 keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the first release.
 

@@ -331,8 +331,9 @@ it. A bench named here prints its figure at every locked corner unless the row s
    * - Z4
      - CI took 31 min 28 s on a clean clone.
      - medium
-     - Runs that repeated a condition were cut and the model bench split (doc/notes.rst, CI
-       budget).
+     - Runs that repeated a condition were cut, the model bench split and its fitting runs
+       made one, the wakeup record shortened to 80 ns, and the three configurations and the
+       unit tests run at once (doc/notes.rst, CI budget).
      - CI time in the closing note of the run.
    * - Z5
      - clamp_ringdown read the settling of vdet on its bleed, not a loop.
