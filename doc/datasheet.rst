@@ -2,8 +2,8 @@ KEEPA X-band driver amplifier
 =============================
 
 KEEPA is a hard-macro driver power amplifier for one element of a phased-array radar, on IHP
-SG13G2. It takes 100 ohm differential drive at 10 GHz and delivers about 17 dBm into a 100 ohm
-differential load. The element keys it on for each pulse with the pd pin, and it reaches full
+SG13G2. It takes 100 ohm differential drive at 10 GHz and delivers 13 to 16 dBm (15 dBm at tt) into a 100 ohm
+differential load at 6 dBm of drive. The element keys it on for each pulse with the pd pin, and it reaches full
 gain within about 25 ns of the release and draws well under a microwatt between pulses.
 
 Design
@@ -117,39 +117,41 @@ devices off. The loop draws nothing in power-down.
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 5ec2c70, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 87d5ee3, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
 labels these rows "on the schematic", while each run's cells.spice names both blocks as
 extracted by Magic.
 
-==================================  ============================================================  =====  =====  =====  =====  ===========================
-Characteristic                      Condition                                                     Min    Typ    Max    Unit   Source
-==================================  ============================================================  =====  =====  =====  =====  ===========================
-Small-signal gain                   Sdd21                                                         10.7   14.1   16.6   dB     sparam, extracted layout
-Stability factor mu                 least from 1 to 30 GHz                                        1.036  1.036  1.036         sparam, extracted layout
-Saturated output power              6 dBm available input                                         15.1   16.7   17.6   dBm    compress, extracted layout
-Output power at 1 dB compression                                                                  14.3   16.3   17.6   dBm    compress, extracted layout
-Power-added efficiency at P1dB                                                                    24.6   29.6   31.5   \%     compress, extracted layout
-Second harmonic                     6 dBm available input                                         -57.8  -55.0  -53.2  dBc    compress, extracted layout
-Third harmonic                      6 dBm available input                                         -24.9  -22.8  -20.2  dBc    compress, extracted layout
-DC power at Psat                    6 dBm available input                                         113    145    173    mW     compress, extracted layout
-Cascode Vce peak                    -40 to 10 dBm available input, worst step                     1.302  1.365  1.396  V      compress, extracted layout
-Detector output at Psat             6 dBm available input                                         0.349  0.420  0.469  V      compress, extracted layout
-Detector range                      output power over which vdet rises                            41.3   43.2   45.4   dB     compress, extracted layout
-Detector slope                      least over the detector range                                 0.006  0.019  0.051  mV/dB  compress, extracted layout
-Quiescent current                   no drive                                                      9.79   10.85  11.94  mA     idle, extracted layout
-DC power in power-down              105 C, 1.575 V                                                0.017  0.018  0.022  uW     idle, extracted layout
-Wake-up time                        pd release to within 1 dB                                     14.3   19.1   24.9   ns     wakeup, extracted layout
-Model Psat less transistor Psat     6 dBm available input                                         -0.44  -0.12  -0.12  dB     model, extracted layout
-Model wake-up time                  pd release to within 1 dB                                     14.6   19.4   25.3   ns     model, extracted layout
-Collector current gain imbalance    tt, mean and 3 sigma of 10 samples                            -0.84  -0.05  0.73   dB     imbalance, extracted layout
-Collector current phase imbalance   tt, mean and 3 sigma of 10 samples                            -2.7   0.9    4.5    deg    imbalance, extracted layout
-Cascode Vce peak, mismatched load   -40 C, 1.575 V, 3:1 load, worst phase                         1.892  2.024  2.079  V      mismatch, extracted layout
-Output power, mismatched load       6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  15.2   15.3   15.3   dBm    mismatch, extracted layout
-Detector ringdown, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                         0.256  0.607  0.607         mismatch, extracted layout
-==================================  ============================================================  =====  =====  =====  =====  ===========================
+=================================  ============================================================================  =====  =====  =====  =====  ============================
+Characteristic                     Condition                                                                     Min    Typ    Max    Unit   Source
+=================================  ============================================================================  =====  =====  =====  =====  ============================
+Small-signal gain                  Sdd21                                                                         10.3   14.0   16.5   dB     sparam, extracted layout
+Stability factor mu                least from 1 to 30 GHz                                                        1.036  1.036  1.036         sparam, extracted layout
+Saturated output power             6 dBm available input                                                         13.1   15.0   16.1   dBm    compress, extracted layout
+Output power at 1 dB compression                                                                                 10.9   14.2   15.9   dBm    compress, extracted layout
+Power-added efficiency at P1dB                                                                                   11.9   15.5   16.2   \%     compress, extracted layout
+Second harmonic                    6 dBm available input                                                         -65.5  -59.8  -58.0  dBc    compress, extracted layout
+Third harmonic                     6 dBm available input                                                         -23.2  -19.9  -17.9  dBc    compress, extracted layout
+DC power at Psat                   6 dBm available input                                                         122    178    238    mW     compress, extracted layout
+Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.211  1.295  1.366  V      compress, extracted layout
+Detector output at Psat            6 dBm available input                                                         0.677  0.808  0.895  V      compress, extracted layout
+Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                20.5   24.0   28.7   dB     compress, extracted layout
+Detector slope                     least over the detector range                                                 2.342  4.324  8.673  mV/dB  compress, extracted layout
+Quiescent current                  no drive                                                                      10.23  11.43  12.67  mA     idle, extracted layout
+DC power in power-down             105 C, 1.575 V                                                                0.019  0.020  0.025  uW     idle, extracted layout
+Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.5   ns     wakeup, extracted layout
+Model Psat less transistor Psat    6 dBm available input                                                         -0.12  -0.03  -0.00  dB     model, extracted layout
+Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.3   ns     model_wake, extracted layout
+Collector current gain imbalance   tt, mean and 3 sigma of 10 samples                                            -0.85  -0.06  0.74   dB     imbalance, extracted layout
+Collector current phase imbalance  tt, mean and 3 sigma of 10 samples                                            -3.1   0.8    4.7    deg    imbalance, extracted layout
+Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.366  1.449  1.494  V      mismatch, extracted layout
+Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  9.8    9.8    10.8   dBm    mismatch, extracted layout
+Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.035  0.195  0.195         mismatch, extracted layout
+Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  31.5   39.4   42.2   dB     mismatch, extracted layout
+Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.71   1.88   2.65   mA     mismatch, extracted layout
+=================================  ============================================================================  =====  =====  =====  =====  ============================
 
 The power-down row is at 105 C and 1.575 V at each corner, with the reference current off. The
 imbalance is that of the pair's fundamental collector currents at tt before any trim, as the
@@ -157,8 +159,9 @@ mean and 3 sigma of ten fixed-seed mismatch samples, and is not a limit. H2 and 
 the differential output over the same periods of the 6 dBm step of compress as Psat. compress
 runs with no mismatch, so its H2 is not that of a real pair. The mismatched load rows are
 from the mismatch bench at tt, slow_cold and fast_cold at -40 C and 1.575 V, on phases 90 and
-135 of the 3:1 load, typ being tt, and they are not held to the limit (Absolute limits). The
-detector's least slope is set by the bottom 15 dB of output, where vdet rests near 50 mV.
+135 of the 3:1 load, typ being tt; the fast_hot corner of the 3:1 rating is in Absolute
+limits. The detector range is the widest run of compress steps over which vdet rises by at
+least 2 mV/dB of output power, and its least slope is the least over that run.
 
 Curves
 ------
@@ -172,7 +175,7 @@ the compress bench of the same run.
 
 Differential S-parameters and the stability factor mu from 1 to 30 GHz, from the sparam bench.
 The gain peaks near 10 GHz and is within 3 dB of its peak over a narrower band than 8 to
-12 GHz, so the stretch row flatness is missed (8.2 dB of droop at fast_cold).
+12 GHz, so the stretch row flatness is missed (7.48 dB of droop at fast_cold).
 
 .. image:: keepa_wakeup.png
 
@@ -184,8 +187,11 @@ pull-up.
 
 vdet against output power at tt and the two extreme corners, from the compress steps of the
 same run, and below it the spread: the output power that each corner needs to give the vdet
-of tt, less that of tt, over the range where every curve rises. vdet holds about 50 mV with no
-drive and rises by under 1 mV over the bottom 15 dB of output.
+of tt, less that of tt, over the range where every curve rises. vdet rests near 46 mV with no
+drive. By the 2 mV/dB slope, the range runs from -11.0 to 13.0 dBm of output at tt (24.0 dB),
+and is narrowest at slow_hot, -7.6 to 12.9 dBm (20.5 dB); at fast_hot it is 28.7 dB. At the
+same vdet, slow_hot needs 0.17 dB less to 0.42 dB more output than tt, and fast_cold 0.28 to
+1.80 dB less.
 
 Envelope model
 --------------
@@ -213,16 +219,16 @@ keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
 each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
 the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
-is from the CI run of commit 5ec2c70, when one bench made both figures.
+is from the CI run of commit 87d5ee3.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
-tt         16.71              16.59        -0.12       19.1                  19.4
-slow_cold  15.49              15.36        -0.13       24.1                  25.2
-slow_hot   14.97              14.53        -0.44       24.9                  25.3
-fast_hot   17.61              17.38        -0.23       16.1                  15.7
-fast_cold  17.62              17.46        -0.16       14.3                  14.6
+tt         15.05              15.01        -0.03       19.3                  19.3
+slow_cold  13.11              13.05        -0.06       24.5                  25.3
+slow_hot   13.37              13.25        -0.12       24.5                  24.5
+fast_hot   16.15              16.13        -0.02       16.1                  15.6
+fast_cold  15.67              15.67        -0.00       14.6                  14.5
 =========  =================  ===========  ==========  ====================  ==============
 
 .. image:: keepa_model.png

@@ -258,7 +258,7 @@ proc characteristics {run} {
 
     # DETECTOR
     lappend rows [list "Detector output at Psat" "6 dBm available input" {*}[spread $vdet_sat %.3f] V $compress_source]
-    lappend rows [list "Detector range" "output power over which vdet rises" {*}[spread $det_range %.1f] dB \
+    lappend rows [list "Detector range" "widest run of output power with vdet rising by 2 mV/dB or more" {*}[spread $det_range %.1f] dB \
         $compress_source]
     lappend rows [list "Detector slope" "least over the detector range" {*}[spread $det_slope %.3f] mV/dB \
         $compress_source]
@@ -333,13 +333,15 @@ proc mismatch_rows {run} {
     set vce {}
     set pout {}
     set ringdown {}
+    set isolation {}
+    set current {}
     foreach corner $::mismatch_corners {
         set folders [lsort [glob -nocomplain -types d -directory $bench ${corner}_*]]
         if {[llength $folders] == 0} {
             fail "$bench holds no folder ${corner}_*"
         }
         set corner_phases {}
-        set figures {vce_peak_v {} pout_dbm {} ringdown {}}
+        set figures {vce_peak_v {} pout_dbm {} ringdown {} isolation_db {} ic_emitter_peak_ma {}}
         foreach folder $folders {
             set deck [file join $folder run.sp]
             set setting [format "%g C, %g V" [deck_setting $deck temp] [deck_setting $deck vdd]]
@@ -365,6 +367,8 @@ proc mismatch_rows {run} {
         lappend vce [tcl::mathfunc::max {*}[dict get $figures vce_peak_v]]
         lappend pout [tcl::mathfunc::min {*}[dict get $figures pout_dbm]]
         lappend ringdown [tcl::mathfunc::max {*}[dict get $figures ringdown]]
+        lappend isolation [tcl::mathfunc::min {*}[dict get $figures isolation_db]]
+        lappend current [tcl::mathfunc::max {*}[dict get $figures ic_emitter_peak_ma]]
     }
 
     if {[llength $phases] == 1} {
@@ -378,7 +382,11 @@ proc mismatch_rows {run} {
         [list "Cascode Vce peak, mismatched load" $condition {*}[spread $vce %.3f $corners] V $source] \
         [list "Output power, mismatched load" "6 dBm available input, $condition" {*}[spread $pout %.1f $corners] dBm \
             $source] \
-        [list "Detector ringdown, mismatched load" $condition {*}[spread $ringdown %.3f $corners] "" $source]]
+        [list "Loop ringdown, mismatched load" $condition {*}[spread $ringdown %.3f $corners] "" $source] \
+        [list "Isolation, mismatched load" "pd high, 6 and 10 dBm available input, $condition" \
+            {*}[spread $isolation %.1f $corners] dB $source] \
+        [list "Clamp and steering current" "peak an emitter over the record, $condition" \
+            {*}[spread $current %.2f $corners] mA $source]]
     dict create rows $rows phases $phases
 }
 
@@ -442,8 +450,10 @@ proc write_characteristics {run out label} {
             "The mismatched load rows are from the mismatch bench at [join [lrange $::mismatch_corners 0 end-1] {, }]\
                 and [lindex $::mismatch_corners end], and typ is tt." \
             "The load phases run were [join $phases {, }] deg, and the worst phase at each corner gives the highest\
-                Vce peak and ringdown and the lowest output power." \
-            "The ringdown is the rms ringing of vdet at the end of the record against that just after the last drive step."] \n]
+                Vce peak, ringdown and current and the lowest output power and isolation." \
+            "The ringdown is the ringing of the loop node's mean over each 10 GHz period in the last nanosecond of the record,\
+                against that 0.5 to 1.5 ns after the 1 dB drive step." \
+            "The isolation is the output with pd high below the awake output into the same load."] \n]
         lappend rows {*}[dict get $mismatch rows]
     }
     set text [list \

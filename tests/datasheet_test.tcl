@@ -462,15 +462,15 @@ proc fake_run {folder record} {
 
     # mismatch at two load phases, the worst of each figure at one phase or the other
     set mismatch {
-        tt {0 {1.50 15.6 0.05} 180 {1.55 16.2 0.02}}
-        slow_cold {0 {1.58 14.1 0.03} 180 {1.49 14.8 0.09}}
-        fast_cold {0 {1.46 16.9 0.01} 180 {1.53 16.5 0.04}}
+        tt {0 {1.50 15.6 0.05 31.0 2.10} 180 {1.55 16.2 0.02 28.0 2.40}}
+        slow_cold {0 {1.58 14.1 0.03 26.5 1.70} 180 {1.49 14.8 0.09 33.0 1.90}}
+        fast_cold {0 {1.46 16.9 0.01 40.0 2.80} 180 {1.53 16.5 0.04 42.0 2.50}}
     }
     dict for {corner phases} $mismatch {
         foreach {phase figures} $phases {
             set place [file join $folder spec mismatch ${corner}_phase_$phase.0_temp_-40.0_vdd_1.575]
             write_text [file join $place run.sp] ".temp -40.0\n.param vdd=1.575\n.param phase=$phase.0\n.include cells.spice\n"
-            write_text [file join $place post.log] [format "# load at f0\nvce_peak_v = %s\nvce_peak_ns = 10.9\npout_dbm = %s\nvdet_final_v = 0.51\nringdown = %s\n" \
+            write_text [file join $place post.log] [format "# load at f0\nvce_peak_v = %s\nvce_peak_ns = 10.9\npout_dbm = %s\nvdet_final_v = 0.51\nringdown = %s\nisolation_db = %s\nic_emitter_peak_ma = %s\n" \
                 {*}$figures]
             write_text [file join $place cells.spice] $cells
         }
@@ -515,12 +515,17 @@ check "characteristics: table of a synthetic run" {
     expect_row $out "DC power at Psat" [list "DC power at Psat" "6 dBm available input" 120 150 170 mW "compress, $source"]
     expect_row $out "Cascode Vce peak" [list "Cascode Vce peak" "-30 to 6 dBm available input, worst step" 1.380 1.400 1.560 V "compress, $source"]
     expect_row $out "Detector output at Psat" [list "Detector output at Psat" "6 dBm available input" 0.398 0.422 0.452 V "compress, $source"]
-    expect_row $out "Detector range" [list "Detector range" "output power over which vdet rises" 38.0 43.4 45.2 dB "compress, $source"]
+    expect_row $out "Detector range" [list "Detector range" "widest run of output power with vdet rising by 2 mV/dB or more" 38.0 43.4 45.2 dB "compress, $source"]
     expect_row $out "Detector slope" [list "Detector slope" "least over the detector range" 0.012 0.017 0.044 mV/dB "compress, $source"]
     set load "-40 C, 1.575 V, 3:1 load, worst phase"
     expect_row $out "Cascode Vce peak, mismatched load" [list "Cascode Vce peak, mismatched load" $load 1.530 1.550 1.580 V "mismatch, $source"]
     expect_row $out "Output power, mismatched load" [list "Output power, mismatched load" "6 dBm available input, $load" 14.1 15.6 16.5 dBm "mismatch, $source"]
-    expect_row $out "Detector ringdown, mismatched load" [list "Detector ringdown, mismatched load" $load 0.040 0.050 0.090 "mismatch, $source"]
+    expect_row $out "Loop ringdown, mismatched load" [list "Loop ringdown, mismatched load" $load 0.040 0.050 0.090 "mismatch, $source"]
+    # the least isolation and the largest current, each worst at phase 0 at one corner and 180 at another
+    expect_row $out "Isolation, mismatched load" [list "Isolation, mismatched load" "pd high, 6 and 10 dBm available input, $load" \
+        26.5 28.0 40.0 dB "mismatch, $source"]
+    expect_row $out "Clamp and steering current" [list "Clamp and steering current" "peak an emitter over the record, $load" \
+        1.90 2.40 2.80 mA "mismatch, $source"]
     if {[string first "The load phases run were 0, 180 deg" [read_file $out]] < 0} {
         error "the table does not name the load phases run"
     }

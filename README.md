@@ -44,62 +44,72 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 5ec2c70 in
-a clean clone. keepa_core and keepa_bias ran as their extracted layouts (capacitance only) in
-every row, and keepa_input, keepa_output and keepa_detector as schematics, because the
-transformer networks are models and the detector is not drawn yet. Worst is the worst figure
-over the corners that the row names. signoff ends SIGNOFF OPEN on it, because the two mismatch
-rows are missed and listed in signoff/pending.
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 87d5ee3 in
+a clean clone with an empty HOME. keepa_core and keepa_bias ran as their extracted layouts
+(capacitance only) in every row, and keepa_input, keepa_output and keepa_detector as
+schematics, because the transformer networks are models and the detector is not drawn yet.
+Worst is the worst figure over the corners that the row names. signoff ends SIGNOFF OPEN on
+it, because vce_soa_mismatch_hot is missed and listed in signoff/pending.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| psat_typical | at least 11 dBm | 16.7 dBm | tt | met |
-| psat | at least 11 dBm | 15.1 dBm | slow_hot | met |
-| gain | at least 10 dB | 10.7 dB | slow_hot | met |
-| mu | at least 1 | 1.036 | every corner | met |
-| pae_p1db | at least 9 % | 24.6 % | slow_cold | met |
-| wakeup | at most 50 ns | 24.9 ns | slow_hot | met |
-| pd_current | at most 10 uA | 0.014 uA | 105 C, 1.575 V | met |
-| quiescent | at most 12 mA | 10.9 mA | tt | met |
-| bias_loop | at least 45 deg | 56.0 deg | fast_cold | met |
-| vce_soa | at most 1.6 V | 1.40 V | fast_cold, whole sweep to 10 dBm | met |
-| vce_soa_cold_high_supply | at most 1.6 V | 1.40 V | slow_cold at -40 C, 1.575 V | met |
-| vce_soa_mismatch | at most 1.6 V | 2.08 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | missed, pending |
-| clamp_ringdown | at most 0.3 | 0.61 | tt at -40 C, 1.575 V, 3:1 load, phase 90 | missed, pending |
-| det_range | at least 20 dB | 41.3 dB | slow_cold | met |
-| cm_stability | at most 0.3 | 0.061 | slow_hot | met |
-| cm_mu | at least 1 | 1.024 | fast_cold | met |
-| output_network_loss | at most 1.3 dB | 0.96 dB | slow_hot | met |
+| psat_typical | at least 11 dBm | 15.0 dBm | tt | met |
+| psat | at least 11 dBm | 13.1 dBm | slow_cold | met |
+| gain | at least 10 dB | 10.32 dB | slow_hot | met |
+| mu | at least 1 | 1.036 | fast_hot | met |
+| pae_p1db | at least 9 % | 11.9 % | slow_cold | met |
+| wakeup | at most 50 ns | 24.5 ns | slow_hot | met |
+| pd_current | at most 10 uA | 0.016 uA | fast_hot at 105 C, 1.575 V | met |
+| quiescent | at most 12 mA | 11.43 mA | tt | met |
+| bias_loop | at least 45 deg | 56.2 deg | fast_cold | met |
+| model_psat | within 1 dB | -0.12 dB | slow_hot | met |
+| vce_soa | at most 1.6 V | 1.37 V | fast_cold, whole sweep to 10 dBm | met |
+| vce_soa_cold_high_supply | at most 1.6 V | 1.30 V | tt at -40 C, 1.575 V | met |
+| vce_soa_mismatch | at most 1.6 V | 1.494 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| vce_soa_mismatch_hot | at most 1.6 V | 1.614 V | fast_hot, 3:1 load, phase 90 | missed, pending |
+| clamp_ringdown | at most 0.3 | 0.195 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| device_current_mismatch | at most 3 mA | 2.65 mA | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| isolation | at least 20 dB | 31.5 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| device_current | at most 3 mA | 1.71 mA | fast_cold | met |
+| det_range | at least 20 dB | 20.5 dB | slow_hot | met |
+| powerdown_vce | at most 1.6 V | 1.575 V | every corner at 105 C, 1.575 V | met |
+| cm_stability | at most 0.3 | 0.062 | slow_cold | met |
+| cm_mu | at least 1 | 1.017 | fast_cold | met |
+| mu_steered | at least 1 | 1.036 | fast_cold, 1.2 mA held | met |
+| cm_mu_steered | at least 1 | 1.035 | fast_cold, 1.2 mA held | met |
+| cm_stability_steered | at most 0.3 | 0.068 | slow_hot, 1.2 mA held | met |
+| output_network_loss | at most 1.3 dB | 0.97 dB | slow_hot | met |
 | iref_headroom | at least 0.3 V | 0.56 V | slow_cold | met |
-| flatness (stretch) | at most 3 dB | 8.2 dB | fast_cold | missed |
-| vce_peak (stretch) | at most 1.6 V | 1.40 V | fast_cold | met |
-| imbalance_gain | none | -0.84 to 0.73 dB (mean and 3 sigma) | tt, 10 samples | reported |
-| imbalance_phase | none | -2.7 to 4.5 deg (mean and 3 sigma) | tt, 10 samples | reported |
-| model_psat | within 1 dB | -0.44 dB | slow_hot | met |
-| model_wakeup | at most 50 ns | 25.3 ns | slow_hot | met |
+| model_wakeup | at most 50 ns | 25.3 ns | slow_cold | met |
+| flatness (stretch) | at most 3 dB | 7.48 dB | fast_cold | missed |
+| vce_peak (stretch) | at most 1.6 V | 1.37 V | fast_cold | met |
+| imbalance_gain | none | -0.85 to 0.74 dB (mean and 3 sigma) | tt, 10 samples | reported |
+| imbalance_phase | none | -3.1 to 4.7 deg (mean and 3 sigma) | tt, 10 samples | reported |
 
-The four planted circuit faults are caught in that run: an emitter resistor left under the
-replica fails quiescent (13.1 mA at tt), the replica collector clamp left out fails pd_current
-(62.3 uA at fast_hot), a bias feed decoupling capacitor ten times too large fails wakeup
-(83.8 ns at slow_cold), and one clamp divider tied to vss in place of the upper emitter fails
-pd_current (1244 uA at fast_hot). signoff/keepa_core.toml and signoff/keepa_bias.toml end
-SIGNOFF PASS, with core_psat and bias_wakeup met at every corner (15.1 dBm and 24.7 ns at
-slow_hot), and the layout fault (eight lower bases off their track) fails LVS. The whole CI run
-took 30 minutes on 8 cores (29 min 50 s).
+The five planted circuit faults are caught in that run: an emitter resistor left under the
+replica fails quiescent (13.65 mA at tt), the replica collector clamp left out fails
+pd_current (55.0 uA at fast_hot), one clamp divider tied to vss in place of the upper emitter
+fails pd_current (1244 uA at fast_hot), a bias feed decoupling capacitor ten times too large
+fails the model's row model_wakeup (64.8 ns at slow_cold), and a steering node that rests on
+vdd, so the steering devices are never off, fails gain (4.86 dB at slow_hot).
+signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
+bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
+fails LVS. The three configurations run at once, and the whole CI run took 24 min 23 s on
+8 cores.
 
-The collector clamp holds the Vce peak into the rated load at every drive level up to 10 dBm,
-but not into a 3:1 load. doc/notes.rst (Collector-peak clamp, Load mismatch) keeps the runs and
-the three attempts, and `make mismatch` its table of all eight phases.
+Into a 3:1 load the loop holds every phase at the cold corners, but fast_hot (105 C, 1.575 V)
+reaches 1.614 V at phase 90, with 3.09 mA an emitter in the clamp. doc/notes.rst (Current
+steering and protection loop) keeps the three attempts and the table of all eight phases that
+`make mismatch` gives.
 
-The crossings of the locked corners are run by `make crossings`, outside CI. Their last run,
-with both blocks extracted and before keepa_detector, met every row but flatness, and
-doc/notes.rst keeps its table. They are not rerun with the detector in place.
+The crossings of the locked corners are run by `make crossings`, outside CI. doc/notes.rst
+(Crossings) keeps their tables.
 
 ## Curves
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the CI run of commit 5ec2c70.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit 87d5ee3.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), as is the detector output, and the wake-up at tt and slow_hot, the
 slowest corner. The
@@ -119,7 +129,7 @@ against the same compress steps.
 
 The run folder is RUN (build/signoff/keepa by default). The commit printed on each plot comes
 from build/commit.txt, which `make signoff` writes, or from COMMIT, as in
-`make plots RUN=../other/build/signoff/keepa COMMIT=5ec2c70`. A missing data file or column
+`make plots RUN=../other/build/signoff/keepa COMMIT=87d5ee3`. A missing data file or column
 fails the target.
 
 ## Layout
@@ -177,7 +187,7 @@ make -j8 mismatch  # all eight phases of the 3:1 load at slow_cold and fast_cold
 make -j4 strap     # sparam and the worst mismatch phase with the cascode-base strap at 12.5 and 50 pH
 make model-records # long model records in doc/records, with the block fits of a signoff run
 make plots    # model records, curves in doc/ and the characteristics table from a signoff run
-make test     # unit tests of the measurements, the layout, then signoff run on every configuration
+make test     # unit tests of the measurements beside the layout and signoff run on every configuration at once
 ```
 
 `bash .ci/run` is the landing check. It installs what is missing, then calls `make test`.
