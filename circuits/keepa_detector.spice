@@ -101,12 +101,16 @@ xinvp pdb pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * OUTPUT POWER DETECTOR
 * Emitter followers on the two output pins, tied at vdet, hold the larger peak on the ADC's
-* 2 pF. Their bases rest one diode drop up, set by a replica diode that only pdb feeds,
-* so vdet sits near 0 V with no drive and falls to 0 V in power-down. They read the output
+* 2 pF. Their bases rest one diode drop and a 160 mV shift up, set by a replica diode and
+* its resistor that only pdb feeds, so vdet falls to 0 V in power-down. They read the output
 * and not the collectors, because the loop holds the collector crest from 13 dBm on at tt
 * while the output still rises, and the output swing is twice the collector's at the foot.
+* The shift lets the followers rest at about 20 uA into the ADC's load, where a small swing
+* lifts vdet by more than at the 7 uA they drew without it: the detector's foot then rises by
+* 2 mV/dB from 10 dB lower in output.
 xrref pdb ref vss rppd w=0.5u l=62u b=0      ; 32 kohm, 20 uA into the diode
-xqref ref ref vss vss npn13G2 Nx=1
+xrls ref refd vss rppd w=0.5u l=15.5u b=0   ; 8 kohm, 160 mV of standing shift; 5 kohm held 2.1 mV/dB at the foot of fast_cold
+xqref refd refd vss vss npn13G2 Nx=1
 xrdp ref dp vss rppd w=0.5u l=38u b=0       ; 20 kohm, keeps the diode off the RF
 xrdn ref dn vss rppd w=0.5u l=38u b=0
 xccp op dp cap_cmim w=4.6u l=4.6u           ; 21 fF, 30 fF gave the same range at slow_hot

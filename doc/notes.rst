@@ -1081,6 +1081,62 @@ the most steps, which at tt picked the nine closely spaced steps above 13.8 dBm 
 the seven steps from -11 to 13 dBm. A test in tests/measure_test.tcl holds a wide run of few
 steps and a narrow run of many.
 
+Detector foot at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` with commit 9755c0c gave det_range_db = 18.97 dB at
+fast_cold_slow_passives, under the row's 20 dB. vdet rose by 1.52 mV/dB from the compress step
+at -18.6 dBm of output to the one at -8.8 dBm, so the run started at -8.8 dBm, and it ended at
+10.3 dBm, where the loop begins to act at the rated load and the output falls by 0.08 dB while
+vdet still rises. The followers rested at about 7 uA into the ADC's load, with vdet at 41 mV,
+and a small swing lifts vdet less when the load's current is that low, because the same rise
+is a larger share of it.
+
+A resistor in series with the replica diode raises the followers' bases by its drop at the
+diode's 20 uA, and with them vdet's rest and the followers' standing current.
+``signoff sim signoff/keepa.toml compress`` at the five corners and ``signoff sim
+signoff/crossings/keepa_crossings.toml compress --corner fast_cold_slow_passives``, each in a copy
+of the tree with the change, gave det_range_db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shift
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - fast_cold
+     - fast_cold_slow_passives
+   * - none
+     - 24.04 dB
+     - 20.79 dB
+     - 20.47 dB
+     - 28.70 dB
+     - 22.19 dB
+     - 18.97 dB
+   * - 5 kohm
+     - 24.05 dB
+     - 20.79 dB
+     - 20.47 dB
+     - 28.70 dB
+     - 31.94 dB
+     - 28.78 dB
+   * - 8 kohm
+     - 24.05 dB
+     - 20.79 dB
+     - 27.65 dB
+     - 28.70 dB
+     - 31.94 dB
+     - 28.78 dB
+
+With 5 kohm the step at the foot of fast_cold rose by 2.11 mV/dB and that of
+fast_cold_slow_passives by 2.34 mV/dB; 8 kohm gave 2.29 and 2.54 mV/dB and also brought
+slow_hot's foot down to -14.8 dBm. We kept 8 kohm. The range is read between steps of the
+compress sweep, so it moves by the step's whole 5 to 10 dB when one step at the foot passes
+2 mV/dB. At tt and slow_cold the foot is still the step at -11 dBm of output, and the top is
+where the loop acts at the rated load.
+
 Model fits with the protection loop
 -----------------------------------
 
