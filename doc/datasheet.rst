@@ -47,7 +47,8 @@ Use
   limits). The output into a mismatched load is held down by the loop, so it is not the output
   that the same drive gives into 100 ohm.
 - Read vdet with an ADC of about 10 kohm and at most 2 pF, the load it is characterised with.
-  A lighter load raises vdet by up to about 30 mV. vdet falls to 0 V in power-down.
+  A lighter load raises vdet, and the figures here hold for 10 kohm and 2 pF. vdet falls
+  to 0 V in power-down.
 
 Ports
 -----
@@ -61,7 +62,7 @@ vdd        supply    1.425 to 1.575 V    at most 100 pH of supply inductance to 
 vss        ground    0 V                 also the substrate tie
 iref       in        100 uA into the pin pin at least 0.3 V below vdd, zero in power-down
 pd         in        CMOS, vdd levels    high is power-down, release is the falling edge
-vdet       out       DC, 0 to 0.9 V      rises with the output swing, 0 V in power-down
+vdet       out       DC, 0 to 1.1 V      rises with the output swing, 0 V in power-down
 ========== ========= =================== ===================================================
 
 Operating conditions
@@ -117,7 +118,7 @@ devices off. The loop draws nothing in power-down.
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 87d5ee3, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 09abc4e, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
@@ -131,24 +132,24 @@ Small-signal gain                  Sdd21                                        
 Stability factor mu                least from 1 to 30 GHz                                                        1.036  1.036  1.036         sparam, extracted layout
 Saturated output power             6 dBm available input                                                         13.1   15.0   16.1   dBm    compress, extracted layout
 Output power at 1 dB compression                                                                                 10.9   14.2   15.9   dBm    compress, extracted layout
-Power-added efficiency at P1dB                                                                                   11.9   15.5   16.2   \%     compress, extracted layout
-Second harmonic                    6 dBm available input                                                         -65.5  -59.8  -58.0  dBc    compress, extracted layout
+Power-added efficiency at P1dB                                                                                   11.9   15.5   16.3   \%     compress, extracted layout
+Second harmonic                    6 dBm available input                                                         -65.2  -59.8  -57.7  dBc    compress, extracted layout
 Third harmonic                     6 dBm available input                                                         -23.2  -19.9  -17.9  dBc    compress, extracted layout
 DC power at Psat                   6 dBm available input                                                         122    178    238    mW     compress, extracted layout
-Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.211  1.295  1.366  V      compress, extracted layout
-Detector output at Psat            6 dBm available input                                                         0.677  0.808  0.895  V      compress, extracted layout
-Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                20.5   24.0   28.7   dB     compress, extracted layout
-Detector slope                     least over the detector range                                                 2.342  4.324  8.673  mV/dB  compress, extracted layout
-Quiescent current                  no drive                                                                      10.23  11.43  12.67  mA     idle, extracted layout
+Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.212  1.295  1.366  V      compress, extracted layout
+Detector output at Psat            6 dBm available input                                                         0.774  0.928  1.040  V      compress, extracted layout
+Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                20.8   24.0   31.9   dB     compress, extracted layout
+Detector slope                     least over the detector range                                                 2.044  5.845  7.459  mV/dB  compress, extracted layout
+Quiescent current                  no drive                                                                      10.24  11.45  12.69  mA     idle, extracted layout
 DC power in power-down             105 C, 1.575 V                                                                0.019  0.020  0.025  uW     idle, extracted layout
 Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.5   ns     wakeup, extracted layout
 Model Psat less transistor Psat    6 dBm available input                                                         -0.12  -0.03  -0.00  dB     model, extracted layout
-Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.3   ns     model_wake, extracted layout
+Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.2   ns     model_wake, extracted layout
 Collector current gain imbalance   tt, mean and 3 sigma of 10 samples                                            -0.85  -0.06  0.74   dB     imbalance, extracted layout
 Collector current phase imbalance  tt, mean and 3 sigma of 10 samples                                            -3.1   0.8    4.7    deg    imbalance, extracted layout
 Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.366  1.449  1.494  V      mismatch, extracted layout
 Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  9.8    9.8    10.8   dBm    mismatch, extracted layout
-Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.035  0.195  0.195         mismatch, extracted layout
+Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.035  0.196  0.196         mismatch, extracted layout
 Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  31.5   39.4   42.2   dB     mismatch, extracted layout
 Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.71   1.88   2.65   mA     mismatch, extracted layout
 =================================  ============================================================================  =====  =====  =====  =====  ============================
@@ -187,11 +188,13 @@ pull-up.
 
 vdet against output power at tt and the two extreme corners, from the compress steps of the
 same run, and below it the spread: the output power that each corner needs to give the vdet
-of tt, less that of tt, over the range where every curve rises. vdet rests near 46 mV with no
-drive. By the 2 mV/dB slope, the range runs from -11.0 to 13.0 dBm of output at tt (24.0 dB),
-and is narrowest at slow_hot, -7.6 to 12.9 dBm (20.5 dB); at fast_hot it is 28.7 dB. At the
-same vdet, slow_hot needs 0.17 dB less to 0.42 dB more output than tt, and fast_cold 0.28 to
-1.80 dB less.
+of tt, less that of tt, over the range where every curve rises. With no drive vdet rests at
+113 to 175 mV over the corners (143 mV at tt), the standing shift of the followers' bases. By
+the 2 mV/dB slope, the range runs from -11.0 to 13.0 dBm of output at tt (24.0 dB), and is
+narrowest at slow_cold, -10.7 to 10.1 dBm (20.8 dB), where the top is the drive at which the
+loop starts to act at the rated load; at fast_cold it is 31.9 dB. At the same vdet, from 0.2
+to 0.87 V, slow_hot needs 0.14 dB less to 2.2 dB more output than tt, and fast_cold 0.37 to
+6.0 dB less, the largest offsets at the foot.
 
 Envelope model
 --------------
@@ -219,15 +222,15 @@ keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
 each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
 the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
-is from the CI run of commit 87d5ee3.
+is from the CI run of commit 09abc4e.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
 tt         15.05              15.01        -0.03       19.3                  19.3
-slow_cold  13.11              13.05        -0.06       24.5                  25.3
-slow_hot   13.37              13.25        -0.12       24.5                  24.5
-fast_hot   16.15              16.13        -0.02       16.1                  15.6
+slow_cold  13.11              13.05        -0.06       24.5                  25.2
+slow_hot   13.38              13.26        -0.12       24.5                  24.6
+fast_hot   16.15              16.14        -0.02       16.2                  15.6
 fast_cold  15.67              15.67        -0.00       14.6                  14.5
 =========  =================  ===========  ==========  ====================  ==============
 
@@ -271,9 +274,9 @@ Not covered
 - The input and output transformers are models with no layout, and the extraction is
   capacitance only, so the wiring's inductance is the design values held in circuits/keepa.spice.
 - The crossings of the corners (fast transistors with slow passives and the reverse, hot at low
-  supply, cold at high supply) were run by ``make crossings`` outside CI, and doc/notes.rst keeps
-  their table.
+  supply, cold at high supply) were run by ``make crossings`` outside CI, with the steering loop
+  in place, and doc/notes.rst keeps their table (Crossings with the steering loop). The
+  mismatch bench is not run at the crossings.
 - keepa_detector and the macro's top level are not drawn yet.
-- The Vce peak into a mismatched load is not held (Absolute limits). Noise and load pull were
-  not run.
-- The crossings were not rerun with keepa_detector in place.
+- The 3:1 rating is open at 105 C, 1.575 V, fast process (Absolute limits). Noise and load pull
+  were not run.

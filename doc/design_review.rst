@@ -319,8 +319,9 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - det_range counted steps where vdet moved by under 0.1 mV/dB.
      - medium
      - The range counts only steps with at least 2 mV/dB, and it is the widest such run in
-       dB. The detector moved to the output pins to meet it (doc/notes.rst, Output power
-       detector on the output pins).
+       dB. The detector moved to the output pins to meet it, and its followers' bases got a
+       standing shift that lowers its foot (doc/notes.rst, Output power detector on the output
+       pins, Detector foot at the crossings).
      - Row det_range at every corner; tests in tests/measure_test.tcl.
    * - Z3
      - Into 3:1 the clamp alone gave 2.08 V and carried 39.6 mA, past the card's 30 mA.

@@ -321,6 +321,161 @@ Retune for the drawn core below.
 Every row is met at every crossing but the stretch row flatness. pd_current is taken at 105 C
 and 1.575 V, and vce_soa_cold_high_supply at -40 C and 1.575 V, in each crossing.
 
+Crossings with the steering loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` ran again with keepa_detector, the steering and its loop in place, on commit
+9755c0c. Its compress runs missed det_range at fast_cold_slow_passives (18.97 dB), which the
+detector's standing shift mended (Detector foot at the crossings, below). The compress rows
+below are from ``signoff sim signoff/crossings/keepa_crossings.toml compress`` at each crossing
+in a copy of the tree with that shift, the circuits of commit 09abc4e; the sparam, idle,
+bias_loop and wakeup rows are from the ``make crossings`` run, whose circuits differ from
+09abc4e only in that resistor of the detector's replica. The mismatch bench is not run at the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff, passives wcs, 1.575 V, -40 C
+     - ss, passives bcs, 1.425 V, 105 C
+     - ff, 1.425 V, 105 C
+     - ss, 1.575 V, -40 C
+     - hbt bcs, res wcs, cap bcs, 1.575 V, -40 C
+   * - gain
+     - 16.46 dB
+     - 10.31 dB
+     - 12.47 dB
+     - 14.70 dB
+     - 16.41 dB
+   * - mu
+     - 1.036
+     - 1.036
+     - 1.036
+     - 1.036
+     - 1.036
+   * - cm_mu
+     - 1.032
+     - 1.035
+     - 1.035
+     - 1.035
+     - 1.024
+   * - cm_stability
+     - 0.059
+     - 0.055
+     - 0.057
+     - 0.061
+     - 0.047
+   * - mu_steered
+     - 1.036
+     - 1.036
+     - 1.036
+     - 1.036
+     - 1.036
+   * - cm_mu_steered
+     - 1.035
+     - 1.035
+     - 1.035
+     - 1.035
+     - 1.035
+   * - cm_stability_steered
+     - 0.060
+     - 0.055
+     - 0.056
+     - 0.061
+     - 0.049
+   * - flatness
+     - 6.53 dB (missed)
+     - 4.37 dB (missed)
+     - 7.04 dB (missed)
+     - 6.53 dB (missed)
+     - 7.96 dB (missed)
+   * - output_network_loss
+     - 0.86 dB
+     - 1.03 dB
+     - 0.95 dB
+     - 0.92 dB
+     - 0.87 dB
+   * - psat
+     - 15.06 dBm
+     - 13.87 dBm
+     - 15.66 dBm
+     - 13.71 dBm
+     - 15.05 dBm
+   * - pae_p1db
+     - 11.9 %
+     - 17.8 %
+     - 19.1 %
+     - 9.3 %
+     - 14.2 %
+   * - vce_soa
+     - 1.26 V
+     - 1.24 V
+     - 1.27 V
+     - 1.29 V
+     - 1.30 V
+   * - vce_soa_cold_high_supply
+     - 1.26 V
+     - 1.38 V
+     - 1.37 V
+     - 1.29 V
+     - 1.30 V
+   * - device_current
+     - 1.55 mA
+     - 0.55 mA
+     - 1.12 mA
+     - 1.17 mA
+     - 1.45 mA
+   * - det_range
+     - 28.8 dB
+     - 20.5 dB
+     - 28.3 dB
+     - 21.1 dB
+     - 29.8 dB
+   * - wakeup
+     - 17.1 ns
+     - 21.6 ns
+     - 17.5 ns
+     - 20.2 ns
+     - 14.5 ns
+   * - bias_loop
+     - 62.3 deg
+     - 62.6 deg
+     - 56.9 deg
+     - 65.1 deg
+     - 55.9 deg
+   * - pd_current
+     - 0.016 uA
+     - 0.012 uA
+     - 0.016 uA
+     - 0.012 uA
+     - 0.016 uA
+   * - quiescent
+     - 10.44 mA
+     - 12.16 mA (missed)
+     - 12.41 mA (missed)
+     - 10.46 mA
+     - 10.44 mA
+   * - powerdown_vce
+     - 1.575 V
+     - 1.575 V
+     - 1.575 V
+     - 1.575 V
+     - 1.575 V
+   * - iref_headroom
+     - 0.87 V
+     - 0.59 V
+     - 0.76 V
+     - 0.72 V
+     - 0.87 V
+
+Every row is met at every crossing but the stretch row flatness and quiescent at the two hot
+crossings (12.16 and 12.42 mA). The quiescent row holds at tt only, where the specification
+sets that budget, and the hot corners draw more because the core's current rises with
+temperature (Safe swing of the upper device). pd_current and powerdown_vce are taken at 105 C
+and 1.575 V, and vce_soa_cold_high_supply at -40 C and 1.575 V, in each crossing.
+
+
 P1dB and Psat in the compress measurement
 -----------------------------------------
 
@@ -1324,23 +1479,31 @@ rows, gives 1370 s, the measured spec time. We then made these changes:
   fill the cores that keepa's run leaves idle. The list schedule of all three gives about
   1520 s of runs with the wakeup times scaled to the shorter record.
 
+``bash .ci/run`` on a clean clone of commit 87d5ee3, with an empty HOME and nothing else on the
+machine, then took 1463 s (24 min 23 s), and on commit 09abc4e 1444 s (24 min 4 s). In the
+second, keepa's spec check took 1381 s, keepa_core's 581 s and keepa_bias's 402 s, all three
+at once; the unit tests ran beside them. keepa's spec check takes as long as before because
+the drawn blocks' runs now share its cores, and the whole run is 9 to 10 minutes shorter than
+the 33 to 36 minutes of the runs before.
+
 Open items
 ----------
 
 - The gain is within 3 dB of its peak over a narrower band than 8 to 12 GHz (stretch row
   flatness). The input match is a high-Q resonance of the base capacitance, and the one
   attempt to lower that Q broke the gain row (Flatness, above).
-- cm_mu has 0.024 of margin at fast_cold on the extracted core.
-- The gain at slow_hot keeps 0.32 dB of margin over the gain row, with the steering devices
+- cm_mu has 0.017 of margin at fast_cold on the extracted core (CI run of commit 87d5ee3).
+- The gain at slow_hot keeps 0.34 dB of margin over the gain row, with the steering devices
   and the detector's load on the output pins.
 - vce_soa_mismatch_hot misses at fast_hot, phase 90 (1.614 V), and the clamp there carries
   3.09 mA an emitter (Current steering and protection loop, above).
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
-- keepa_detector is a schematic with estimated wire loads, and the crossings are not rerun with
-  it and the steering in place.
-- The CI run of commit 1bd7cf8 on a clean clone took 36 min 14 s and ended SIGNOFF FAIL for
-  keepa: model_psat gave no value at slow_cold and slow_hot, because vdet in the model's clamp
-  run still fell by 5.5 to 5.9 mV over its last 2 ns with the loop in place. The clamp run now
-  holds the drive for 14 ns instead of 10 ns; that change was not yet run. keepa_core and
-  keepa_bias ended SIGNOFF PASS and the faults check passed 5 of 5.
-
+- det_range has 0.8 dB of margin at slow_cold and 0.5 dB at the crossing
+  slow_hot_fast_passives, where the top of the run is the drive at which the loop starts to act
+  at the rated load.
+- keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
+  drawn.
+- The CI run of commit 09abc4e on a clean clone with an empty HOME took 24 min 4 s (1444 s)
+  and ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
+  lists; keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of keepa passed 5
+  of 5.

@@ -36,7 +36,7 @@ vdet reads the output swing as an output power detector.
 | keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.1 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
-| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (threshold about 1.45 V) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins that hold the larger peak at vdet; all biased from pd |
+| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (threshold about 1.45 V) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins, their bases on a replica diode and 8 kohm shift, that hold the larger peak at vdet; all biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
 | keepa (model) | model/keepa.sv, model/keepa_wake.sv | timed real-number envelope model and its bias share after release, fitted at each corner by the model and model_wake benches (scripts/model.tcl, benches/model) |
 
@@ -44,7 +44,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 87d5ee3 in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 09abc4e in
 a clean clone with an empty HOME. keepa_core and keepa_bias ran as their extracted layouts
 (capacitance only) in every row, and keepa_input, keepa_output and keepa_detector as
 schematics, because the transformer networks are models and the detector is not drawn yet.
@@ -55,23 +55,23 @@ it, because vce_soa_mismatch_hot is missed and listed in signoff/pending.
 |---|---|---|---|---|
 | psat_typical | at least 11 dBm | 15.0 dBm | tt | met |
 | psat | at least 11 dBm | 13.1 dBm | slow_cold | met |
-| gain | at least 10 dB | 10.32 dB | slow_hot | met |
+| gain | at least 10 dB | 10.34 dB | slow_hot | met |
 | mu | at least 1 | 1.036 | fast_hot | met |
 | pae_p1db | at least 9 % | 11.9 % | slow_cold | met |
 | wakeup | at most 50 ns | 24.5 ns | slow_hot | met |
 | pd_current | at most 10 uA | 0.016 uA | fast_hot at 105 C, 1.575 V | met |
-| quiescent | at most 12 mA | 11.43 mA | tt | met |
+| quiescent | at most 12 mA | 11.45 mA | tt | met |
 | bias_loop | at least 45 deg | 56.2 deg | fast_cold | met |
 | model_psat | within 1 dB | -0.12 dB | slow_hot | met |
 | vce_soa | at most 1.6 V | 1.37 V | fast_cold, whole sweep to 10 dBm | met |
 | vce_soa_cold_high_supply | at most 1.6 V | 1.30 V | tt at -40 C, 1.575 V | met |
 | vce_soa_mismatch | at most 1.6 V | 1.494 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
 | vce_soa_mismatch_hot | at most 1.6 V | 1.614 V | fast_hot, 3:1 load, phase 90 | missed, pending |
-| clamp_ringdown | at most 0.3 | 0.195 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| clamp_ringdown | at most 0.3 | 0.196 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
 | device_current_mismatch | at most 3 mA | 2.65 mA | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | met |
 | isolation | at least 20 dB | 31.5 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
 | device_current | at most 3 mA | 1.71 mA | fast_cold | met |
-| det_range | at least 20 dB | 20.5 dB | slow_hot | met |
+| det_range | at least 20 dB | 20.8 dB | slow_cold | met |
 | powerdown_vce | at most 1.6 V | 1.575 V | every corner at 105 C, 1.575 V | met |
 | cm_stability | at most 0.3 | 0.062 | slow_cold | met |
 | cm_mu | at least 1 | 1.017 | fast_cold | met |
@@ -87,14 +87,14 @@ it, because vce_soa_mismatch_hot is missed and listed in signoff/pending.
 | imbalance_phase | none | -3.1 to 4.7 deg (mean and 3 sigma) | tt, 10 samples | reported |
 
 The five planted circuit faults are caught in that run: an emitter resistor left under the
-replica fails quiescent (13.65 mA at tt), the replica collector clamp left out fails
+replica fails quiescent (13.67 mA at tt), the replica collector clamp left out fails
 pd_current (55.0 uA at fast_hot), one clamp divider tied to vss in place of the upper emitter
 fails pd_current (1244 uA at fast_hot), a bias feed decoupling capacitor ten times too large
 fails the model's row model_wakeup (64.8 ns at slow_cold), and a steering node that rests on
-vdd, so the steering devices are never off, fails gain (4.86 dB at slow_hot).
+vdd, so the steering devices are never off, fails gain (4.85 dB at slow_hot).
 signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
 bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
-fails LVS. The three configurations run at once, and the whole CI run took 24 min 23 s on
+fails LVS. The three configurations run at once, and the whole CI run took 24 min 4 s on
 8 cores.
 
 Into a 3:1 load the loop holds every phase at the cold corners, but fast_hot (105 C, 1.575 V)
@@ -102,14 +102,16 @@ reaches 1.614 V at phase 90, with 3.09 mA an emitter in the clamp. doc/notes.rst
 steering and protection loop) keeps the three attempts and the table of all eight phases that
 `make mismatch` gives.
 
-The crossings of the locked corners are run by `make crossings`, outside CI. doc/notes.rst
-(Crossings) keeps their tables.
+The crossings of the locked corners are run by `make crossings`, outside CI. They were rerun
+with the steering loop in place; every row is met there but the stretch row flatness and
+quiescent at the two hot crossings, a row that holds at tt only. doc/notes.rst (Crossings with
+the steering loop) keeps the table.
 
 ## Curves
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the CI run of commit 87d5ee3.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit 09abc4e.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), as is the detector output, and the wake-up at tt and slow_hot, the
 slowest corner. The
@@ -129,7 +131,7 @@ against the same compress steps.
 
 The run folder is RUN (build/signoff/keepa by default). The commit printed on each plot comes
 from build/commit.txt, which `make signoff` writes, or from COMMIT, as in
-`make plots RUN=../other/build/signoff/keepa COMMIT=87d5ee3`. A missing data file or column
+`make plots RUN=../other/build/signoff/keepa COMMIT=09abc4e`. A missing data file or column
 fails the target.
 
 ## Layout
@@ -171,7 +173,7 @@ met on the way. doc/design_review.rst is the review table of the plan.
 | vss | ground | 0 V | also the substrate tie |
 | iref | in | 100 uA into the pin | pin at least 0.3 V below vdd, zero in power-down |
 | pd | in | CMOS, vdd levels | high is power-down, release is the falling edge |
-| vdet | out | DC, 0 to about 0.9 V | rises with the output swing, so with output power into 100 ohm; for an ADC of at least 10 kohm and 2 pF; 0 V in power-down |
+| vdet | out | DC, 0 to about 1.1 V | rises with the output swing, so with output power into 100 ohm; for an ADC of at least 10 kohm and 2 pF; 0 V in power-down |
 
 Every bench feeds vdd through 100 pH and iref from an sg13_hv_pmos mirror on vdd, and loads
 vdet with 10 kohm and 2 pF.
