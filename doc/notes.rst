@@ -70,11 +70,11 @@ reject common mode. We put the 10 pF behind a 2 ohm rppd, which damps the tank. 
 Common-mode negative resistance from 24 to 30 GHz
 -------------------------------------------------
 
-After the core current and the load went up, the common-mode output reflection |Scc22| rose
+After the core current and the load went up, the common-mode output reflection \|Scc22\| rose
 above 1 from 24 to 30 GHz (1.09 at slow_cold, mu_cm_min 0.38). The 30 pH of the cascode-base
 path leaves the upper bases inductive at those frequencies, which gives the upper devices a
 negative collector resistance in common mode. With the path at 1 pH the effect vanished. We
-placed 2 pF of cap_cmim at the upper bases inside the core, which brings |Scc22| under 0.96 at
+placed 2 pF of cap_cmim at the upper bases inside the core, which brings \|Scc22\| under 0.96 at
 tt and the cold corners and mu_cm_min to 1.03 at every corner. Row cm_mu now holds it above 1.
 
 Output centre-tap bypass ringing
