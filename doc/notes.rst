@@ -1484,7 +1484,11 @@ machine, then took 1463 s (24 min 23 s), and on commit 09abc4e 1444 s (24 min 4 
 second, keepa's spec check took 1381 s, keepa_core's 581 s and keepa_bias's 402 s, all three
 at once; the unit tests ran beside them. keepa's spec check takes as long as before because
 the drawn blocks' runs now share its cores, and the whole run is 9 to 10 minutes shorter than
-the 33 to 36 minutes of the runs before.
+the 33 to 36 minutes of the runs before. The same check on a clean clone of commit e8dc684,
+whose changes since 09abc4e are documents, the pending list and the characteristics script,
+took 1621 s (27 min 1 s): keepa's spec check 1546 s, keepa_core's 697 s and keepa_bias's
+495 s. The same runs took 12 to 20 % longer, so the machine's speed moves the total by about
+3 minutes, and the budget keeps 3 to 6 minutes in hand.
 
 Open items
 ----------
@@ -1503,7 +1507,7 @@ Open items
   at the rated load.
 - keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
   drawn.
-- The CI run of commit 09abc4e on a clean clone with an empty HOME took 24 min 4 s (1444 s)
-  and ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
+- The CI runs of commits 09abc4e and e8dc684 on a clean clone with an empty HOME took 24 min
+  4 s and 27 min 1 s, and each ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
   lists; keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of keepa passed 5
-  of 5.
+  of 5. The 30-minute budget has 3 to 6 minutes in hand.
