@@ -1487,7 +1487,7 @@ the drawn blocks' runs now share its cores, and the whole run is 9 to 10 minutes
 the 33 to 36 minutes of the runs before. The same check on a clean clone of commit e8dc684,
 whose changes since 09abc4e are documents, the pending list and the characteristics script,
 took 1621 s (27 min 1 s): keepa's spec check 1546 s, keepa_core's 697 s and keepa_bias's
-495 s. The same runs took 12 to 20 % longer, so the machine's speed moves the total by about
+495 s. The same runs took 12 to 23 % longer, so the machine's speed moves the total by about
 3 minutes, and the budget keeps 3 to 6 minutes in hand.
 
 Open items

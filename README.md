@@ -95,7 +95,7 @@ vdd, so the steering devices are never off, fails gain (4.85 dB at slow_hot).
 signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
 bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
 fails LVS. The three configurations run at once, and the whole CI run took 24 min 4 s on
-8 cores (27 min 1 s in a run of commit e8dc684, whose changes are documents).
+8 cores (27 min 1 s in a run of commit e8dc684, which changed only documents, the pending list and the datasheet script).
 
 Into a 3:1 load the loop holds every phase at the cold corners, but fast_hot (105 C, 1.575 V)
 reaches 1.614 V at phase 90, with 3.09 mA an emitter in the clamp. doc/notes.rst (Current
