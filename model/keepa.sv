@@ -131,8 +131,9 @@ module keepa #(
   keepa_wake wake (.pd(pd));
 
   // ENVELOPE
-  // The collector clamp sets a ceiling on the settled output and on vdet. vdet follows the
-  // drive as soon as pd falls, without the bias share.
+  // The protection loop and the collector clamp set a ceiling on the settled output and on
+  // vdet, read at the top of the AM-AM sweep. vdet follows the drive as soon as pd falls,
+  // without the bias share.
   real base_v;
   initial begin
     out_v = 0.0;
