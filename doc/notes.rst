@@ -1488,7 +1488,8 @@ the 33 to 36 minutes of the runs before. The same check on a clean clone of comm
 whose changes since 09abc4e are documents, the pending list and the characteristics script,
 took 1621 s (27 min 1 s): keepa's spec check 1546 s, keepa_core's 697 s and keepa_bias's
 495 s. The same runs took 12 to 23 % longer, so the machine's speed moves the total by about
-3 minutes, and the budget keeps 3 to 6 minutes in hand.
+3 minutes. A run of commit fa29c8f (a comment in the model since e8dc684) took 27 min 35 s,
+keepa's spec check 1578 s, so the budget keeps 2.5 to 6 minutes in hand.
 
 Open items
 ----------
@@ -1507,7 +1508,7 @@ Open items
   at the rated load.
 - keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
   drawn.
-- The CI runs of commits 09abc4e and e8dc684 on a clean clone with an empty HOME took 24 min
-  4 s and 27 min 1 s, and each ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
+- The CI runs of commits 09abc4e, e8dc684 and fa29c8f on a clean clone with an empty HOME took
+  24 min 4 s, 27 min 1 s and 27 min 35 s, and each ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
   lists; keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of keepa passed 5
-  of 5. The 30-minute budget has 3 to 6 minutes in hand.
+  of 5. The 30-minute budget has 2.5 to 6 minutes in hand.
