@@ -17,7 +17,7 @@ endif
 MAGIC := HOME=$(MAGIC_HOME) magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
-.PHONY: all typical test unit signoff layout pictures crossings mismatch strap plots model-records clean
+.PHONY: all typical test unit signoff layout pictures crossings mismatch strap protect-cost plots model-records clean
 
 all: typical
 
@@ -133,6 +133,44 @@ build/strap/%/mismatch.log: build/strap/%/root
 	  --at phase=$(STRAP_PHASE) --out $(CURDIR)/build/strap/$*/mismatch > $(CURDIR)/$@.part 2>&1 \
 	  || echo "FAILED mismatch with $*" >> $(CURDIR)/$@.part
 	mv $@.part $@
+
+# PROTECTION COST
+# The compress bench at the rated load, outside CI, once on the project and once on a copy in
+# which tests/variants/protection_disabled.patch holds the Vce sense devices and the collector
+# clamps off. Each sim runs its conditions one at a time, so make -j N runs N simulations at
+# once. A run that ends without its figures is FAILED in build/protect/summary.txt and fails the
+# target; a row that a run misses, such as a Vce row of the copy, is listed there and gates nothing.
+PROTECT_CORNERS ?= tt slow_cold slow_hot fast_cold
+PROTECT_PATCH := tests/variants/protection_disabled.patch
+PROTECT_SOURCES := $(wildcard circuits/*.spice) benches/compress.spice scripts/measure.tcl \
+	signoff/keepa.toml signoff/keepa.limits.toml
+PROTECT_COPY := build/protect/disabled/root
+PROTECT_RUNS := $(foreach variant,protected disabled,$(PROTECT_CORNERS:%=build/protect/$(variant)/%.log))
+
+protect-cost: $(PROTECT_RUNS)
+	@tclsh scripts/protect_cost.tcl build/protect build/protect/summary.txt $(PROTECT_CORNERS)
+
+# The copy is made first for both runs, so that a change to the sources reruns the two together.
+build/protect/protected/%.log: $(PROTECT_COPY)/circuits/keepa_detector.spice
+	@mkdir -p $(@D)
+	@$(SIGNOFF) sim signoff/keepa.toml compress --corner $* -j 1 --out build/protect/protected/$* > $@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $@.part
+	@mv $@.part $@
+
+# The patched detector stands for the whole copy, since the runs write nothing into it.
+$(PROTECT_COPY)/circuits/keepa_detector.spice: $(PROTECT_SOURCES) $(PROTECT_PATCH) | layout
+	@rm -rf $(PROTECT_COPY) && mkdir -p $(PROTECT_COPY)/build
+	cp -r benches circuits scripts signoff $(PROTECT_COPY)/
+	ln -s $(CURDIR)/build/gds $(PROTECT_COPY)/build/gds
+	cd $(PROTECT_COPY) && patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch -r - < $(CURDIR)/$(PROTECT_PATCH) \
+	  || { echo "protect-cost: $(PROTECT_PATCH) does not apply to this circuits/keepa_detector.spice; regenerate it"; \
+	       rm -rf $(CURDIR)/$(PROTECT_COPY); exit 1; }
+
+build/protect/disabled/%.log: $(PROTECT_COPY)/circuits/keepa_detector.spice
+	@cd $(PROTECT_COPY) && $(SIGNOFF) sim signoff/keepa.toml compress --corner $* -j 1 \
+	  --out $(CURDIR)/build/protect/disabled/$* > $(CURDIR)/$@.part 2>&1; \
+	echo "signoff sim exit status $$?" >> $(CURDIR)/$@.part
+	@mv $@.part $@
 
 # CI
 # The unit tests run beside the sign-off, and the configurations run at once, each with its log

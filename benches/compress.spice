@@ -48,7 +48,7 @@ set wr_vecnames
 save v(ext) i(vsup) v(amp) v(outp) v(outn) v(xdut.cp) v(xdut.cn) v(xdut.xopen.mp)
 + v(xdut.xopen.mn) v(xdut.bp) v(xdut.bn) v(xdut.xopen.xcore.ve) v(xdut.cb) v(vdet)
 + i(v.xdut.xopen.xdetector.vclampp) i(v.xdut.xopen.xdetector.vclampn)
-+ l.xdut.xopen.lsp#branch l.xdut.xopen.lsn#branch
++ l.xdut.xopen.lsp#branch l.xdut.xopen.lsn#branch v(xdut.xopen.cbyp) v(xdut.xopen.xdetector.vg)
 option method=gear reltol=1e-4
 tran 2p 72.5n 0 2p
 let vout = v(outp) - v(outn)
@@ -64,7 +64,10 @@ let ic_clamp_p = i(v.xdut.xopen.xdetector.vclampp)/10
 let ic_clamp_n = i(v.xdut.xopen.xdetector.vclampn)/10
 let ic_steer_p = l.xdut.xopen.lsp#branch/70
 let ic_steer_n = l.xdut.xopen.lsn#branch/70
-wrdata compress.dat vout vamp psup vce_p vce_n vdet ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n
+
+* loop drive, the sense current's drop on the loop node's 2 kohm
+let loop = v(xdut.xopen.cbyp) - v(xdut.xopen.xdetector.vg)
+wrdata compress.dat vout vamp psup vce_p vce_n vdet ic_clamp_p ic_clamp_n ic_steer_p ic_steer_n loop
 
 * 6 DBM STEP
 * Every measure below reads this window, which must move with the step plan.

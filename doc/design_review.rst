@@ -8,7 +8,9 @@ drawn amplifier over the drive range and into mismatched loads added W1 to W3, a
 again (U1 to U5). The clamp as built departs from that plan, and one more reader who had no part in it read the
 specification, the plan, the detector's netlist and its notes, without simulating (X1 to X6). The built clamp,
 run on a clean clone and into 3:1, gave Z1 to Z6, and the plan for current steering was read by one more reader
-who had no part in it (Y1 to Y5). Each row gives
+who had no part in it (Y1 to Y5). The landed loop, run on a clean clone and on copies with its
+sense and clamps disabled, gave P1 to P5, and the plan for its trip point was read by one more
+reader who had no part in it (Q1 to Q5). Each row gives
 the failing case they showed, how bad it is, what we changed, and the bench or run that now covers
 it. A bench named here prints its figure at every locked corner unless the row says otherwise.
 
@@ -378,4 +380,68 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - The CI budget did not close once the fault went back onto a model row.
      - medium
      - Each saving and addition is measured in doc/notes.rst, CI budget.
+     - CI time in the closing note of the run.
+   * - P1
+     - The protection acted at the rated load: Psat 13.08 against 15.88 dBm of the disabled
+       copy at slow_cold, PAE at P1dB 11.9 against 27.5 %, while the disabled copy stayed
+       inside 1.6 V.
+     - high
+     - One-material sense with a temperature-corrected trip, clamp knee raised above it. The
+       active protection now costs PSAT_COST (doc/notes.rst, Trip point and wake-up envelope).
+     - Rows psat_budget and pae_p1db_budget at every corner; ``make protect-cost``.
+   * - P2
+     - The trip wandered by 0.4 V with corner and load (1.21 V held at slow_hot into 100 ohm,
+       1.61 V into 3:1 at fast_hot).
+     - high
+     - Trip from an rppd divider whose RF ratio matches its DC one, corrected by a sink
+       current that rises with absolute temperature. The loop's own gain is unchanged, so the
+       hold still climbs with the depth of steering (attempts in doc/notes.rst).
+     - Rows vce_soa_mismatch and vce_soa_mismatch_hot; onset printed by compress, hold by
+       mismatch; ``make mismatch``.
+   * - P3
+     - Every pulse started with a 4 to 6 dB gain step after release.
+     - medium
+     - The overshoot is the bias servo's lead charge. A kick of the switch reference at
+       release holds the steering until the bias arrives and lets go over about 12 ns.
+     - Row wake_overshoot at every corner, row wakeup.
+   * - P4
+     - The documents quoted a 1.45 V trip and a 3:1 rating that no run showed.
+     - low
+     - README, datasheet and notes rewritten from the CI run of the landing commit, each figure
+       with its run.
+     - README and datasheet.
+   * - P5
+     - The device-current rows count each device's capacitive current.
+     - low
+     - The rows' descriptions say so; the figure is conservative.
+     - Rows device_current and device_current_mismatch.
+   * - Q1
+     - A divider of two resistor materials spreads the trip by about 115 mV over the kit's
+       corners.
+     - high
+     - The sense divider and the trip reference are all rppd. The clamp keeps rsil over rhigh,
+       because a one-material Vbe multiplier moves its knee by 0.35 V over temperature; it is
+       the backstop above the trip.
+     - Onset printed by compress at every corner.
+   * - Q2
+     - A hold at the row's limit leaves no room for the crest rise after a 1 dB step.
+     - high
+     - The hold is read apart from the peak over the record; the clamp catches the first
+       crests.
+     - vce_hold_v and vce_peak_v on the mismatch bench.
+   * - Q3
+     - The Psat budget could not close at slow_hot once the sense loads the collectors.
+     - medium
+     - The sense divider loads the collectors with about 27 fF in series instead of 1.86 kohm;
+       the damping divider that cm_mu needed puts the resistive load back.
+     - Row psat_budget at slow_hot; ``make protect-cost``.
+   * - Q4
+     - A third row in the core would lose the steering path's inductance.
+     - medium
+     - Belongs to the drawing of the steering devices, which is not done yet (signoff/pending).
+     - Rows mu_steered, cm_mu_steered and cm_stability_steered once drawn.
+   * - Q5
+     - The CI room is inside the machines' own spread.
+     - low
+     - Each addition is measured in doc/notes.rst, CI budget.
      - CI time in the closing note of the run.

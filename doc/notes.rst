@@ -905,8 +905,10 @@ detector), the worst Vce over the sweep at -40 C, 1.575 V was:
      - 1.37 V
 
 The multiplier's knee falls with the Vbe. rsil rises 0.31 %/K and rhigh falls 0.23 %/K, so
-their ratio raises the multiplier as the Vbe falls, and the knee stays near 1.45 V from cold to
-hot. rhigh spreads 25 % over its corners against 14 % for rsil, but both move the same way, so
+their ratio raises the multiplier as the Vbe falls, and the knee's DC design point stays near
+1.45 V from cold to hot. No RF run showed that figure: into 100 ohm the clamp and the loop held
+the crest at 1.21 to 1.37 V (CI run of 3de6703, Trip point and wake-up envelope below).
+rhigh spreads 25 % over its corners against 14 % for rsil, but both move the same way, so
 the ratio moves by +14 % at bcs and -8 % at wcs, and the knee by about +0.05 and -0.03 V. At 10 dBm the clamp's own
 base charge held the divider back (1.59 V at tt, -40 C, 1.575 V), and a 41 fF capacitor across
 the upper resistor brought that to 1.50 V. The clamp costs about 0.5 dB of Psat at the cold
@@ -1056,7 +1058,8 @@ Current steering and protection loop
 keepa_detector now also holds the current steering and its loop. Seven Nx = 10 npn13G2 a side
 run from the upper emitter (mp, mn) to vdd, with their bases on one steering node vs. A per-side
 sense device, on its own rsil over rhigh divider from the collector to the upper emitter,
-conducts on the crests where that side's Vce passes about 1.45 V and pulls the loop node vg
+conducts on the crests where that side's Vce passes its divider's DC design point of about
+1.45 V (at RF the loop started at 1.21 V at slow_hot to 1.37 V at fast_cold) and pulls the loop node vg
 (2 kohm to cbyp, 1.5 pF). A differential pair compares vg with v1, 60 mV under cbyp, and moves
 its tail from the steering node's pull-down to the cascode base feed, so the steering bases rise
 to vdd and cb falls together. A second sense device a side (Nx = 4) sinks directly from cbyp
@@ -1490,6 +1493,96 @@ took 1621 s (27 min 1 s): keepa's spec check 1546 s, keepa_core's 697 s and keep
 495 s. The same runs took 12 to 23 % longer, so the machine's speed moves the total by about
 3 minutes. A run of commit fa29c8f (a comment in the model since e8dc684) took 27 min 35 s,
 keepa's spec check 1578 s, so the budget keeps 2.5 to 6 minutes in hand.
+
+Trip point and wake-up envelope
+-------------------------------
+
+The loop of commit 3de6703 acted at the rated load well below the card's limit and let the
+mismatched load reach it at fast_hot. Into 100 ohm it held the crest at 1.21 V (slow_hot) to
+1.37 V (fast_cold) and cost up to 2.8 dB of Psat, while 3:1 at fast_hot reached 1.614 V. Three
+things set that trip. The sense divider was rsil over rhigh, whose ratio moves with each
+material's own corner, so the fast corners tripped high and the slow corners low. Its 76 fF
+speed-up capacitor met about 36 fF at the tap, so the crest reached the sense base through
+another ratio than the DC one. And a Vbe-referred trip needs the resistor temperature
+coefficient to stay flat, which ties it to the two materials.
+
+The sense now has its own divider of one material (rppd, 9.8 kohm over 19.2 kohm, tap at 0.66 of
+Vce), with an 80 fF capacitor over the upper arm against the bases of both sense devices (about
+40 fF) below it, so the tap keeps its DC ratio at 10 GHz. A trip reference pulls a current that
+rises with absolute temperature from each tap. A diode fed from pdb through 10 kohm biases an
+Nx = 8 sink a side with 3.3 kohm in its emitter (25 uA at 27 C), behind 5 kohm and 1 pF so that
+the tap's RF swing stays off it. Drawn through the divider's 6.5 kohm, that current lowers the
+tap by about 0.16 V at 27 C and by more when hot, which cancels the sense's Vbe at its crest
+current (about 1 mA, where the Vbe falls by only 0.45 mV/K). Everything in the trip is rppd,
+so it spreads by mismatch only. The clamp keeps its rsil over rhigh divider, because a one-material
+Vbe multiplier would move its knee by 0.35 V over temperature, but its upper arm went from 420 to
+760 ohm, so its knee sits above the sense's trip and it catches only crests that the loop has
+not answered yet. The sense divider also gave the collectors a resistive path to their upper
+emitters, which holds the common-mode mu near 20 GHz. Without it cm_mu fell to 0.996 at
+fast_cold, so a divider of the old shape (600 ohm rsil with 76 fF over 1.26 kohm rhigh, nothing
+on its tap) now damps each collector, and cm_mu is back at 1.016. A 1.3 kohm resistor with a
+0.2 pF blocking capacitor in its place gave 0.997, and a clamp divider of half the impedance
+1.012 at 0.07 dB more gain cost.
+
+Attempts
+~~~~~~~~
+
+Each attempt below was a hand-run probe deck outside the benches: one macro on the extracted
+keepa_core and keepa_bias, driven through 100 ohm at 10 GHz, either into 3:1 at phase 90 with
+10 dBm present at release and a 1 dB step (as one macro of the mismatch bench), or stepped from
+-10 to 10 dBm into 100 ohm, 3 ns a step. The landed loop in the same deck held 1.556 V at
+fast_hot into 3:1 (the bench, with its two macros on one supply, read 1.614 V). The disabled copy
+(sense devices and clamps with their bases on their emitters) gave 16.55 dBm at tt and 17.55 dBm
+at fast_cold at the 6 dBm step.
+
+- The first one-material divider (8 kohm over 34 kohm) with a self-biased delta-Vbe cell as the
+  reference kept the Nx = 4 sinks on the tap. Their base capacitance halved the tap's RF ratio
+  and the loop let go at 1.81 V (fast_hot). The cell also needed 15 ns to start, and its sinks,
+  hung on the tap directly, saturated on every trough and pulled the reference down: the trip
+  ran from 1.3 V cold to 1.74 V hot.
+- Without the Nx = 4 sinks and the clamp, the steering switch alone could not hold fast_hot
+  (2.09 V, cb 1.47 V, vs 1.53 V).
+- A PMOS pull-up on the steering node, driven from the pair, was too weak: the thick-oxide PMOS
+  needs 0.7 to 0.8 V of gate drive, vs stopped at 1.44 V and fast_hot reached 1.78 V.
+- An NMOS-inverted, 150 um PMOS pull-up with an NMOS or npn sink on cbyp had the authority:
+  with the new sense at a tap ratio of 0.663 it held 3:1 at 1.49 V (fast_hot) and 1.50 V
+  (fast_cold). At the rated load it dumped: the loop node (2 kohm, 2.4 pF) and the pull-up's
+  gate (10 kohm, 0.45 pF) made two poles near 35 MHz, and through the PMOS threshold the loop
+  node wound up. At tt the output fell 8 dB for 6 ns at 0 dBm of drive. A faster gate node, a
+  degenerated pair and a steering rest just under its turn-on each removed part of the dip,
+  but not all of it, or lost the authority again (1.57 to 2.1 V).
+- A fast loop node (0.2 to 0.3 pF) held fast_hot at 1.50 V within 3 ns and did not wind up, but
+  oscillated with a 2 ns period at fast_cold (1.37 V to 1.80 V) and needed a hold of its own at
+  release.
+- The landed switch and loop node with the new sense and no clamp cost 1.0 dB at tt and peaked
+  at 1.63 V at fast_cold at -2 dBm, where the clamp used to catch the crest.
+- With the clamp back at 420, 480, 600 and 760 ohm over 1.26 kohm, the rated load lost 0.48,
+  0.28, 0.23 and 0.24 dB at tt and 0.69 (480 ohm), 0.46 and 0.28 dB at slow_cold, while 3:1 held
+  1.48 V (fast_cold) and 1.42 V (slow_cold at -40 C, 1.575 V). 760 ohm is the design.
+
+So the sense trip is flat and one-material, but the loop that it drives is the landed one, with
+its limited gain between the sense and the steering. The held Vce still climbs with the depth
+of steering, and the high-gain loops that did not climb were not stable at every corner.
+
+Wake-up envelope
+~~~~~~~~~~~~~~~~
+
+The output after release is low because the bias has not arrived, not because the loop holds it.
+With the loop node's kick removed, the output at fast_hot stayed 52 dB down until 16.5 ns and
+then rose 7.7 dB past its final value. The servo slews with the replica off, so the 100 uA of
+iref charges the replica collector (to 1.16 to 1.31 V against 0.66 to 0.86 V final) and the
+lead capacitor. That charge then drains into the replica and holds the core current high: 21.4
+mA at 18 ns against 10.6 mA final at fast_hot. A smaller servo kick only delayed the start
+(half: +6.2 dB, a quarter: +6.3 dB, none with the lead halved: +8.4 dB), and 3.5 pF from pdb onto
+the bias node did not help (+7.3 dB), so the fix is in the loop.
+
+An inverter of its own (pdk) now kicks v1, the switch's reference, up by about a quarter of vdd
+at release through 0.53 pF, and v1 returns over 11.6 ns (2.1 pF on 5.5 kohm). The pair keeps the
+steering on until the bias arrives and lets go gradually as the lead charge drains. rppd and
+cap_cmim set both time constants, as they set the servo's, so the hold stretches with the servo
+at the slow corners. With 6 and 10 dBm present into 3:1 the hold is partial and costs 0.25 dB of
+awake output at fast_cold, phase 90. Row wake_overshoot now reads the largest envelope over the
+final value after release on the wakeup bench.
 
 Open items
 ----------

@@ -1,11 +1,11 @@
 set usage {usage: tclsh measure.tcl SUBCOMMAND FILE ?-option value ...?
-  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6? ?-slope 2?
+  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6? ?-slope 2? ?-onset 0.02?
   sparam    FILE ?-f0 10e9? ?-band 1e9,30e9? ?-flat 8e9,12e9?
   network   FILE ?-f0 10e9? ?-rl 100?
   wakeup    FILE ?-f0 10e9? ?-t0 10e-9? ?-tol 1?
   loopgain  FILE
   decay     FILE -t0 T ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
-  mismatch  FILE -pout T1,T2 -pd T1,T2 -ring T0 ?-f0 10e9? ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
+  mismatch  FILE -pout T1,T2 -pd T1,T2 -ring T0 -hold T1,T2 ?-f0 10e9? ?-early 0.5e-9,1.5e-9? ?-late 1e-9?
   imbalance FILE ?-f0 10e9?}
 
 set pi [expr {acos(-1.0)}]
@@ -536,7 +536,9 @@ proc current_figures {table} {
 # Figures of every drive step, over the whole periods in the last half of its plateau.
 # With detector set, each step also carries its Vce peak, read from the end of the
 # plateau before it so that the ramp into the step counts, and its mean vdet. With
-# currents set, it carries the clamp and steering current peaks over that same span.
+# currents set, it carries the clamp and steering current peaks over that same span, the
+# mean steering current of the larger side over the step's whole periods, in which the
+# devices' capacitive current averages to zero, and the mean of the loop drive over them.
 proc compress_steps {table f0 rs rl {detector 0} {currents 0}} {
     set path [dict get $table path]
     set times [time_column $table]
@@ -552,6 +554,9 @@ proc compress_steps {table f0 rs rl {detector 0} {currents 0}} {
     if {$currents} {
         set clamp [larger_column $table ic_clamp_p ic_clamp_n]
         set steer [larger_column $table ic_steer_p ic_steer_n]
+        set steer_p [column $table ic_steer_p]
+        set steer_n [column $table ic_steer_n]
+        set loop [column $table loop]
     }
 
     # plateaus of the drive
@@ -643,9 +648,14 @@ proc compress_steps {table f0 rs rl {detector 0} {currents 0}} {
         if {$currents} {
             set clamp_peak [lindex [window_peak $times $clamp $t_from $t_end] 0]
             set steer_peak [lindex [window_peak $times $steer $t_from $t_end] 0]
-            append text [format ", clamp peak %.4g mA, steering peak %.4g mA" [expr {$clamp_peak * 1e3}] [expr {$steer_peak * 1e3}]]
+            # mean of each side, then the larger
+            set steer_mean [expr {max([window_mean $times $steer_p $t1 $t_end], [window_mean $times $steer_n $t1 $t_end])}]
+            append text [format ", clamp peak %.4g mA, steering peak %.4g mA, steering mean %.4g mA" \
+                [expr {$clamp_peak * 1e3}] [expr {$steer_peak * 1e3}] [expr {$steer_mean * 1e3}]]
             dict set step ic_clamp_peak $clamp_peak
             dict set step ic_steer_peak $steer_peak
+            dict set step ic_steer_mean $steer_mean
+            dict set step loop [window_mean $times $loop $t1 $t_end]
         }
         set previous_end $t_end
         note $text
@@ -732,12 +742,13 @@ proc detector_range {table steps {slope 2.0}} {
 }
 
 proc measure_compress {path arguments} {
-    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6 slope 2}]
+    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6 slope 2 onset 0.02}]
     set f0 [number_option $options f0]
     set rs [number_option $options rs]
     set rl [number_option $options rl]
     set psat_in [number_option $options psat 0]
     set slope [number_option $options slope]
+    set onset_v [number_option $options onset]
     set table [read_table $path]
     set steps [compress_steps $table $f0 $rs $rl 1 1]
 
@@ -789,6 +800,28 @@ proc measure_compress {path arguments} {
 
     set detector [detector_range $table $steps $slope]
 
+    # protection onset
+    # The first step in drive order whose mean loop drive rises past -onset over the first
+    # step's. The steering current can't mark it, because the devices at rest already take
+    # current on the crests of cb at full drive.
+    set rest [dict get [lindex $steps 0] loop]
+    set onset {}
+    set largest_rise {}
+    foreach step $steps {
+        set rise [expr {[dict get $step loop] - $rest}]
+        if {$largest_rise eq "" || $rise > $largest_rise} {
+            set largest_rise $rise
+            set largest_step $step
+        }
+        if {$onset eq "" && $rise > $onset_v} {
+            set onset $step
+        }
+    }
+    if {$onset eq ""} {
+        note [format "no protection onset: the largest rise of the loop drive is %.4g V, at step %d (%.2f dBm available),\
+            within the -onset %.4g V" $largest_rise [dict get $largest_step number] [dbm [dict get $largest_step pin]] $onset_v]
+    }
+
     figure pout_sat_dbm [dbm [dict get $sat_step pout]]
     figure gain_ss_db $gain_ss
     figure first_steps_delta_db $delta
@@ -803,6 +836,15 @@ proc measure_compress {path arguments} {
     figure det_slope_mv_db [dict get $detector slope]
     figure det_low_dbm [dict get $detector low]
     figure det_high_dbm [dict get $detector high]
+    figure steer_rest_ma [expr {1e3 * [dict get [lindex $steps 0] ic_steer_mean]}]
+    figure steer_mean_sat_ma [expr {1e3 * [dict get $sat_step ic_steer_mean]}]
+    if {$onset eq ""} {
+        figure onset_found 0
+    } else {
+        figure onset_found 1
+        figure onset_vce_v [dict get $onset vce_peak]
+        figure onset_dbm [dbm [dict get $onset pin]]
+    }
     current_figures $table
 }
 
@@ -1023,12 +1065,20 @@ proc measure_wakeup {path arguments} {
 
     set stamps {}
     set ratios {}
+    set overshoot {}
+    set overshoot_time {}
     foreach envelope [wakeup_envelopes $table $f0] {
         lassign $envelope t envelope_dut envelope_ref
         if {$envelope_dut <= 0} {
             set ratio Inf
         } else {
-            set ratio [expr {abs(20.0 * log10($envelope_dut / $envelope_ref))}]
+            set level [expr {20.0 * log10($envelope_dut / $envelope_ref)}]
+            set ratio [expr {abs($level)}]
+            # highest level after the release, signed, at the stamp ending its period
+            if {$t > $t0 && ($overshoot eq "" || $level > $overshoot)} {
+                set overshoot $level
+                set overshoot_time $t
+            }
         }
         lappend stamps $t
         lappend ratios $ratio
@@ -1067,7 +1117,13 @@ proc measure_wakeup {path arguments} {
         fail "$path: the output settles at [format %.3f [expr {$settle * 1e9}]] ns, within the last 20% of the record"
     }
 
+    if {$overshoot eq ""} {
+        fail "$path: the output has no tone at any stamp after t0 = $t0 s"
+    }
+
     figure wake_ns [expr {($settle - $t0) * 1e9}]
+    figure wake_overshoot_db $overshoot
+    figure wake_overshoot_ns [expr {($overshoot_time - $t0) * 1e9}]
 }
 
 # LOOPGAIN
@@ -1273,9 +1329,10 @@ proc delivered_power {table voltage_name current_name window_begin window_end f0
 }
 
 proc measure_mismatch {path arguments} {
-    set options [parse_options mismatch $arguments {pout {} pd {} ring {} f0 10e9 early 0.5e-9,1.5e-9 late 1e-9}]
+    set options [parse_options mismatch $arguments {pout {} pd {} ring {} hold {} f0 10e9 early 0.5e-9,1.5e-9 late 1e-9}]
     lassign [range_option $options pout] window_begin window_end
     lassign [range_option $options pd] pd_begin pd_end
+    lassign [range_option $options hold] hold_begin hold_end
     set t0 [number_option $options ring 0]
     set f0 [number_option $options f0]
     lassign [decay_options $options] early_begin early_end late
@@ -1289,6 +1346,13 @@ proc measure_mismatch {path arguments} {
     set t_stop [lindex $times end]
 
     lassign [window_peak $times $vce $t_start $t_stop] vce_peak vce_peak_time
+
+    # Vce peak while the loop holds
+    if {$hold_begin < $t_start || $hold_end > $t_stop} {
+        fail "$path runs from $t_start to $t_stop s, so the hold window $hold_begin to $hold_end s lies outside the record"
+    }
+    lassign [window_peak $times $vce $hold_begin $hold_end] vce_hold vce_hold_time
+    note [format "vce peak in the hold %.4f V at %.3f ns" $vce_hold [expr {$vce_hold_time * 1e9}]]
 
     # delivered power of each macro, awake and powered down
     foreach macro {low high} suffix {{} _high} {
@@ -1320,6 +1384,7 @@ proc measure_mismatch {path arguments} {
 
     figure vce_peak_v $vce_peak
     figure vce_peak_ns [expr {$vce_peak_time * 1e9}]
+    figure vce_hold_v $vce_hold
     figure pout_dbm $pout_low
     figure pout_high_dbm $pout_high
     figure pout_pd_dbm $pd_low

@@ -8,7 +8,7 @@ check "missing file fails for every subcommand" {
         expect_failure [measure $command [scratch_file absent.txt]] "does not exist"
     }
     expect_failure [measure decay [scratch_file absent.txt] -t0 1e-9] "does not exist"
-    expect_failure [measure mismatch [scratch_file absent.txt] -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "does not exist"
+    expect_failure [measure mismatch [scratch_file absent.txt] -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9] "does not exist"
 }
 
 check "unknown subcommand and option fail" {
@@ -41,10 +41,13 @@ check "second sweep block after a blank line fails" {
 
 # Stepped tone with the given input power, gain and supply power per step. The detector
 # dict may give per step the Vce peaks (vce_p, vce_n), vdet and the collector current peaks
-# (ic_clamp_p, ic_clamp_n, ic_steer_p, ic_steer_n, in A), and spikes as a list of
-# {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each
-# collector current is a clipped tone too, with its flat top at the peak and its floor at
-# -0.2 of it, the n side half a period after the p side.
+# (ic_clamp_p, ic_clamp_n, ic_steer_p, ic_steer_n, in A), a mean added to each side's
+# steering current (steer_mean_p, steer_mean_n, in A), the loop drive (loop, in V, with a
+# 10 GHz ripple of a tenth of it), and spikes as a list of {time level}
+# on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each collector current
+# is a clipped tone too, with its flat top at the peak and its floor at -0.2 of it, the n side
+# half a period after the p side. With steer_wave sine, the steering currents are plain tones
+# of the given peak, as a capacitive current with no mean.
 proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector {}}} {
     set omega [expr {2 * $::pi * 10e9}]
     set count [llength $pins_dbm]
@@ -58,27 +61,34 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         dict lappend defaults ic_clamp_n [expr {0.8e-5 * ($pin + 45)}]
         dict lappend defaults ic_steer_p [expr {1e-3 + 2e-5 * ($pin + 40)}]
         dict lappend defaults ic_steer_n [expr {1.1e-3 + 2e-5 * ($pin + 40)}]
+        dict lappend defaults steer_mean_p 0.0
+        dict lappend defaults steer_mean_n 0.0
+        dict lappend defaults loop 0.0
     }
     dict set defaults spikes {}
+    dict set defaults steer_wave pulse
     set detector [dict merge $defaults $detector]
-    foreach name [list vce_p vce_n vdet {*}$currents] {
+    foreach name [list vce_p vce_n vdet {*}$currents steer_mean_p steer_mean_n loop] {
         if {[llength [dict get $detector $name]] != $count} {
             error "detector $name needs $count values"
         }
     }
 
-    set stride 11
-    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0}
+    set stride 14
+    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
     set t 0.5e-9
     set index 0
     foreach pin $pins_dbm gain $gains_db pdc $pdcs_mw vce_p [dict get $detector vce_p] \
         vce_n [dict get $detector vce_n] vdet [dict get $detector vdet] \
         clamp_p [dict get $detector ic_clamp_p] clamp_n [dict get $detector ic_clamp_n] \
-        steer_p [dict get $detector ic_steer_p] steer_n [dict get $detector ic_steer_n] {
+        steer_p [dict get $detector ic_steer_p] steer_n [dict get $detector ic_steer_n] \
+        mean_p [dict get $detector steer_mean_p] mean_n [dict get $detector steer_mean_n] \
+        loop [dict get $detector loop] {
         incr index
         set vamp [expr {sqrt(8.0 * $rs * 1e-3 * pow(10, $pin / 10.0))}]
         set amplitude [expr {sqrt(2.0 * $rl * 1e-3 * pow(10, ($pin + $gain) / 10.0))}]
-        set levels [list $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet $clamp_p $clamp_n $steer_p $steer_n]
+        set levels [list $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet $clamp_p $clamp_n $steer_p $steer_n \
+            $mean_p $mean_n $loop]
         set t [expr {$t + 0.1e-9}]
         lappend corners $t {*}$levels
         set t [expr {$t + ($index == $count ? 5e-9 : 3e-9)}]
@@ -100,7 +110,7 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         set tb [lindex $b 0]
         set x [expr {$tb > $ta ? ($t - $ta) / ($tb - $ta) : 1.0}]
         lassign [lmap va [lrange $a 1 end] vb [lrange $b 1 end] {expr {$va + $x * ($vb - $va)}}] \
-            vamp amplitude pdc peak_p peak_n level clamp_p clamp_n steer_p steer_n
+            vamp amplitude pdc peak_p peak_n level clamp_p clamp_n steer_p steer_n mean_p mean_n loop
         # bias still settling in the first third of each step
         if {[lindex $a 1] == [lindex $b 1] && $t - $ta < ($tb - $ta) / 3.0} {
             set amplitude [expr {1.3 * $amplitude}]
@@ -120,11 +130,19 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         set vdet [expr {$level + 0.001 * cos(2 * $omega * $t + 0.3)}]
         set pulse_p [expr {max(-0.2, min(1.0, 1.25 * sin($omega * $t + 0.7)))}]
         set pulse_n [expr {max(-0.2, min(1.0, -1.25 * sin($omega * $t + 0.7)))}]
+        if {[dict get $detector steer_wave] eq "sine"} {
+            set wave_p [expr {sin($omega * $t + 0.7)}]
+            set wave_n [expr {-$wave_p}]
+        } else {
+            set wave_p $pulse_p
+            set wave_n $pulse_n
+        }
         lappend rows [list $t $vout $vamp $psup $vce_p $vce_n $vdet [expr {$clamp_p * $pulse_p}] [expr {$clamp_n * $pulse_n}] \
-            [expr {$steer_p * $pulse_p}] [expr {$steer_n * $pulse_n}]]
+            [expr {$mean_p + $steer_p * $wave_p}] [expr {$mean_n + $steer_n * $wave_n}] \
+            [expr {$loop * (1.0 + 0.1 * sin($omega * $t + 0.7))}]]
         set t [expr {$t + [lindex $steps [expr {[incr k] % 4}]]}]
     }
-    write_table $path [list time vout vamp psup vce_p vce_n vdet {*}$currents] $rows
+    write_table $path [list time vout vamp psup vce_p vce_n vdet {*}$currents loop] $rows
 }
 
 set compress_main [compress_record [scratch_file compress_main.txt] \
@@ -266,7 +284,7 @@ check "compress: empty file and header alone fail" {
 }
 
 check "compress: garbled rows fail" {
-    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01 1.6 1.6 0.4 1e-4 1e-4 1e-3 1e-3"]
+    set path [damage_table $::compress_main [scratch_file compress_text.txt] 500 "1.0e-10 0.1 oops 0.01 1.6 1.6 0.4 1e-4 1e-4 1e-3 1e-3 0.0"]
     expect_failure [measure compress $path] "line 500 holds 'oops'"
     set path [damage_table $::compress_main [scratch_file compress_short.txt] 500 "1.0e-10 0.1 0.01"]
     expect_failure [measure compress $path] "3 fields"
@@ -522,6 +540,89 @@ check "compress: missing, garbled or never positive device currents fail" {
     expect_failure [measure compress $path] "ic_steer_p and ic_steer_n never rise above zero"
 }
 
+# COMPRESS STEERING ONSET
+
+# Mean of the clipped tone of compress_record, 1.25 sin clipped to -0.2 and 1, per A of its peak.
+proc pulse_mean {} {
+    set top [expr {asin(0.8)}]
+    set floor [expr {asin(0.16)}]
+    expr {(2.5 * (1 - cos($top)) + $::pi - 2 * $top - 2.5 * (1 - cos($floor)) - 0.2 * ($::pi - 2 * $floor)) / (2 * $::pi)}
+}
+
+# Steps at -20, -12, -6, 0, 6 and 8 dBm in with a rising Vce peak and 1 mA steering peaks a side.
+set onset_vce {vce_p {2.0 2.1 2.2 2.35 2.5 2.6} vce_n {1.9 2.0 2.1 2.3 2.4 2.5}}
+set onset_peaks {ic_steer_p {1e-3 1e-3 1e-3 1e-3 1e-3 1e-3} ic_steer_n {1e-3 1e-3 1e-3 1e-3 1e-3 1e-3}}
+
+proc onset_record {name means} {
+    detector_record $name [dict merge $::onset_vce $::onset_peaks $means]
+}
+
+check "compress: protection onset at a known step, and -onset moves it" {
+    set path [onset_record onset_known {loop {0.01 0.01 0.01 0.04 0.1 0.3} steer_mean_p {0 0 0 0.5e-3 1.5e-3 2e-3}}]
+    set figures [figures_of [measure compress $path]]
+    expect_near $figures steer_rest_ma [pulse_mean] 1e-3
+    expect_near $figures steer_mean_sat_ma [expr {[pulse_mean] + 1.5}] 2e-3
+    expect_near $figures onset_found 1 0
+    expect_near $figures onset_vce_v 2.35 1e-6
+    expect_near $figures onset_dbm 0.0 0.01
+    set figures [figures_of [measure compress $path -onset 0.2]]
+    expect_near $figures onset_found 1 0
+    expect_near $figures onset_vce_v 2.6 1e-6
+    expect_near $figures onset_dbm 8.0 0.01
+}
+
+check "compress: a loop drive rise under the threshold is no onset" {
+    set path [onset_record onset_small {loop {0.2 0.2 0.2 0.215 0.215 0.215} steer_mean_p {0 0 0 1e-3 2e-3 3e-3}}]
+    set result [measure compress $path]
+    set figures [figures_of $result]
+    expect_near $figures onset_found 0 0
+    foreach name {onset_vce_v onset_dbm} {
+        if {[dict exists $figures $name]} {
+            error "$name printed without an onset: $figures"
+        }
+    }
+    if {![regexp {# no protection onset: the largest rise of the loop drive is 0.015\d* V} [dict get $result stderr]]} {
+        error "no note of the largest rise: [dict get $result stderr]"
+    }
+    set figures [figures_of [measure compress $path -onset 0.01]]
+    expect_near $figures onset_found 1 0
+    expect_near $figures onset_dbm 0.0 0.01
+}
+
+check "compress: the first step past the threshold, whether a later one rises more or less" {
+    foreach name {onset_then_more onset_then_less} loop {{0 0 0.05 0.05 0.3 0.3} {0 0 0.3 0.3 0.05 0.05}} {
+        set figures [figures_of [measure compress [onset_record $name [list loop $loop]]]]
+        expect_near $figures onset_found 1 0
+        expect_near $figures onset_vce_v 2.2 1e-6
+        expect_near $figures onset_dbm -6.0 0.01
+    }
+}
+
+check "compress: a falling loop drive and a steering current with no loop are no onset" {
+    set tone {2e-3 4e-3 8e-3 12e-3 16e-3 20e-3}
+    set detector [dict merge $::onset_vce [list steer_wave sine ic_steer_p $tone ic_steer_n $tone loop {0.3 0.2 0.1 0.1 0.05 0.0}]]
+    set figures [figures_of [measure compress [detector_record onset_falling $detector]]]
+    expect_near $figures onset_found 0 0
+    expect_near $figures steer_rest_ma 0.0 1e-3
+    expect_near $figures steer_mean_sat_ma 0.0 1e-3
+    expect_near $figures ic_steer_peak_ma 20.0 0.05
+}
+
+check "compress: a record without the loop drive fails" {
+    set lines [split [string trimright [read_file $::compress_main]] "\n"]
+    set trimmed {}
+    foreach line $lines {
+        lappend trimmed [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] "  "]
+    }
+    set path [write_lines [scratch_file compress_no_loop.txt] $trimmed]
+    expect_failure [measure compress $path] "loop"
+}
+
+check "compress: -onset that is not a positive number fails" {
+    expect_failure [measure compress $::compress_main -onset 0] "must be positive"
+    expect_failure [measure compress $::compress_main -onset ten] "not a number"
+}
+
 # SPARAM
 
 proc cx {magnitude degrees} {
@@ -718,6 +819,35 @@ check "wakeup: overshoot counts from its last exit" {
     expect_near $figures wake_ns $expected 0.05
 }
 
+check "wakeup: overshoot of 3 dB over the reference after the release" {
+    # amplitude ratio 1.4125 from 11 to 13 ns, read a period after it is reached
+    set path [wakeup_record [scratch_file wakeup_overshoot_3db.txt] \
+        {t {ramp $t {0 0 5 0 7 1 10 1 11 1.4125 13 1.4125 15 1 30 1}}}]
+    set figures [figures_of [measure wakeup $path -t0 5e-9]]
+    expect_near $figures wake_overshoot_db 3.0 0.05
+    expect_near $figures wake_overshoot_ns 7.05 0.96
+}
+
+check "wakeup: monotonic rise reads no overshoot" {
+    set figures [figures_of [measure wakeup $::wakeup_exponential -t0 5e-9]]
+    if {!([dict get $figures wake_overshoot_db] <= 0)} {
+        error "wake_overshoot_db = [dict get $figures wake_overshoot_db], expected at or below 0"
+    }
+    # still rising at the end of the record, 25 ns after t0
+    expect_near $figures wake_overshoot_ns 24.9 0.1
+}
+
+check "wakeup: the larger of an early and a late overshoot, in either order" {
+    # 1.3 (2.28 dB) from 6 to 8 ns or from 12.5 to 13.5 ns, and 1.2 (1.58 dB) in the other
+    foreach name {early late} early {1.3 1.2} late {1.2 1.3} expected_ns {2.05 8.05} tolerance {0.96 0.46} {
+        set points [list 0 0 5 0 6 $early 8 $early 9 1 12 1 12.5 $late 13.5 $late 14.5 1 30 1]
+        set path [wakeup_record [scratch_file wakeup_overshoot_$name.txt] [list t "ramp \$t [list $points]"]]
+        set figures [figures_of [measure wakeup $path -t0 5e-9]]
+        expect_near $figures wake_overshoot_db [expr {20 * log10(1.3)}] 0.05
+        expect_near $figures wake_overshoot_ns $expected_ns $tolerance
+    }
+}
+
 check "wakeup: output that never settles fails" {
     set path [wakeup_record [scratch_file wakeup_low.txt] {t {expr {$t < 5e-9 ? 0.0 : 0.5}}}]
     expect_failure [measure wakeup $path -t0 5e-9] "never settles"
@@ -904,10 +1034,10 @@ proc period_mean_of_ring {offset a tau f period} {
 }
 
 set mismatch_path [mismatch_record [scratch_file mismatch.txt]]
-set mismatch_windows {-pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9}
+set mismatch_windows {-pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9}
 
 check "mismatch: known complex load, Vce peak and ringdown" {
-    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3.05e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9]]
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3.05e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9]]
     expect_near $figures pout_dbm $::pout_low_dbm 0.01
     expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
     expect_near $figures vce_peak_v 3.0 0.002
@@ -920,7 +1050,7 @@ check "mismatch: known complex load, Vce peak and ringdown" {
 }
 
 check "mismatch: other early and late windows" {
-    set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 5e-9,9e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9 -early 0.2e-9,0.6e-9 -late 2e-9]]
     expect_near $figures pout_dbm $::pout_low_dbm 0.01
     expect_near $figures pout_high_dbm $::pout_high_dbm 0.01
     lassign [exponential_ringdown 0.3 0.1 0.8e-9 0.2e-9 0.6e-9 2.95e-9 4.95e-9] ratio mean
@@ -939,6 +1069,39 @@ check "mismatch: Vce peak on either side of the pair" {
     set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
     expect_near $figures vce_peak_v 3.0 0.002
     expect_near $figures vce_peak_ns 2.5 0.002
+}
+
+# Without spikes inside it, the hold reads the flat top of the clipped tone, 2.4 V on either side.
+check "mismatch: Vce in the hold, with the record's peak outside it" {
+    set figures [figures_of [measure mismatch $::mismatch_path {*}$::mismatch_windows]]
+    expect_near $figures vce_peak_v 3.0 0.002
+    expect_near $figures vce_hold_v 2.4 1e-6
+    # the spike of 2.8 V at 2.5 ns inside, that of 3.0 V at 5.2 ns outside
+    set figures [figures_of [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 2e-9,4e-9]]
+    expect_near $figures vce_peak_v 3.0 0.002
+    expect_near $figures vce_hold_v 2.8 0.002
+}
+
+check "mismatch: Vce in the hold on either side of the pair, in either order" {
+    # spikes 1 V/ns steep at 6.5 and 7.5 ns, so the hold from 7 ns sees the second alone
+    foreach name {vce_hold_n vce_hold_p} spikes {{{6.5e-9 2.7} {7.5e-9 2.9}} {{6.5e-9 2.9} {7.5e-9 2.7}}} late {2.9 2.7} {
+        lassign $spikes spike_p spike_n
+        set path [mismatch_record [scratch_file mismatch_$name.txt] spike_p $spike_p spike_n $spike_n]
+        set figures [figures_of [measure mismatch $path {*}$::mismatch_windows]]
+        expect_near $figures vce_hold_v 2.9 0.002
+        set figures [figures_of [measure mismatch $path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 7e-9,8e-9]]
+        expect_near $figures vce_hold_v $late 0.002
+    }
+}
+
+check "mismatch: a hold outside the record or none fails" {
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 8e-9,10e-9] \
+        "hold window 8e-9 to 1e-8 s lies outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold -1e-9,1e-9] \
+        "hold window"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "needs -hold"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9] \
+        "-hold takes two numbers"
 }
 
 check "mismatch: current out of the load fails" {
@@ -999,10 +1162,10 @@ check "mismatch: power-down output of nothing or of the wrong sign fails" {
 }
 
 check "mismatch: power-down window outside the record, short or after -pout fails" {
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd -1e-9,0.5e-9 -ring 4e-9] "outside the record"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.4e-9,0.75e-9 -ring 4e-9] "4 are needed"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.5e-9,1.5e-9 -ring 4e-9] "-pd must end before -pout"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -ring 4e-9] "needs -pd"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd -1e-9,0.5e-9 -ring 4e-9 -hold 6e-9,8e-9] "outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.4e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9] "4 are needed"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.5e-9,1.5e-9 -ring 4e-9 -hold 6e-9,8e-9] "-pd must end before -pout"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -ring 4e-9 -hold 6e-9,8e-9] "needs -pd"
 }
 
 check "mismatch: clamp and steering current peaks, either side, either kind the larger" {
@@ -1027,10 +1190,10 @@ check "mismatch: missing input, windows outside the record and short windows fai
         set path [rename_column $::mismatch_path [scratch_file mismatch_no$old.txt] $old $new]
         expect_failure [measure mismatch $path {*}$::mismatch_windows] "no column $old"
     }
-    expect_failure [measure mismatch $::mismatch_path -pout 8e-9,10e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "outside the record"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,1.35e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9] "4 are needed"
-    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 7.5e-9] "too short"
-    expect_failure [measure mismatch $::mismatch_path -pd 0.2e-9,0.75e-9 -ring 4e-9] "needs -pout"
+    expect_failure [measure mismatch $::mismatch_path -pout 8e-9,10e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9] "outside the record"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,1.35e-9 -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9] "4 are needed"
+    expect_failure [measure mismatch $::mismatch_path -pout 1e-9,3e-9 -pd 0.2e-9,0.75e-9 -ring 7.5e-9 -hold 6e-9,8e-9] "too short"
+    expect_failure [measure mismatch $::mismatch_path -pd 0.2e-9,0.75e-9 -ring 4e-9 -hold 6e-9,8e-9] "needs -pout"
     set path [damage_table $::mismatch_path [scratch_file mismatch_bad.txt] 300 "2e-10 1.6 1.6 0.5 x 0.5 0.5 0.5 0.3 1e-4 1e-4 1e-3 1e-3"]
     expect_failure [measure mismatch $path {*}$::mismatch_windows] "line 300 holds 'x'"
     set path [damage_table $::mismatch_path [scratch_file mismatch_badloop.txt] 300 "2e-10 1.6 1.6 0.5 0.005 0.5 0.005 0.5 O.5 1e-4 1e-4 1e-3 1e-3"]
