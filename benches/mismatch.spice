@@ -83,9 +83,7 @@ save v(outp) v(outn) i(vip) i(vin) v(xlow.cp) v(xlow.cn) v(xlow.xopen.mp) v(xlow
 + i(v.xlow.xopen.xdetector.vclampp) i(v.xlow.xopen.xdetector.vclampn)
 + i(v.xhigh.xopen.xdetector.vclampp) i(v.xhigh.xopen.xdetector.vclampn)
 + l.xlow.xopen.lsp#branch l.xlow.xopen.lsn#branch l.xhigh.xopen.lsp#branch l.xhigh.xopen.lsn#branch
-* 1 Tohm from every node to ground lets the operating point converge in power-down at
-* -40 C, where it stopped on the core's devices at zero current; it adds 1.6 pA a node.
-option method=gear reltol=1e-4 rshunt=1e12
+option method=gear reltol=1e-4
 tran 2p 18n 0 2p
 
 * worse of the two macros, sample by sample

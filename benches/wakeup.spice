@@ -50,8 +50,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(outp2) v(outn2)
-* 1 Tohm from every node to ground lets the operating point converge in power-down when cold
-option rshunt=1e12
 * 80 ns, so that a wake-up of up to 54 ns, past the 50 ns row, still settles inside the first
 * 80% of the record that the measurement accepts
 tran 2.5p 80n 0 2.5p

@@ -1,64 +1,28 @@
 .subckt keepa_detector cp cn mp mn sp sn cbyp vsc op on pd vdet vdd vss
 
-* VCE SENSE DIVIDERS
-* Both arms are rppd, so the tap ratio spreads by mismatch only. The upper capacitor sets the
-* tap's ratio at 10 GHz to the DC one, with the bases of both sense devices (about 40 fF) as
-* the lower arm.
-xrsp cp xsp vss rppd w=0.5u l=18.8u b=0     ; 9.8 kohm
-xrs2p xsp mp vss rppd w=0.5u l=36.9u b=0    ; 19.2 kohm, tap at 0.66 of Vce
-xcsp cp xsp cap_cmim w=7.3u l=7.3u          ; 80 fF
-xrsn cn xsn vss rppd w=0.5u l=18.8u b=0
-xrs2n xsn mn vss rppd w=0.5u l=36.9u b=0
-xcsn cn xsn cap_cmim w=7.3u l=7.3u
-
-* TRIP REFERENCE
-* A diode fed from pdb biases an Nx = 8 sink a side, whose emitter resistor makes its current
-* rise with absolute temperature. Drawn from the tap through the divider's 6.5 kohm, that
-* current lowers the tap as the sense's Vbe falls, so the loop starts between 1.38 and 1.49 V
-* at every corner. Hung on the tap directly, the sinks saturated on every trough and pulled the diode
-* down with their base current, so each sits behind 5 kohm and 1 pF.
-xrpf pdb pa vss rppd w=0.5u l=19u b=0       ; 10 kohm, 70 uA into the diode
-xqpa pa pa vss vss npn13G2 Nx=1
-xrsp2 xsp fsp vss rppd w=0.5u l=9.6u b=0    ; 5 kohm
-xcfp fsp vss cap_cmim w=26u l=26u           ; 1 pF
-xqkp fsp pa kp vss npn13G2 Nx=8             ; 25 uA at 27 C
-xrkp kp vss vss rppd w=0.5u l=6.3u b=0      ; 3.3 kohm
-xrsn2 xsn fsn vss rppd w=0.5u l=9.6u b=0
-xcfn fsn vss cap_cmim w=26u l=26u
-xqkn fsn pa kn vss npn13G2 Nx=8
-xrkn kn vss vss rppd w=0.5u l=6.3u b=0
-
-* VCE SENSE
-* Each sense device conducts on the crests where its side's Vce passes the trip. Its
-* collector sits on a node near vdd, because mp is already one Vbe below vdd and a
-* collector near mp would saturate it. The loop device pulls the loop node vg, the sink
-* device pulls the cascode base feed directly.
-xqgp vg xsp mp vss npn13G2 Nx=1
-xqgn vg xsn mn vss npn13G2 Nx=1
-xqsp cbyp xsp mp vss npn13G2 Nx=4           ; sink on the 115 ohm feed; Nx = 8 pulled v1 down too and held 50 mV less
-xqsn cbyp xsn mn vss npn13G2 Nx=4
-
-* COLLECTOR DAMPING
-* A resistive path from each collector to its upper emitter holds the common-mode mu above 1
-* near 20 GHz at fast_cold (0.996 without it, 1.016 with it). The capacitive sense divider no
-* longer gives that path, and a 1.3 kohm with a 0.2 pF blocking capacitor did not either.
-xrdap cp xdp vss rsil w=1u l=90u b=0        ; 600 ohm
-xrdbp xdp mp vss rhigh w=4u l=3.5u b=0      ; 1.26 kohm
-xcdap cp xdp cap_cmim w=7.1u l=7.1u         ; 76 fF
-xrdan cn xdn vss rsil w=1u l=90u b=0
-xrdbn xdn mn vss rhigh w=4u l=3.5u b=0
-xcdan cn xdn cap_cmim w=7.1u l=7.1u
-
 * CLAMP DIVIDERS
 * rsil over rhigh rises 0.54 %/K, which offsets the Vbe's fall and keeps the knee nearly flat
-* from -40 to 105 C. The knee sits above the sense's trip, so the clamp only catches the
-* crests that the loop has not yet answered.
-xr1p cp xp vss rsil w=1u l=114u b=0         ; 760 ohm
+* from -40 to 105 C. The clamp holds the rated load under 1.45 V on its own.
+xr1p cp xp vss rsil w=1u l=63u b=0          ; 420 ohm, low enough to feed the clamp's base
 xr2p xp mp vss rhigh w=4u l=3.5u b=0        ; 1.26 kohm
 xc1p cp xp cap_cmim w=5.2u l=5.2u           ; 41 fF, carries the collector peak past the clamp's own base charge
-xr1n cn xn vss rsil w=1u l=114u b=0
+xr1n cn xn vss rsil w=1u l=63u b=0
 xr2n xn mn vss rhigh w=4u l=3.5u b=0
 xc1n cn xn cap_cmim w=5.2u l=5.2u
+
+* SENSE DIVIDERS
+* The sense devices run at a tenth of the clamp's current density, so their own rsil over
+* rhigh divider sets the loop's threshold near 1.45 V, and keeps it as flat over temperature
+* as the clamp's knee. A tap of the clamp divider put the threshold at 1.20 V at 27 C and
+* 1.44 V at -40 C. The speed-up capacitor keeps the tap in phase with the collector: without
+* it the tap lagged, the sense base went below its emitter at the crest, and the loop let go
+* (2.0 V at fast_cold, phase 135).
+xrsp cp xsp vss rsil w=1u l=90u b=0         ; 600 ohm
+xrs2p xsp mp vss rhigh w=4u l=3.5u b=0      ; 1.26 kohm
+xcsp cp xsp cap_cmim w=7.1u l=7.1u          ; 76 fF, about the divider's time constant
+xrsn cn xsn vss rsil w=1u l=90u b=0
+xrs2n xsn mn vss rhigh w=4u l=3.5u b=0
+xcsn cn xsn cap_cmim w=7.1u l=7.1u
 
 * COLLECTOR CLAMP
 * A Vbe multiplier across each upper device conducts at the collector crest, within the
@@ -68,16 +32,26 @@ xqcp cpk xp mp vss npn13G2 Nx=10            ; 30 mA peaks at the card's 3 mA an 
 vclampn cn cnk 0
 xqcn cnk xn mn vss npn13G2 Nx=10
 
+* VCE SENSE
+* Each sense device conducts on the crests where its side's Vce passes the threshold. Its
+* collector sits on a node near vdd, because mp is already one Vbe below vdd and a
+* collector near mp would saturate it. The loop device pulls the loop node vg, the sink
+* device pulls the cascode base feed directly.
+xqgp vg xsp mp vss npn13G2 Nx=1
+xqgn vg xsn mn vss npn13G2 Nx=1
+xqsp cbyp xsp mp vss npn13G2 Nx=4           ; sink on the 115 ohm feed; Nx = 8 pulled v1 down too and held 50 mV less
+xqsn cbyp xsn mn vss npn13G2 Nx=4
+
 * LOOP NODE
 * vg rests at cbyp through 2 kohm and holds 2.5 pF, so the sense crests pull it down within
 * a few cycles and it lets go over about 5 ns. pd falling kicks it 0.6 V down, so the loop
-* wakes engaged when the drive is already present at release.
+* wakes engaged and holds the swing while the bias overshoots after release.
 xrg cbyp vg vss rppd w=0.5u l=3.9u b=0      ; 2 kohm
 xcg cbyp vg cap_cmim w=32u l=32u            ; 1.5 pF
 xck pd vg cap_cmim w=25u l=25u              ; 0.94 pF
 
 * STEERING SWITCH
-* A pair compares vg with v1, about 0.12 V under cbyp. At rest qa carries the tail from the steering
+* A pair compares vg with v1, 60 mV under cbyp. At rest qa carries the tail from the steering
 * base node vs, which then sits 0.19 to 0.22 V under vdd (the tail is set by vq over rppd),
 * and the steering devices stay off. When the sense pulls vg under v1, the tail moves to qb:
 * vs rises to vdd and the same current sinks from cbyp.
@@ -92,15 +66,6 @@ xmsw sw pdb vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22u pd=22
 * came out 70 mV higher.
 xrsb vs vsb vss rppd w=5u l=0.5u b=0        ; 26 ohm, damps the bypass
 xcsb vdd vsb cap_cmim w=20u l=20u           ; 0.6 pF
-
-* WAKE-UP HOLD
-* The lead capacitor of the bias servo charges while the servo slews after release, and
-* then holds the core current up to twice its final value for several nanoseconds (the
-* output rose 5 to 8 dB past its final value). pdk kicks v1 about 0.35 V up at release and
-* v1 returns over 12 ns, so the steering lets go gradually as that charge drains. rppd and
-* cap_cmim set both time constants, so the hold stretches with the servo at slow corners.
-xcvk pdk v1 cap_cmim w=18.8u l=18.8u        ; 0.53 pF, a quarter of v1's load, so a quarter of vdd as kick
-xcvt cbyp v1 cap_cmim w=32.4u l=32.4u       ; 1.57 pF, keeps v1 on cbyp at RF; 2.1 pF on 5.5 kohm is 11.6 ns
 
 * STEERING DEVICES
 * Seven Nx = 10 a side carry the lower row's current into vdd when vs rises above cb. Sized
@@ -132,10 +97,7 @@ xcsd4 vss vscd cap_cmim w=30u l=30u
 
 * POWER-DOWN BUFFER
 xinvn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvp pdb pd vdd vdd sg13_hv_pmos w=8u l=0.5u ng=2 as=1.4p ad=1.4p ps=11u pd=11u   ; also feeds the trip reference
-* The kick has its own inverter, so that pdb and the tail switch keep their edge.
-xinvkn pdk pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; discharges the kick only at power-down
-xinvkp pdk pd vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 as=1.4p ad=1.4p ps=11u pd=11u         ; rises within a nanosecond into 0.4 pF
+xinvp pdb pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUT POWER DETECTOR
 * Emitter followers on the two output pins, tied at vdet, hold the larger peak on the ADC's
@@ -159,8 +121,6 @@ xrbleed vdet vss vss rppd w=0.5u l=38u b=0  ; 20 kohm, lets vdet fall with the d
 
 * WIRE LOADS
 cwxp xp vss 3f
-cwxdp xdp vss 3f
-cwxdn xdn vss 3f
 cwxn xn vss 3f
 cwsp xsp vss 3f
 cwsn xsn vss 3f
@@ -169,8 +129,6 @@ cwdn dn vss 3f
 cwop op vss 5f
 cwon on vss 5f
 cwvg vg vss 5f
-cwpa pa vss 5f
-cwv1 v1 vss 5f
 cwvs vs vss 20f
 cwvdet vdet vss 10f
 .ends keepa_detector

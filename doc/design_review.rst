@@ -386,29 +386,31 @@ it. A bench named here prints its figure at every locked corner unless the row s
        copy at slow_cold, PAE at P1dB 11.9 against 27.5 %, while the disabled copy stayed
        inside 1.6 V.
      - high
-     - One-material sense with a temperature-corrected trip, clamp knee raised above it. The
-       active protection now costs PSAT_COST (doc/notes.rst, Trip point and wake-up envelope).
-     - Rows psat_budget and pae_p1db_budget at every corner; ``make protect-cost``.
+     - Open. A one-material trip corrected for temperature cost 0.07 to 0.28 dB at the rated
+       load (commit ca9e41d) but broke row clamp_ringdown at slow_cold, so it did not land
+       (doc/notes.rst, Trip point and wake-up envelope).
+     - Rows psat_budget and pae_p1db_budget at every corner, listed in signoff/pending;
+       ``make protect-cost``.
    * - P2
      - The trip wandered by 0.4 V with corner and load (1.21 V held at slow_hot into 100 ohm,
        1.61 V into 3:1 at fast_hot).
      - high
-     - Trip from an rppd divider whose RF ratio matches its DC one, corrected by a sink
-       current that rises with absolute temperature. The loop's own gain is unchanged, so the
-       hold still climbs with the depth of steering (attempts in doc/notes.rst).
-     - Rows vce_soa_mismatch and vce_soa_mismatch_hot; onset printed by compress, hold by
-       mismatch; ``make mismatch``.
+     - Open, as P1. The onset and the hold are now printed, so the wander is read at every
+       corner. The one-material trip held 3:1 at fast_hot under 1.6 V.
+     - onset_vce_v on compress, vce_hold_v on mismatch; rows vce_soa_mismatch and
+       vce_soa_mismatch_hot; ``make mismatch``.
    * - P3
      - Every pulse started with a 4 to 6 dB gain step after release.
      - medium
-     - The overshoot is the bias servo's lead charge. A kick of the switch reference at
-       release holds the steering until the bias arrives and lets go over about 12 ns.
-     - Row wake_overshoot at every corner, row wakeup.
+     - Open. The overshoot is the bias servo's lead charge. A kick of the switch reference at
+       release held the steering until the bias arrived (0.26 dB at most) but still acted at
+       the mismatch bench's 1 dB step, where clamp_ringdown then missed.
+     - Row wake_overshoot at every corner, listed in signoff/pending.
    * - P4
      - The documents quoted a 1.45 V trip and a 3:1 rating that no run showed.
      - low
-     - README, datasheet and notes rewritten from the CI run of the landing commit, each figure
-       with its run.
+     - The notes give 1.45 V as the divider's DC design point beside the RF onset, and the
+       README and datasheet take their figures from the CI run of the landing commit.
      - README and datasheet.
    * - P5
      - The device-current rows count each device's capacitive current.
@@ -419,26 +421,25 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - A divider of two resistor materials spreads the trip by about 115 mV over the kit's
        corners.
      - high
-     - The sense divider and the trip reference are all rppd. The clamp keeps rsil over rhigh,
-       because a one-material Vbe multiplier moves its knee by 0.35 V over temperature; it is
-       the backstop above the trip.
+     - Open, as P1: the landed sense is still rsil over rhigh. The rppd sense of commit
+       ca9e41d moved its onset from 1.38 V (fast_hot) to 1.49 V (fast_cold).
      - Onset printed by compress at every corner.
    * - Q2
      - A hold at the row's limit leaves no room for the crest rise after a 1 dB step.
      - high
-     - The hold is read apart from the peak over the record; the clamp catches the first
-       crests.
+     - The hold before the step is printed beside the peak over the record, so the rise after
+       the step can be read.
      - vce_hold_v and vce_peak_v on the mismatch bench.
    * - Q3
      - The Psat budget could not close at slow_hot once the sense loads the collectors.
      - medium
-     - The sense divider loads the collectors with about 27 fF in series instead of 1.86 kohm;
-       the damping divider that cm_mu needed puts the resistive load back.
-     - Row psat_budget at slow_hot; ``make protect-cost``.
+     - Open, as P1. The rppd sense loads each collector with about 27 fF in series, and the
+       damping divider that cm_mu then needed put the resistive load back.
+     - Row psat_budget at slow_hot.
    * - Q4
      - A third row in the core would lose the steering path's inductance.
      - medium
-     - Belongs to the drawing of the steering devices, which is not done yet (signoff/pending).
+     - Belongs to drawing the steering devices, which is not done yet (signoff/pending).
      - Rows mu_steered, cm_mu_steered and cm_stability_steered once drawn.
    * - Q5
      - The CI room is inside the machines' own spread.

@@ -1500,89 +1500,247 @@ Trip point and wake-up envelope
 The loop of commit 3de6703 acted at the rated load well below the card's limit and let the
 mismatched load reach it at fast_hot. Into 100 ohm it held the crest at 1.21 V (slow_hot) to
 1.37 V (fast_cold) and cost up to 2.8 dB of Psat, while 3:1 at fast_hot reached 1.614 V. Three
-things set that trip. The sense divider was rsil over rhigh, whose ratio moves with each
-material's own corner, so the fast corners tripped high and the slow corners low. Its 76 fF
-speed-up capacitor met about 36 fF at the tap, so the crest reached the sense base through
-another ratio than the DC one. And a Vbe-referred trip needs the resistor temperature
-coefficient to stay flat, which ties it to the two materials.
+things set that trip. The sense divider is rsil over rhigh, whose ratio moves with each
+material's own corner, so the fast corners trip high and the slow corners low. Its 76 fF
+speed-up capacitor meets about 36 fF at the tap, so the crest reaches the sense base through
+another ratio than the DC one. And a Vbe-referred trip needs the resistors' temperature
+coefficients to stay flat, which ties it to the two materials.
 
-The sense now has its own divider of one material (rppd, 9.8 kohm over 19.2 kohm, tap at 0.66 of
-Vce), with an 80 fF capacitor over the upper arm against the bases of both sense devices (about
-40 fF) below it, so the tap keeps its DC ratio at 10 GHz. A trip reference pulls a current that
-rises with absolute temperature from each tap. A diode fed from pdb through 10 kohm biases an
-Nx = 8 sink a side with 3.3 kohm in its emitter (25 uA at 27 C), behind 5 kohm and 1 pF so that
-the tap's RF swing stays off it. Drawn through the divider's 6.5 kohm, that current lowers the
-tap by about 0.16 V at 27 C and by more when hot, which cancels the sense's Vbe at its crest
-current (about 1 mA, where the Vbe falls by only 0.45 mV/K). Everything in the trip is rppd,
-so it spreads by mismatch only. The clamp keeps its rsil over rhigh divider, because a one-material
-Vbe multiplier would move its knee by 0.35 V over temperature, but its upper arm went from 420 to
-760 ohm, so its knee sits above the sense's trip and it catches only crests that the loop has
-not answered yet. The sense divider also gave the collectors a resistive path to their upper
-emitters, which holds the common-mode mu near 20 GHz. Without it cm_mu fell to 0.996 at
-fast_cold, so a divider of the old shape (600 ohm rsil with 76 fF over 1.26 kohm rhigh, nothing
-on its tap) now damps each collector, and cm_mu is back at 1.016. A 1.3 kohm resistor with a
-0.2 pF blocking capacitor in its place gave 0.997, and a clamp divider of half the impedance
-1.012 at 0.07 dB more gain cost.
+We built a trip of one material and a wake-up hold (commit ca9e41d) and ran them at every
+corner. Together they met the budgets for Psat and PAE, the 3:1 rating at fast_hot and a
+wake-up without overshoot, but row clamp_ringdown, met before, read 4.45 at slow_cold, phase 90.
+The wake-up hold on the landed loop alone read 0.353 at tt, phase 135. Neither landed: the
+detector stays that of commit 3de6703, and rows psat_budget, pae_p1db_budget, wake_overshoot
+and vce_soa_mismatch_hot stay open (signoff/pending) with the attempts below.
 
-Attempts
-~~~~~~~~
+One-material trip
+~~~~~~~~~~~~~~~~~
 
-Each attempt below was a hand-run probe deck outside the benches: one macro on the extracted
-keepa_core and keepa_bias, driven through 100 ohm at 10 GHz, either into 3:1 at phase 90 with
-10 dBm present at release and a 1 dB step (as one macro of the mismatch bench), or stepped from
--10 to 10 dBm into 100 ohm, 3 ns a step. The landed loop in the same deck held 1.556 V at
-fast_hot into 3:1 (the bench, with its two macros on one supply, read 1.614 V). The disabled copy
-(sense devices and clamps with their bases on their emitters) gave 16.55 dBm at tt and 17.55 dBm
-at fast_cold at the 6 dBm step.
+The sense got its own rppd divider (9.8 kohm over 19.2 kohm, tap at 0.66 of Vce), with 80 fF
+over the upper arm against the bases of both sense devices (about 40 fF), so the tap keeps its
+DC ratio at 10 GHz. A diode fed from pdb through 10 kohm biased an Nx = 8 sink a side with
+3.3 kohm in its emitter (25 uA at 27 C), behind 5 kohm and 1 pF, so each side drew a current
+proportional to absolute temperature from its tap through the divider's 6.5 kohm. That lowers
+the tap by about 0.16 V at 27 C and by more when hot, which cancels the sense's Vbe at its crest
+current (about 1 mA, where it falls by only 0.45 mV/K). The clamp's upper arm went from 420 to
+760 ohm, so its knee sat above the trip. The capacitive sense divider no longer gave the
+collectors a resistive path to their upper emitters, and cm_mu fell to 0.996 at fast_cold near
+20 GHz; a divider of the old shape with nothing on its tap brought it back to 1.016, where a
+1.3 kohm resistor behind 0.2 pF gave 0.997 and a clamp divider of half the impedance 1.012.
+
+``signoff sim signoff/keepa.toml compress`` of that detector (the first four before the damping
+divider was added, fast_hot with it) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pout_sat_dbm
+     - pae_p1db_pct
+     - onset_vce_v
+     - vce_peak_v
+   * - tt
+     - 16.23 dBm
+     - 21.5 %
+     - 1.434 V at -3 dBm
+     - 1.446 V
+   * - slow_cold
+     - 15.62 dBm
+     - 25.8 %
+     - none (loop drive 7.9 mV at most)
+     - 1.434 V
+   * - slow_hot
+     - 14.13 dBm
+     - 19.1 %
+     - none
+     - 1.288 V
+   * - fast_cold
+     - 17.49 dBm
+     - 28.0 %
+     - 1.489 V at -3 dBm
+     - 1.490 V
+   * - fast_hot
+     - 16.58 dBm
+     - 17.8 %
+     - 1.384 V at -1 dBm
+     - 1.400 V
+
+``make protect-cost`` on commit ca9e41d gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Psat, protected and disabled
+     - Difference
+     - PAE at P1dB, protected and disabled
+     - Difference
+   * - tt
+     - 16.28, 16.54 dBm
+     - -0.26 dB
+     - 22.8, 26.2 %
+     - -3.4 points
+   * - slow_cold
+     - 15.58, 15.86 dBm
+     - -0.28 dB
+     - 25.6, 27.3 %
+     - -1.7 points
+   * - slow_hot
+     - 14.10, 14.18 dBm
+     - -0.07 dB
+     - 18.8, 19.2 %
+     - -0.4 points
+   * - fast_cold
+     - FC_PSAT
+     - FC_DPSAT
+     - FC_PAE
+     - FC_DPAE
+
+The landed detector of commit 3de6703 lost 1.53 dB at tt in the same comparison, and 2.8, 0.7
+and 1.9 dB at slow_cold, slow_hot and fast_cold in the disabled-copy runs that doc/design_review.rst
+records (P1).
+
+``make mismatch`` on commit ca9e41d gave, in each cell, vce_peak_v over the record, vce_hold_v
+(9 to 11 ns, before the 1 dB step), the 6 dBm macro's pout_dbm and the peak current an emitter
+of the clamp and steering devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 0
+     - 1.404 V, 1.369 V, 10.2 dBm, 1.79 mA
+     - 1.521 V, 1.457 V, 12.3 dBm, 2.27 mA
+     - 1.505 V, 1.494 V, 12.8 dBm, 2.45 mA
+   * - 45
+     - 1.424 V, 1.321 V, 10.5 dBm, 1.75 mA
+     - 1.470 V, 1.380 V, 11.7 dBm, 2.32 mA
+     - 1.553 V, 1.465 V, 12.3 dBm, 2.35 mA
+   * - 90
+     - 1.416 V, 1.322 V, 10.2 dBm, 1.76 mA
+     - 1.483 V, 1.371 V, 10.2 dBm, 2.42 mA
+     - 1.593 V, 1.447 V, 11.1 dBm, 2.22 mA
+   * - 135
+     - 1.399 V, 1.315 V, 9.0 dBm, 1.70 mA
+     - 1.464 V, 1.354 V, 10.1 dBm, 2.31 mA
+     - 1.534 V, 1.403 V, 10.7 dBm, 2.16 mA
+   * - 180
+     - 1.341 V, 1.317 V, 8.6 dBm, 1.61 mA
+     - 1.438 V, 1.336 V, 11.2 dBm, 2.17 mA
+     - 1.469 V, 1.350 V, 11.9 dBm, 2.06 mA
+   * - 225
+     - 1.367 V, 1.367 V, 8.2 dBm, 1.59 mA
+     - 1.401 V, 1.224 V, 12.5 dBm, 2.07 mA
+     - 1.331 V, 1.220 V, 13.7 dBm, 1.92 mA
+   * - 270
+     - 1.394 V, 1.385 V, 8.6 dBm, 1.71 mA
+     - 1.389 V, 1.268 V, 13.4 dBm, 2.02 mA
+     - 1.304 V, 1.244 V, 14.0 dBm, 2.07 mA
+   * - 315
+     - 1.433 V, 1.345 V, 9.9 dBm, 1.82 mA
+     - 1.419 V, 1.351 V, 13.1 dBm, 2.16 mA
+     - 1.372 V, 1.327 V, 13.4 dBm, 2.35 mA
+
+Every phase held under 1.6 V, fast_hot at phase 90 by 8 mV, and that peak came at the end of
+the record, where the hold still rose by about 10 mV a nanosecond. The wake-up hold below held
+the loop over the 1 dB step at slow_cold, phase 90, where the sense is idle: the loop node moved
+0.33 mV rms in the early window and 1.5 mV in the late one, as the cascode base feed recovered
+from the hold, so clamp_ringdown read 4.45. Each way of moving that also broke a row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - fast_hot, phase 90
+     - slow_cold ring-down (90, 135)
+     - wake_overshoot
+   * - hold of 11.6 ns (ca9e41d)
+     - 1.593 V
+     - 4.45, 0.19
+     - 0.3 dB at most
+   * - hold of 5.8 ns
+     - 1.626 V
+     - 0.27, 0.30
+     - 1.0 to 1.9 dB
+   * - kick of 0.27 V, 11 ns
+     - 1.603 V
+     - 0.96, 0.22
+     - 0.6 dB at most
+   * - tap at 0.69, hold of 11.6 ns
+     - 1.604 V
+     - 0.12, 1.09
+     - not run
+   * - no hold
+     - 1.650 V
+     - 0.71, 0.36
+     - 4 to 6 dB
+
+Attempts before it
+~~~~~~~~~~~~~~~~~~
+
+Each was a hand-run probe deck outside the benches: one macro on the extracted keepa_core and
+keepa_bias, driven through 100 ohm at 10 GHz, either into 3:1 at phase 90 with 10 dBm present at
+release and a 1 dB step, or stepped from -10 to 10 dBm into 100 ohm, 3 ns a step. The landed
+loop in the same deck held 1.556 V at fast_hot into 3:1 (the bench, with its two macros on one
+supply, read 1.614 V).
 
 - The first one-material divider (8 kohm over 34 kohm) with a self-biased delta-Vbe cell as the
   reference kept the Nx = 4 sinks on the tap. Their base capacitance halved the tap's RF ratio
-  and the loop let go at 1.81 V (fast_hot). The cell also needed 15 ns to start, and its sinks,
-  hung on the tap directly, saturated on every trough and pulled the reference down: the trip
-  ran from 1.3 V cold to 1.74 V hot.
+  and the loop let go at 1.81 V (fast_hot). The cell needed 15 ns to start, and its sinks, hung
+  on the tap directly, saturated on every trough and pulled the reference down: the trip ran
+  from 1.3 V cold to 1.74 V hot.
 - Without the Nx = 4 sinks and the clamp, the steering switch alone could not hold fast_hot
   (2.09 V, cb 1.47 V, vs 1.53 V).
 - A PMOS pull-up on the steering node, driven from the pair, was too weak: the thick-oxide PMOS
   needs 0.7 to 0.8 V of gate drive, vs stopped at 1.44 V and fast_hot reached 1.78 V.
-- An NMOS-inverted, 150 um PMOS pull-up with an NMOS or npn sink on cbyp had the authority:
-  with the new sense at a tap ratio of 0.663 it held 3:1 at 1.49 V (fast_hot) and 1.50 V
-  (fast_cold). At the rated load it dumped: the loop node (2 kohm, 2.4 pF) and the pull-up's
-  gate (10 kohm, 0.45 pF) made two poles near 35 MHz, and through the PMOS threshold the loop
-  node wound up. At tt the output fell 8 dB for 6 ns at 0 dBm of drive. A faster gate node, a
-  degenerated pair and a steering rest just under its turn-on each removed part of the dip,
-  but not all of it, or lost the authority again (1.57 to 2.1 V).
+- An NMOS-inverted, 150 um PMOS pull-up with an NMOS or npn sink on cbyp had the authority: at
+  a tap ratio of 0.663 it held 3:1 at 1.49 V (fast_hot) and 1.50 V (fast_cold). At the rated
+  load it dumped: the loop node (2 kohm, 2.4 pF) and the pull-up's gate (10 kohm, 0.45 pF) made
+  two poles near 35 MHz, and through the PMOS threshold the loop node wound up. At tt the
+  output fell 8 dB for 6 ns at 0 dBm of drive. A faster gate node, a degenerated pair and a
+  steering rest just under its turn-on each removed part of the dip, but not all of it, or lost
+  the authority again (1.57 to 2.1 V).
 - A fast loop node (0.2 to 0.3 pF) held fast_hot at 1.50 V within 3 ns and did not wind up, but
-  oscillated with a 2 ns period at fast_cold (1.37 V to 1.80 V) and needed a hold of its own at
-  release.
+  oscillated with a 2 ns period at fast_cold (1.37 to 1.80 V).
 - The landed switch and loop node with the new sense and no clamp cost 1.0 dB at tt and peaked
-  at 1.63 V at fast_cold at -2 dBm, where the clamp used to catch the crest.
-- With the clamp back at 420, 480, 600 and 760 ohm over 1.26 kohm, the rated load lost 0.48,
-  0.28, 0.23 and 0.24 dB at tt and 0.69 (480 ohm), 0.46 and 0.28 dB at slow_cold, while 3:1 held
-  1.48 V (fast_cold) and 1.42 V (slow_cold at -40 C, 1.575 V). 760 ohm is the design.
+  at 1.63 V at fast_cold at -2 dBm, where the clamp used to catch the crest. With the clamp
+  back at 480, 600 and 760 ohm over 1.26 kohm, the rated load lost 0.28, 0.23 and 0.24 dB at tt
+  and 0.69, 0.46 and 0.28 dB at slow_cold.
 
-So the sense trip is flat and one-material, but the loop that it drives is the landed one, with
-its limited gain between the sense and the steering. The held Vce still climbs with the depth
-of steering, and the high-gain loops that did not climb were not stable at every corner.
+The one-material trip is flat, but the loop it drives is the landed one, with its limited gain
+between the sense and the steering, so the held Vce still climbs with the depth of steering;
+the loops of higher gain were not stable at every corner.
 
 Wake-up envelope
 ~~~~~~~~~~~~~~~~
 
-The output after release is low because the bias has not arrived, not because the loop holds it.
-With the loop node's kick removed, the output at fast_hot stayed 52 dB down until 16.5 ns and
-then rose 7.7 dB past its final value. The servo slews with the replica off, so the 100 uA of
-iref charges the replica collector (to 1.16 to 1.31 V against 0.66 to 0.86 V final) and the
+The output after release is low because the bias has not arrived, not because the loop holds
+it. With the loop node's kick removed, the output at fast_hot stayed 52 dB down until 16.5 ns
+and then rose 7.7 dB past its final value. The servo slews with the replica off, so the 100 uA
+of iref charges the replica collector (to 1.16 to 1.31 V against 0.66 to 0.86 V final) and the
 lead capacitor. That charge then drains into the replica and holds the core current high: 21.4
 mA at 18 ns against 10.6 mA final at fast_hot. A smaller servo kick only delayed the start
-(half: +6.2 dB, a quarter: +6.3 dB, none with the lead halved: +8.4 dB), and 3.5 pF from pdb onto
-the bias node did not help (+7.3 dB), so the fix is in the loop.
+(half: +6.2 dB, a quarter: +6.3 dB, none with the lead halved: +8.4 dB), and 3.5 pF from pdb
+onto the bias node did not help (+7.3 dB), so the fix is in the loop.
 
 An inverter of its own (pdk) now kicks v1, the switch's reference, up by about a quarter of vdd
-at release through 0.53 pF, and v1 returns over 11.6 ns (2.1 pF on 5.5 kohm). The pair keeps the
-steering on until the bias arrives and lets go gradually as the lead charge drains. rppd and
+at release through 0.53 pF, and v1 returns over 11.6 ns (2.1 pF on 5.5 kohm). The pair keeps
+the steering on until the bias arrives and lets go gradually as the lead charge drains. rppd and
 cap_cmim set both time constants, as they set the servo's, so the hold stretches with the servo
-at the slow corners. With 6 and 10 dBm present into 3:1 the hold is partial and costs 0.25 dB of
-awake output at fast_cold, phase 90. Row wake_overshoot now reads the largest envelope over the
-final value after release on the wakeup bench.
+at the slow corners. ``signoff sim signoff/keepa.toml wakeup`` with this hold on the landed loop
+gave wake_ns of 17.5 (fast_cold) to 28.7 ns (slow_hot) and an envelope at most 0.26 dB over its
+final value (fast_cold); with 6 and 10 dBm present into 3:1 the hold is partial and cost 0.25 dB
+of awake output at fast_cold, phase 90. But the hold still acts at the mismatch bench's 1 dB
+step, 9 to 11 ns after the release, so the loop node is still moving in the last nanosecond of
+the record: clamp_ringdown read 0.353 at tt, -40 C, 1.575 V, phase 135 (0.196 without the hold),
+and with the one-material trip 4.45 at slow_cold, phase 90. A hold of half the time constant
+left 1.0 to 1.9 dB of overshoot. The hold did not land, and row wake_overshoot, which reads the
+largest envelope over the final value after release on the wakeup bench, stays open. A hold that
+acts only without drive, or a mismatch record long enough for the hold to end before the step,
+is what is left to try; the second costs CI time that it does not have today.
 
 Open items
 ----------

@@ -5,9 +5,9 @@ SG13G2. It is a differential class-AB cascode of npn13G2 devices between a 100 o
 input match and a double-tuned transformer output into 100 ohm differential. A replica bias servo
 sets the lower-base voltage, and a power-down pin clamps it, so the macro is keyed on for each
 pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses. A
-per-side loop senses the collector-emitter voltage of each cascode device against a trip
-corrected for temperature and opens steering devices that carry the lower row's current into
-vdd, with a clamp across each cascode device as the backstop. The rows below show where that
+per-side loop senses the collector-emitter voltage of each cascode device and opens steering
+devices that carry the lower row's current into vdd, with a clamp across each cascode device as
+the backstop. The rows below show where that
 holds the peak under the model card's 1.6 V. vdet reads the output swing as an output power
 detector.
 
@@ -37,7 +37,7 @@ detector.
 | keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.1 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
-| keepa_detector | circuits/keepa_detector.spice | per side an rppd Vce sense divider (tap at 0.66, compensated at 10 GHz) whose trip a sink current proportional to absolute temperature corrects, a sense device on the loop node and an Nx = 4 sense device on the cascode base feed, a switch pair that raises the steering node and sinks from the cascode base, with its reference kicked at release to hold the steering until the bias arrives, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10, rsil over rhigh) above the trip as the backstop; a damping divider from each collector to its upper emitter; emitter followers on the output pins, their bases on a replica diode and 8 kohm shift, that hold the larger peak at vdet; all biased from pd |
+| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (its divider's DC design point about 1.45 V; compress prints the RF onset) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins, their bases on a replica diode and 8 kohm shift, that hold the larger peak at vdet; all biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
 | keepa (model) | model/keepa.sv, model/keepa_wake.sv | timed real-number envelope model and its bias share after release, fitted at each corner by the model and model_wake benches (scripts/model.tcl, benches/model) |
 
