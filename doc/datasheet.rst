@@ -17,8 +17,9 @@ damped bypass, and a 1.15 ohm emitter resistor shared by both sides limits the c
 drive.
 
 A per-side loop holds the collector-emitter peak of each upper device below the model card's
-1.6 V. Its sense conducts on the crests where that side's Vce passes about 1.45 V and pulls a
-loop node, which raises the bases of seven steering devices a side from the upper emitter to
+1.6 V. Its sense conducts on the crests where that side's Vce passes a threshold set by an rsil
+over rhigh divider (about 1.45 V at DC, while the loop starts at lower crests at RF, Protection
+below) and pulls a loop node, which raises the bases of seven steering devices a side from the upper emitter to
 vdd and sinks from the cascode base feed. The steering devices then carry the lower row's
 current into vdd instead of the load. The loop wakes engaged at release and lets go over a few
 nanoseconds. A Vbe multiplier across each upper device, from its collector to its own emitter,
@@ -42,7 +43,8 @@ Use
 - Feed 100 uA into iref from a current source on vdd, and turn it off in power-down. The
   characteristics below were taken with an sg13_hv_pmos mirror as that source.
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
-  output. The output overshoots by up to 5 dB in the first few nanoseconds after the release.
+  output. The output rises to 4.0 to 5.8 dB over its final value just after the release and
+  settles within 1 dB by the wake-up time, because the bias servo overshoots.
 - Keep the available drive at or below 10 dBm, and the load within 3:1 of 100 ohm (Absolute
   limits). The output into a mismatched load is held down by the loop, so it is not the output
   that the same drive gives into 100 ohm.
@@ -111,6 +113,18 @@ worst 1.494 V at fast_cold, phase 90. At fast_hot phases 45 and 90 reach 1.582 a
 (doc/notes.rst, Current steering and protection loop), so the 3:1 rating is still open at the
 hot fast corner.
 
+Protection
+~~~~~~~~~~
+
+The loop acts well before the rated load needs it. Into 100 ohm it first acts at a collector
+crest of 1.28 V at tt, 1.23 V at slow_cold, 1.20 V at slow_hot, 1.28 V at fast_hot and 1.30 V
+at fast_cold (onset_vce_v of the compress runs in the CI run of commit 3f46446), at -6 to 0 dBm
+of drive, and holds the crest near those levels to 10 dBm. With its sense and clamps disabled
+the same bench peaks at 1.29 V (slow_hot) to 1.58 V (fast_cold), so the protection costs the
+rated load up to 2.8 dB of Psat and 16 points of PAE (doc/notes.rst, Trip point and wake-up
+envelope). Into 3:1 the hold before the 1 dB step is 1.34 to 1.56 V (vce_hold_v, phases 90 and
+135 of the same run).
+
 In power-down with drive present, the output stays at least 30 dB below the awake output into
 the same 3:1 load (row isolation, at least 20 dB), because the bias clamp holds the lower
 devices off. The loop draws nothing in power-down.
@@ -118,7 +132,7 @@ devices off. The loop draws nothing in power-down.
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 09abc4e, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 3f46446, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
@@ -181,8 +195,9 @@ The gain peaks near 10 GHz and is within 3 dB of its peak over a narrower band t
 .. image:: keepa_wakeup.png
 
 Output after the release of pd at -40 dBm, against an identical amplifier held awake, from the
-wakeup bench. The ringing at turn-on comes from the kick that starts the servo at full
-pull-up.
+wakeup bench. The output rises 4 to 5 dB past its final value (5.2 dB at tt, 4.0 dB at
+slow_hot), because the bias servo's lead capacitor charges while the servo slews after
+release and then holds the core current high (row wake_overshoot, open).
 
 .. image:: keepa_detector.png
 
@@ -222,7 +237,7 @@ keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
 each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
 the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
-is from the CI run of commit 09abc4e.
+is from the CI run of commit 3f46446.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model

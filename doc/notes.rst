@@ -1494,6 +1494,14 @@ took 1621 s (27 min 1 s): keepa's spec check 1546 s, keepa_core's 697 s and keep
 3 minutes. A run of commit fa29c8f (a comment in the model since e8dc684) took 27 min 35 s,
 keepa's spec check 1578 s, so the budget keeps 2.5 to 6 minutes in hand.
 
+The CI run of commit 3f46446 (``bash .ci/run`` on a clean clone with an empty HOME) took
+1792 s (29 min 52 s): keepa's spec check 1696 s and its faults check 84 s, with keepa_core's and
+keepa_bias's runs beside it, and one run of the unit tests (about 150 s on one core) sharing the
+machine at its start. The circuits are those of commit 3de6703, and the change adds only the
+loop drive to the compress record and the hold window to the mismatch measurement, so the
+2 minutes over the run of fa29c8f are the machine's spread and the shared start, not an
+addition. The budget keeps only seconds in hand on this machine.
+
 Trip point and wake-up envelope
 -------------------------------
 
@@ -1591,10 +1599,10 @@ divider was added, fast_hot with it) gave:
      - 18.8, 19.2 %
      - -0.4 points
    * - fast_cold
-     - FC_PSAT
-     - FC_DPSAT
-     - FC_PAE
-     - FC_DPAE
+     - 17.48, 17.53 dBm
+     - -0.06 dB
+     - 28.4, 29.2 %
+     - -0.8 points
 
 The landed detector of commit 3de6703 lost 1.53 dB at tt in the same comparison, and 2.8, 0.7
 and 1.9 dB at slow_cold, slow_hot and fast_cold in the disabled-copy runs that doc/design_review.rst
@@ -1753,13 +1761,23 @@ Open items
   and the detector's load on the output pins.
 - vce_soa_mismatch_hot misses at fast_hot, phase 90 (1.614 V), and the clamp there carries
   3.09 mA an emitter (Current steering and protection loop, above).
+- The protection still acts at the rated load, so psat_budget and pae_p1db_budget miss at the
+  slow corners, and each pulse still starts with a 4 to 6 dB gain step (wake_overshoot). The
+  one-material trip and the wake-up hold of commit ca9e41d met all three and the 3:1 rating,
+  but the hold keeps the loop moving through the mismatch bench's 1 dB step, where
+  clamp_ringdown then misses (Trip point and wake-up envelope, above).
+- With the one-material trip, the peak of the mismatch record came at its last sample at every
+  fast_hot phase, so the 18 ns record may end before the hold has settled.
+- The crossings were not rerun with the one-material trip or the wake-up hold. The landed
+  circuits are those of the crossings table above (Crossings with the steering loop).
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
 - det_range has 0.8 dB of margin at slow_cold and 0.5 dB at the crossing
   slow_hot_fast_passives, where the top of the run is the drive at which the loop starts to act
   at the rated load.
 - keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
   drawn.
-- The CI runs of commits 09abc4e, e8dc684 and fa29c8f on a clean clone with an empty HOME took
-  24 min 4 s, 27 min 1 s and 27 min 35 s, and each ended SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot alone, which signoff/pending
-  lists; keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of keepa passed 5
-  of 5. The 30-minute budget has 2.5 to 6 minutes in hand.
+- The CI run of commit 3f46446 on a clean clone with an empty HOME took 29 min 52 s and ended
+  SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot, psat_budget, pae_p1db_budget and
+  wake_overshoot, which signoff/pending lists; keepa_core and keepa_bias ended SIGNOFF PASS,
+  and the faults check of keepa passed 5 of 5. The 30-minute budget has no room left for the
+  drawn keepa_detector.

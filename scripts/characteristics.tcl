@@ -104,19 +104,6 @@ proc corner_figures {values row} {
     }
 }
 
-# A figure that a log prints as a line `name = value`.
-proc log_figure {path name} {
-    set matches [regexp -all -line -inline "^$name = (\\S+)\$" [read_text $path]]
-    if {[llength $matches] != 2} {
-        fail "$path prints $name [expr {[llength $matches] / 2}] times, where once is needed"
-    }
-    set value [lindex $matches 1]
-    if {![finite $value]} {
-        fail "$path prints $name = $value, which is not a number"
-    }
-    return $value
-}
-
 # Temperature, supply or load phase of a deck, which may repeat a setting but not change it.
 proc deck_setting {path name} {
     set patterns [dict create temp {^\.temp\s+(\S+)} vdd {^\.param\s+vdd\s*=\s*(\S+)} phase {^\.param\s+phase\s*=\s*(\S+)}]

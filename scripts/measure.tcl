@@ -120,6 +120,19 @@ proc read_text {path} {
     return $text
 }
 
+# A figure that a log prints once as a line `name = value`.
+proc log_figure {path name} {
+    set matches [regexp -all -line -inline "^$name = (\\S+)\$" [read_text $path]]
+    if {[llength $matches] != 2} {
+        fail "$path prints $name [expr {[llength $matches] / 2}] times, where once is needed"
+    }
+    set value [lindex $matches 1]
+    if {![finite $value]} {
+        fail "$path prints $name = $value, which is not a number"
+    }
+    return $value
+}
+
 # Reads a wrdata file written after wr_singlescale and wr_vecnames.
 proc read_table {path} {
     set text [read_text $path]

@@ -47,19 +47,6 @@ proc missed_rows {log} {
     return $missed
 }
 
-# A figure printed once as `name = value`.
-proc post_figure {path name} {
-    set matches [regexp -all -line -inline "^$name = (\\S+)\$" [read_text $path]]
-    if {[llength $matches] != 2} {
-        fail "$path prints $name [expr {[llength $matches] / 2}] times, where once is needed"
-    }
-    set value [lindex $matches 1]
-    if {![finite $value]} {
-        fail "$path prints $name as '$value', which is not a number"
-    }
-    return $value
-}
-
 # Figures of the corner's own temperature and supply, from the folder named for the corner.
 # The rows that carry their own condition run beside it, in folders named CORNER_temp_T_vdd_V.
 proc read_run {folder variant corner} {
@@ -67,7 +54,7 @@ proc read_run {folder variant corner} {
     set post [file join $folder $variant $corner spec compress $corner post.log]
     set figures {}
     foreach name {pout_sat_dbm pae_p1db_pct vce_peak_v} {
-        dict set figures $name [post_figure $post $name]
+        dict set figures $name [log_figure $post $name]
     }
     dict create figures $figures missed $missed
 }

@@ -8,13 +8,6 @@ proc characteristics {args} {
     run_script characteristics.tcl {*}$args
 }
 
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Rows of a curve table as dicts keyed by the names of its first line.
 proc read_curve {path} {
     set lines [split [string trim [read_file $path]] \n]

@@ -4,14 +4,6 @@ proc protect_cost {args} {
     run_script protect_cost.tcl {*}$args
 }
 
-proc write_run_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 set met_rows {
     "row psat, met on the schematic: 15.0 dBm (at least 11) at tt"
     "row pae_p1db, met on the schematic: 11.9 % (at least 9) at tt"
@@ -24,15 +16,15 @@ proc write_run {folder variant corner psat pae vce {rows {}} {status 0}} {
     if {$rows eq ""} {
         set rows $::met_rows
     }
-    write_run_file [file join $folder $variant $corner.log] \
+    write_text [file join $folder $variant $corner.log] \
         [join [list "compress $corner: pout_sat_dbm=$psat" {*}$rows "Not a sign-off." "signoff sim exit status $status" ""] \n]
-    write_run_file [file join $folder $variant $corner spec compress $corner post.log] \
+    write_text [file join $folder $variant $corner spec compress $corner post.log] \
         "# step 1 of 23\npout_sat_dbm = $psat\ngain_ss_db = 14.1\npae_p1db_pct = $pae\nvce_peak_v = $vce\n"
 }
 
 # Rows at the -40 C, 1.575 V condition that the compress sim runs beside tt and slow_cold.
 proc write_cold_condition {folder variant corner psat pae vce} {
-    write_run_file [file join $folder $variant $corner spec compress ${corner}_temp_-40_vdd_1.575 post.log] \
+    write_text [file join $folder $variant $corner spec compress ${corner}_temp_-40_vdd_1.575 post.log] \
         "pout_sat_dbm = $psat\npae_p1db_pct = $pae\nvce_peak_v = $vce\n"
 }
 
@@ -168,7 +160,7 @@ check "protect_cost: a missing or garbled log is FAILED" {
 
     set folder [known_runs protect_log]
     set log [file join $folder protected tt.log]
-    write_run_file $log [string map {"signoff sim exit status 0" ""} [read_file $log]]
+    write_text $log [string map {"signoff sim exit status 0" ""} [read_file $log]]
     expect_failed_run [protect_cost $folder $summary tt] $summary "does not end with the exit status of signoff sim"
 }
 
@@ -177,12 +169,12 @@ check "protect_cost: a missing, garbled or doubled figure is FAILED" {
     set cases [list \
         "" "prints pae_p1db_pct 0 times" \
         "pae_p1db_pct = 12.50\npae_p1db_pct = 12.50\n" "prints pae_p1db_pct 2 times" \
-        "pae_p1db_pct = 12.5.0\n" "prints pae_p1db_pct as '12.5.0', which is not a number" \
-        "pae_p1db_pct = nan\n" "prints pae_p1db_pct as 'nan'"]
+        "pae_p1db_pct = 12.5.0\n" "prints pae_p1db_pct = 12.5.0, which is not a number" \
+        "pae_p1db_pct = nan\n" "prints pae_p1db_pct = nan,"]
     foreach {line pattern} $cases {
         set folder [known_runs protect_figure]
         set path [file join $folder $post]
-        write_run_file $path [string map [list "pae_p1db_pct = 12.50\n" $line] [read_file $path]]
+        write_text $path [string map [list "pae_p1db_pct = 12.50\n" $line] [read_file $path]]
         set summary [file join $folder summary.txt]
         expect_failed_run [protect_cost $folder $summary tt] $summary "protected at tt: *$pattern"
     }

@@ -63,6 +63,14 @@ proc write_table {path names rows} {
 }
 
 # Copy of a table with one line replaced, counting the header as line 1.
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -45,12 +45,13 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 09abc4e in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 3f46446 in
 a clean clone with an empty HOME. keepa_core and keepa_bias ran as their extracted layouts
 (capacitance only) in every row, and keepa_input, keepa_output and keepa_detector as
 schematics, because the transformer networks are models and the detector is not drawn yet.
 Worst is the worst figure over the corners that the row names. signoff ends SIGNOFF OPEN on
-it, because vce_soa_mismatch_hot is missed and listed in signoff/pending.
+it, because vce_soa_mismatch_hot and the project rows psat_budget, pae_p1db_budget and
+wake_overshoot are missed and listed in signoff/pending.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -82,6 +83,9 @@ it, because vce_soa_mismatch_hot is missed and listed in signoff/pending.
 | output_network_loss | at most 1.3 dB | 0.97 dB | slow_hot | met |
 | iref_headroom | at least 0.3 V | 0.56 V | slow_cold | met |
 | model_wakeup | at most 50 ns | 25.3 ns | slow_cold | met |
+| psat_budget | at least 13.8 dBm | 13.08 dBm | slow_cold | missed, pending |
+| pae_p1db_budget | at least 17 % | 11.9 % | slow_cold | missed, pending |
+| wake_overshoot | at most 1 dB | 5.75 dB | fast_hot | missed, pending |
 | flatness (stretch) | at most 3 dB | 7.48 dB | fast_cold | missed |
 | vce_peak (stretch) | at most 1.6 V | 1.37 V | fast_cold | met |
 | imbalance_gain | none | -0.85 to 0.74 dB (mean and 3 sigma) | tt, 10 samples | reported |
@@ -95,8 +99,17 @@ fails the model's row model_wakeup (64.8 ns at slow_cold), and a steering node t
 vdd, so the steering devices are never off, fails gain (4.85 dB at slow_hot).
 signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
 bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
-fails LVS. The three configurations run at once, and the whole CI run took 24 min 4 s on
-8 cores (27 min 1 s in a run of commit e8dc684, which changed only documents, the pending list and the datasheet script).
+fails LVS. The three configurations run at once, and the whole CI run (`bash .ci/run` on a
+clean clone with an empty HOME) took 29 min 52 s on 8 cores, with one run of the unit tests
+sharing the machine for its first 3 minutes.
+
+compress prints the upper Vce at the step where the loop first acts (onset_vce_v): 1.28 V at
+tt, 1.23 V at slow_cold, 1.20 V at slow_hot, 1.28 V at fast_hot and 1.30 V at fast_cold, while
+with its sense and clamps disabled the same bench peaks at 1.29 V (slow_hot) to 1.58 V
+(fast_cold), so the loop still acts at the rated load. mismatch prints the hold before the 1 dB step
+(vce_hold_v), 1.34 to 1.56 V. doc/notes.rst (Trip point and wake-up envelope) keeps a trip of
+one resistor material and a wake-up hold that met the budget rows and wake_overshoot but broke
+clamp_ringdown, so neither landed.
 
 Into a 3:1 load the loop holds every phase at the cold corners, but fast_hot (105 C, 1.575 V)
 reaches 1.614 V at phase 90, with 3.09 mA an emitter in the clamp. doc/notes.rst (Current
@@ -112,7 +125,7 @@ the steering loop) keeps the table.
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the CI run of commit 09abc4e.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit 3f46446.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), as is the detector output, and the wake-up at tt and slow_hot, the
 slowest corner. The
