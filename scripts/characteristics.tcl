@@ -466,11 +466,7 @@ proc write_characteristics {run out label} {
         [simple_table {Corner "Psat, transistors" "Psat, model" Difference "Wake-up, transistors" "Wake-up, model"} \
             [model_agreement $run]] \
         ""]
-    file mkdir [file dirname $out]
-    set channel [open $out.part w]
-    puts -nonewline $channel [join $text \n]
-    close $channel
-    file rename -force $out.part $out
+    write_replacing $out [join $text \n]
 }
 
 # COMMAND LINE

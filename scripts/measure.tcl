@@ -133,6 +133,15 @@ proc log_figure {path name} {
     return $value
 }
 
+# Writes text to path through path.part, so that a failed write leaves no file at path.
+proc write_replacing {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
 # Reads a wrdata file written after wr_singlescale and wr_vecnames.
 proc read_table {path} {
     set text [read_text $path]

@@ -127,11 +127,7 @@ proc protect_cost_main {arguments} {
             usage_error "a corner is named twice in: $corners"
         }
         set result [summary $folder $corners]
-        file mkdir [file dirname $out]
-        set channel [open $out.part w]
-        puts $channel [dict get $result text]
-        close $channel
-        file rename -force $out.part $out
+        write_replacing $out "[dict get $result text]\n"
         puts [dict get $result text]
         set failed [dict get $result failed]
     }]

@@ -62,7 +62,6 @@ proc write_table {path names rows} {
     return $path
 }
 
-# Copy of a table with one line replaced, counting the header as line 1.
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -71,6 +70,7 @@ proc write_text {path text} {
     return $path
 }
 
+# Copy of a table with one line replaced, counting the header as line 1.
 proc write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
