@@ -17,7 +17,7 @@ endif
 MAGIC := HOME=$(MAGIC_HOME) magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/klayout klayout -b
 
-.PHONY: all typical test unit signoff layout pictures crossings mismatch strap protect-cost plots model-records clean
+.PHONY: all typical test unit signoff layout pictures crossings pae-crossings mismatch strap protect-cost plots model-records clean
 
 all: typical
 
@@ -73,7 +73,7 @@ doc/%_layout.png: build/gds/%.gds layout/picture.py
 # in build/crossings/summary.txt, which the make target prints.
 CROSSINGS := fast_cold_slow_passives slow_hot_fast_passives fast_hot_low_supply \
 	slow_cold_high_supply fast_hbt_slow_res_cold
-CROSSING_BENCHES := sparam compress idle bias_loop wakeup
+CROSSING_BENCHES := sparam compress onset idle bias_loop wakeup
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(CROSSING_BENCHES:%=build/crossings/%.$(corner).log))
 
 crossings: $(CROSSING_RUNS)
@@ -85,6 +85,27 @@ build/crossings/%.log: layout
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	$(SIGNOFF) sim signoff/crossings/keepa_crossings.toml $$bench --corner $$corner \
 	  --out build/crossings/$* > $@.part 2>&1 || echo "FAILED $$bench at $$corner" >> $@.part; \
+	mv $@.part $@
+
+# PAE CROSSINGS
+# The onset bench, whose steps settle before P1dB is read, at each crossing of the supply and
+# temperature ranges for typical, slow and fast transistors, each with its corner's passives.
+# Run once outside CI with make -j8 pae-crossings.
+PAE_CORNERS := tt slow_cold fast_cold
+PAE_SUPPLIES := 1.425 1.575
+PAE_TEMPERATURES := -40 105
+PAE_RUNS := $(foreach corner,$(PAE_CORNERS),$(foreach vdd,$(PAE_SUPPLIES),$(PAE_TEMPERATURES:%=build/pae/$(corner).$(vdd).%.log)))
+
+pae-crossings: $(PAE_RUNS)
+	@grep -h -e '^onset ' -e '^row' -e '^FAILED' $^ | sort > build/pae/summary.txt
+	@cat build/pae/summary.txt
+
+build/pae/%.log: | layout
+	@mkdir -p $(@D)
+	@corner=$(word 1,$(subst ., ,$*)); vdd=$(word 2,$(subst ., ,$*)).$(word 3,$(subst ., ,$*)); \
+	temp=$(word 4,$(subst ., ,$*)); \
+	$(SIGNOFF) sim signoff/keepa.toml onset --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	  --out build/pae/$* > $@.part 2>&1 || echo "FAILED onset at $$corner, $$vdd V, $$temp C" >> $@.part; \
 	mv $@.part $@
 
 # MISMATCH

@@ -11,17 +11,20 @@ xr2n xn mn vss rhigh w=4u l=3.5u b=0
 xc1n cn xn cap_cmim w=5.2u l=5.2u
 
 * SENSE DIVIDERS
-* The sense devices run at a tenth of the clamp's current density, so their own rsil over
-* rhigh divider sets the loop's threshold near 1.45 V, and keeps it as flat over temperature
-* as the clamp's knee. A tap of the clamp divider put the threshold at 1.20 V at 27 C and
-* 1.44 V at -40 C. The speed-up capacitor keeps the tap in phase with the collector: without
-* it the tap lagged, the sense base went below its emitter at the crest, and the loop let go
-* (2.0 V at fast_cold, phase 135).
+* The sense devices run at a tenth of the clamp's current density, so they have a divider of
+* their own, with its DC design point near 1.45 V at 27 C. rsil over rppd rises 0.31 %/K,
+* which makes up for only part of the Vbe's fall, so the trip falls with temperature, and it
+* follows rsil's corner against rppd's. The trip sits high where the rated load needs the
+* swing (slow, cold, high supply) and low where the steering has least authority (fast,
+* hot). rsil over rhigh, flat over temperature, started the loop at 1.25 V crests for slow
+* transistors at -40 C and 1.575 V and cost PAE at P1dB there. The speed-up capacitor keeps
+* the tap in phase with the collector: without it the tap lagged, the sense base went below
+* its emitter at the crest, and the loop let go (2.0 V at fast_cold, phase 135).
 xrsp cp xsp vss rsil w=1u l=90u b=0         ; 600 ohm
-xrs2p xsp mp vss rhigh w=4u l=3.5u b=0      ; 1.26 kohm
+xrs2p xsp mp vss rppd w=1u l=4.6u b=0       ; 1.25 kohm
 xcsp cp xsp cap_cmim w=7.1u l=7.1u          ; 76 fF, about the divider's time constant
 xrsn cn xsn vss rsil w=1u l=90u b=0
-xrs2n xsn mn vss rhigh w=4u l=3.5u b=0
+xrs2n xsn mn vss rppd w=1u l=4.6u b=0
 xcsn cn xsn cap_cmim w=7.1u l=7.1u
 
 * COLLECTOR CLAMP

@@ -1,5 +1,5 @@
 set usage {usage: tclsh measure.tcl SUBCOMMAND FILE ?-option value ...?
-  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6? ?-slope 2? ?-onset 0.02?
+  compress  FILE ?-f0 10e9? ?-rs 100? ?-rl 100? ?-psat 6? ?-slope 2? ?-onset 0.02? ?-settle DB?
   sparam    FILE ?-f0 10e9? ?-band 1e9,30e9? ?-flat 8e9,12e9?
   network   FILE ?-f0 10e9? ?-rl 100?
   wakeup    FILE ?-f0 10e9? ?-t0 10e-9? ?-tol 1?
@@ -654,10 +654,20 @@ proc compress_steps {table f0 rs rl {detector 0} {currents 0}} {
         }
         set gain_db [expr {[dbm $pout] - [dbm $pin]}]
         set pae [expr {($pout - $pin) / $pdc}]
-        set text [format "step %d: %.3f to %.3f ns, vamp %.5g V, pin %.2f dBm, pout %.2f dBm, gain %.3f dB, pdc %.3f mW, pae %.2f %%" \
-            $number [expr {$t1 * 1e9}] [expr {$t_end * 1e9}] $level [dbm $pin] [dbm $pout] $gain_db [expr {$pdc * 1e3}] [expr {$pae * 100}]]
+
+        # output change from the first to the second half of the window
+        set t_split [expr {$t1 + ($whole / 2) * $period}]
+        set early [cabs [fundamental $times $vout $omega $t1 $t_split]]
+        set late [cabs [fundamental $times $vout $omega $t_split $t_end]]
+        if {$early <= 0 || $late <= 0} {
+            fail "$path: vout has no fundamental in one half of the window of step $number"
+        }
+        set settle_db [db20 [expr {$late / $early}]]
+
+        set text [format "step %d: %.3f to %.3f ns, vamp %.5g V, pin %.2f dBm, pout %.2f dBm, gain %.3f dB, pdc %.3f mW, pae %.2f %%, settle %.3f dB" \
+            $number [expr {$t1 * 1e9}] [expr {$t_end * 1e9}] $level [dbm $pin] [dbm $pout] $gain_db [expr {$pdc * 1e3}] [expr {$pae * 100}] $settle_db]
         set step [dict create number $number t1 $t1 t2 $t_end level $level pin $pin pout $pout pdc $pdc \
-            gain_db $gain_db pae $pae]
+            gain_db $gain_db pae $pae settle_db $settle_db]
         set t_from [expr {$previous_end eq "" ? $t_begin : $previous_end}]
         if {$detector} {
             lassign [window_peak $times $vce $t_from $t_end] vce_peak vce_peak_time
@@ -764,13 +774,14 @@ proc detector_range {table steps {slope 2.0}} {
 }
 
 proc measure_compress {path arguments} {
-    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6 slope 2 onset 0.02}]
+    set options [parse_options compress $arguments {f0 10e9 rs 100 rl 100 psat 6 slope 2 onset 0.02 settle none}]
     set f0 [number_option $options f0]
     set rs [number_option $options rs]
     set rl [number_option $options rl]
     set psat_in [number_option $options psat 0]
     set slope [number_option $options slope]
     set onset_v [number_option $options onset]
+    set settle_limit [expr {[dict get $options settle] eq "none" ? "" : [number_option $options settle]}]
     set table [read_table $path]
     set steps [compress_steps $table $f0 $rs $rl 1 1]
 
@@ -809,6 +820,16 @@ proc measure_compress {path arguments} {
     set a [dict get $above pdc]
     set p1db_pdc [expr {$a + $fraction * ([dict get $below pdc] - $a)}]
     set pae_p1db [expr {(pow(10.0, $p1db_pout / 10.0) - pow(10.0, $p1db_pin / 10.0)) * 1e-3 / $p1db_pdc}]
+
+    # settling of the two steps that P1dB lies between, the larger change kept with its sign
+    set p1db_settle [dict get $above settle_db]
+    if {abs([dict get $below settle_db]) > abs($p1db_settle)} {
+        set p1db_settle [dict get $below settle_db]
+    }
+    if {$settle_limit ne "" && abs($p1db_settle) > $settle_limit} {
+        fail [format "%s: the output moves by %.3f dB within the window of a step next to P1dB, more than the -settle %.3g dB,\
+            so P1dB is read before the protection has settled" $path $p1db_settle $settle_limit]
+    }
 
     set sat_step [saturation_step $table $steps $psat_in]
 
@@ -850,6 +871,7 @@ proc measure_compress {path arguments} {
     figure gain_expansion_db [expr {$highest - $gain_ss}]
     figure p1db_out_dbm $p1db_pout
     figure pae_p1db_pct [expr {100.0 * $pae_p1db}]
+    figure p1db_settle_db $p1db_settle
     figure pdc_sat_mw [expr {1e3 * [dict get $sat_step pdc]}]
     figure vce_peak_v [dict get $worst vce_peak]
     figure vce_peak_dbm [dbm [dict get $worst pin]]

@@ -43,8 +43,8 @@ check "second sweep block after a blank line fails" {
 # dict may give per step the Vce peaks (vce_p, vce_n), vdet and the collector current peaks
 # (ic_clamp_p, ic_clamp_n, ic_steer_p, ic_steer_n, in A), a mean added to each side's
 # steering current (steer_mean_p, steer_mean_n, in A), the loop drive (loop, in V, with a
-# 10 GHz ripple of a tenth of it), and spikes as a list of {time level}
-# on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each collector current
+# 10 GHz ripple of a tenth of it), the output's drift over the plateau after its first
+# third (drift, in dB/ns), and spikes as a list of {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each collector current
 # is a clipped tone too, with its flat top at the peak and its floor at -0.2 of it, the n side
 # half a period after the p side. With steer_wave sine, the steering currents are plain tones
 # of the given peak, as a capacitive current with no mean.
@@ -64,18 +64,19 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         dict lappend defaults steer_mean_p 0.0
         dict lappend defaults steer_mean_n 0.0
         dict lappend defaults loop 0.0
+        dict lappend defaults drift 0.0
     }
     dict set defaults spikes {}
     dict set defaults steer_wave pulse
     set detector [dict merge $defaults $detector]
-    foreach name [list vce_p vce_n vdet {*}$currents steer_mean_p steer_mean_n loop] {
+    foreach name [list vce_p vce_n vdet {*}$currents steer_mean_p steer_mean_n loop drift] {
         if {[llength [dict get $detector $name]] != $count} {
             error "detector $name needs $count values"
         }
     }
 
-    set stride 14
-    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
+    set stride 15
+    set corners {0.0 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.5e-9 0.0 0.0 0.0 1.6 1.6 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0}
     set t 0.5e-9
     set index 0
     foreach pin $pins_dbm gain $gains_db pdc $pdcs_mw vce_p [dict get $detector vce_p] \
@@ -83,12 +84,12 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         clamp_p [dict get $detector ic_clamp_p] clamp_n [dict get $detector ic_clamp_n] \
         steer_p [dict get $detector ic_steer_p] steer_n [dict get $detector ic_steer_n] \
         mean_p [dict get $detector steer_mean_p] mean_n [dict get $detector steer_mean_n] \
-        loop [dict get $detector loop] {
+        loop [dict get $detector loop] drift [dict get $detector drift] {
         incr index
         set vamp [expr {sqrt(8.0 * $rs * 1e-3 * pow(10, $pin / 10.0))}]
         set amplitude [expr {sqrt(2.0 * $rl * 1e-3 * pow(10, ($pin + $gain) / 10.0))}]
         set levels [list $vamp $amplitude [expr {$pdc * 1e-3}] $vce_p $vce_n $vdet $clamp_p $clamp_n $steer_p $steer_n \
-            $mean_p $mean_n $loop]
+            $mean_p $mean_n $loop $drift]
         set t [expr {$t + 0.1e-9}]
         lappend corners $t {*}$levels
         set t [expr {$t + ($index == $count ? 5e-9 : 3e-9)}]
@@ -110,12 +111,17 @@ proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector
         set tb [lindex $b 0]
         set x [expr {$tb > $ta ? ($t - $ta) / ($tb - $ta) : 1.0}]
         lassign [lmap va [lrange $a 1 end] vb [lrange $b 1 end] {expr {$va + $x * ($vb - $va)}}] \
-            vamp amplitude pdc peak_p peak_n level clamp_p clamp_n steer_p steer_n mean_p mean_n loop
-        # bias still settling in the first third of each step
-        if {[lindex $a 1] == [lindex $b 1] && $t - $ta < ($tb - $ta) / 3.0} {
-            set amplitude [expr {1.3 * $amplitude}]
-            set pdc [expr {1.5 * $pdc}]
-            set level [expr {0.8 * $level}]
+            vamp amplitude pdc peak_p peak_n level clamp_p clamp_n steer_p steer_n mean_p mean_n loop drift
+        # bias still settling in the first third of each step, then the drift
+        if {[lindex $a 1] == [lindex $b 1]} {
+            set third [expr {($tb - $ta) / 3.0}]
+            if {$t - $ta < $third} {
+                set amplitude [expr {1.3 * $amplitude}]
+                set pdc [expr {1.5 * $pdc}]
+                set level [expr {0.8 * $level}]
+            } else {
+                set amplitude [expr {$amplitude * pow(10, $drift * 1e9 * ($t - $ta - $third) / 20.0)}]
+            }
         }
         set vout [expr {$amplitude * (cos($omega * $t + 0.7) + 0.15 * cos(3 * $omega * $t + 0.2)) + 0.05}]
         set psup [expr {$pdc * (1.0 + 0.3 * cos(2 * $omega * $t + 0.4))}]
@@ -245,6 +251,34 @@ check "compress: wrong load resistance moves the output by 3 dB" {
 check "compress: first two steps apart by 0.2 dB fail" {
     set path [compress_record [scratch_file compress_unsettled.txt] {-40 -30 -20} {20 20.2 19} {10 10 10}]
     expect_failure [measure compress $path] "first two steps"
+}
+
+# The main curve with the output drifting in some steps. P1dB lies between steps 4 and 5. The
+# two halves of a 3 ns step's window are 7 and 8 periods long, with centres 0.75 ns apart, so
+# a drift of 0.2/0.75 dB/ns reads 0.2 dB.
+proc drift_record {name drifts} {
+    compress_record [scratch_file $name.txt] {-40 -30 -20 -10 -5 0 6} {20 20 20.3 19.5 18.5 16 12} \
+        {10 10 12 20 30 40 45} 100 100 [list drift [lmap drift $drifts {expr {$drift / 0.75}}]]
+}
+
+check "compress: settling of the steps next to P1dB, the larger with its sign, in either order" {
+    expect_near [figures_of [measure compress $::compress_main]] p1db_settle_db 0.0 0.002
+    set figures [figures_of [measure compress [drift_record drift_rising {0 0 0 0.2 0 0 0}]]]
+    expect_near $figures p1db_settle_db 0.2 0.005
+    set figures [figures_of [measure compress [drift_record drift_later {0 0 0 0.2 -0.4 0 0}]]]
+    expect_near $figures p1db_settle_db -0.4 0.005
+    set figures [figures_of [measure compress [drift_record drift_earlier {0 0 0 -0.4 0.2 0 0}]]]
+    expect_near $figures p1db_settle_db -0.4 0.005
+}
+
+check "compress: -settle fails on a step next to P1dB, not on the others" {
+    set path [drift_record drift_bracket {0 0 0 0 -0.4 0 0}]
+    expect_failure [measure compress $path -settle 0.3] "before the protection has settled"
+    expect_near [figures_of [measure compress $path -settle 0.5]] p1db_settle_db -0.4 0.005
+    set path [drift_record drift_far {0 0 0.4 0 0 0 -0.4}]
+    expect_near [figures_of [measure compress $path -settle 0.02]] p1db_settle_db 0.0 0.002
+    expect_failure [measure compress $path -settle fast] "not a number"
+    expect_failure [measure compress $path -settle -0.1] "must be positive"
 }
 
 proc cut_record {source target t_stop} {
