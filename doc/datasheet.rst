@@ -4,7 +4,8 @@ KEEPA X-band driver amplifier
 KEEPA is a hard-macro driver power amplifier for one element of a phased-array radar, on IHP
 SG13G2. It takes 100 ohm differential drive at 10 GHz and delivers 13 to 16 dBm (15 dBm at tt) into a 100 ohm
 differential load at 6 dBm of drive. The element keys it on for each pulse with the pd pin, and it reaches full
-gain within about 25 ns of the release and draws well under a microwatt between pulses.
+gain within about 25 ns of the release and, with no drive present, draws well under a microwatt
+between pulses.
 
 Design
 ------
@@ -41,7 +42,9 @@ Use
 - Drive inp and inn from a 100 ohm differential source, and load outp and outn with 100 ohm
   differential. Both ports are DC-isolated by their transformers.
 - Feed 100 uA into iref from a current source on vdd, and turn it off in power-down. The
-  characteristics below were taken with an sg13_hv_pmos mirror as that source.
+  characteristics below were taken with an sg13_hv_pmos mirror as that source. The wake-up
+  figures take iref to 100 uA within 2 ns of the release of pd, and a slower reference delays
+  the wake-up.
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
   output. The output rises to 4.0 to 5.8 dB over its final value just after the release and
   settles within 1 dB by the wake-up time, because the bias servo overshoots.
@@ -99,19 +102,26 @@ Available input power                            10 dBm       the loop holds the
                                                               every drive step to 10 dBm into
                                                               100 ohm (rows vce_soa and
                                                               vce_soa_cold_high_supply)
-Load                                             3:1          any phase at -40 C and 1.575 V, at
-                                                              up to 10 dBm (row vce_soa_mismatch);
-                                                              at 105 C and 1.575 V, fast process,
-                                                              phase 90 reaches 1.614 V (open)
+Load                                             3:1          any phase at 1.575 V, -40 C and
+                                                              105 C, with up to 10 dBm present at
+                                                              the release and then changed in 1 dB
+                                                              steps (rows vce_soa_mismatch and
+                                                              vce_soa_mismatch_hot)
 ================================================ ============ ========================================
 
 The upper device is safe at 1.6 V only while its base is held at low impedance, which the
-cascode-base bypass and the 25 pH strap to it provide. ``make mismatch`` on commit a35ae5e ran
+cascode-base bypass and the 25 pH strap to it provide. ``make mismatch`` on commit c15affb ran
 all eight phases of a 3:1 load at slow_cold and fast_cold (-40 C, 1.575 V) and at fast_hot,
-each released with 6 and 10 dBm present and then stepped by 1 dB. Every cold phase holds, the
-worst 1.494 V at fast_cold, phase 90. At fast_hot phases 45 and 90 reach 1.582 and 1.614 V
-(doc/notes.rst, Current steering and protection loop), so the 3:1 rating is still open at the
-hot fast corner.
+each released with 6 and 10 dBm present and then stepped by 1 dB. Every phase holds for that
+sequence, the worst 1.576 V at fast_hot, phase 45, and 1.485 V at fast_cold, phase 90
+(doc/notes.rst, PAE at P1dB at high supply).
+
+The rating does not cover a larger drive step while awake. At fast_cold, phase 90, a step from
+-20 to 0 dBm in 0.3 ns takes the upper Vce to 1.82 V before the loop engages (1.63 V at phase
+45). Into 3:1 the vdet followers' reverse Vbe also passes the card's 1.6 V: with 10 dBm held
+at phase 45 it reaches 2.07 V at fast_cold and 2.55 V at fast_hot. Both figures are from
+hand-run copies of the mismatch bench's deck on commit c15affb, the first with its drive
+stepped once from -20 to 0 dBm after the release.
 
 Protection
 ~~~~~~~~~~
@@ -126,8 +136,9 @@ envelope). Into 3:1 the hold before the 1 dB step is 1.34 to 1.56 V (vce_hold_v,
 135 of the same run).
 
 In power-down with drive present, the output stays at least 30 dB below the awake output into
-the same 3:1 load (row isolation, at least 20 dB), because the bias clamp holds the lower
-devices off. The loop draws nothing in power-down.
+the same 3:1 load (row isolation, at least 20 dB). Without drive the bias clamp holds the lower
+devices off. A drive present in power-down turns the off pair on at its crests, and with
+10 dBm present the supply current fails the specification's 10 uA power-down limit.
 
 Electrical characteristics
 --------------------------
@@ -155,7 +166,7 @@ Detector output at Psat            6 dBm available input                        
 Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                20.8   24.0   31.9   dB     compress, extracted layout
 Detector slope                     least over the detector range                                                 2.044  5.845  7.459  mV/dB  compress, extracted layout
 Quiescent current                  no drive                                                                      10.24  11.45  12.69  mA     idle, extracted layout
-DC power in power-down             105 C, 1.575 V                                                                0.019  0.020  0.025  uW     idle, extracted layout
+DC power in power-down             105 C, 1.575 V, no drive                                                      0.019  0.020  0.025  uW     idle, extracted layout
 Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.5   ns     wakeup, extracted layout
 Model Psat less transistor Psat    6 dBm available input                                                         -0.12  -0.03  -0.00  dB     model, extracted layout
 Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.2   ns     model_wake, extracted layout
@@ -293,5 +304,5 @@ Not covered
   in place, and doc/notes.rst keeps their table (Crossings with the steering loop). The
   mismatch bench is not run at the crossings.
 - keepa_detector and the macro's top level are not drawn yet.
-- The 3:1 rating is open at 105 C, 1.575 V, fast process (Absolute limits). Noise and load pull
-  were not run.
+- The 3:1 rating covers drive changed in 1 dB steps, not a larger step while awake (Absolute
+  limits). Noise and load pull were not run.

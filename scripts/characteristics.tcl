@@ -269,7 +269,7 @@ proc characteristics {run} {
         lappend pd_folders [file tail $folder]
     }
     lappend rows [list "Quiescent current" "no drive" {*}[spread $iq %.2f] mA [source_of $run idle]]
-    lappend rows [list "DC power in power-down" $pd_condition {*}[spread $pd_power %.3f] uW [source_of $run idle $pd_folders]]
+    lappend rows [list "DC power in power-down" "$pd_condition, no drive" {*}[spread $pd_power %.3f] uW [source_of $run idle $pd_folders]]
     lappend rows [list "Wake-up time" "pd release to within 1 dB" {*}[spread [corner_figures $values wakeup] %.1f] ns \
         [source_of $run wakeup]]
 

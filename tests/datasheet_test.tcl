@@ -524,7 +524,7 @@ check "characteristics: table of a synthetic run" {
     }
     expect_row $out "Quiescent current" [list "Quiescent current" "no drive" 9.50 10.80 12.00 mA "idle, $source"]
     # 1.575 V times 0.06, 0.08 and 0.10 uA
-    expect_row $out "DC power in power-down" [list "DC power in power-down" "105 C, 1.575 V" 0.095 0.126 0.158 uW "idle, $source"]
+    expect_row $out "DC power in power-down" [list "DC power in power-down" "105 C, 1.575 V, no drive" 0.095 0.126 0.158 uW "idle, $source"]
     expect_row $out "Wake-up time" [list "Wake-up time" "pd release to within 1 dB" 13.0 18.0 24.0 ns "wakeup, $source"]
     expect_row $out "Stability factor mu" [list "Stability factor mu" "least from 1 to 30 GHz" 1.020 1.040 1.060 "sparam, $source"]
     expect_row $out "Collector current gain imbalance" [list "Collector current gain imbalance" "tt, mean and 3 sigma of 4 samples" -0.80 -0.10 0.60 dB "imbalance, $source"]

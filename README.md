@@ -4,7 +4,8 @@ KEEPA is a hard-macro X-band driver power amplifier for a phased-array radar ele
 SG13G2. It is a differential class-AB cascode of npn13G2 devices between a 100 ohm differential
 input match and a double-tuned transformer output into 100 ohm differential. A replica bias servo
 sets the lower-base voltage, and a power-down pin clamps it, so the macro is keyed on for each
-pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses. A
+pulse, wakes within tens of nanoseconds and draws a few tens of nanoamperes between pulses with
+no drive present. A
 per-side loop senses the collector-emitter voltage of each cascode device and opens steering
 devices that carry the lower row's current into vdd, with a clamp across each cascode device as
 the backstop. The rows below show where that
@@ -111,10 +112,11 @@ with its sense and clamps disabled the same bench peaks at 1.29 V (slow_hot) to 
 one resistor material and a wake-up hold that met the budget rows and wake_overshoot but broke
 clamp_ringdown, so neither landed.
 
-Into a 3:1 load the loop holds every phase at the cold corners, but fast_hot (105 C, 1.575 V)
-reaches 1.614 V at phase 90, with 3.09 mA an emitter in the clamp. doc/notes.rst (Current
-steering and protection loop) keeps the three attempts and the table of all eight phases that
-`make mismatch` gives.
+Into a 3:1 load, released with 6 or 10 dBm present and then stepped by 1 dB, the loop holds
+every phase for that sequence at the cold corners and at fast_hot (105 C, 1.575 V), the worst
+1.576 V at fast_hot, phase 45 (`make mismatch` on commit c15affb). A larger drive step while
+awake is not covered: a step from -20 to 0 dBm at fast_cold, phase 90, reaches 1.82 V before
+the loop engages. doc/notes.rst (PAE at P1dB at high supply) keeps the table of all eight phases.
 
 The crossings of the locked corners are run by `make crossings`, outside CI. They were rerun
 with the steering loop in place; every row is met there but the stretch row flatness and
