@@ -19,7 +19,7 @@ drive.
 
 A per-side loop holds the collector-emitter peak of each upper device below the model card's
 1.6 V. Its sense conducts on the crests where that side's Vce passes a threshold set by an rsil
-over rhigh divider (about 1.45 V at DC, while the loop starts at lower crests at RF, Protection
+over rppd divider (about 1.45 V at DC and 27 C, while the loop starts at lower crests at RF, Protection
 below) and pulls a loop node, which raises the bases of seven steering devices a side from the upper emitter to
 vdd and sinks from the cascode base feed. The steering devices then carry the lower row's
 current into vdd instead of the load. The loop wakes engaged at release and lets go over a few
@@ -46,7 +46,7 @@ Use
   figures take iref to 100 uA within 2 ns of the release of pd, and a slower reference delays
   the wake-up.
 - Hold pd high between pulses and take it low at least 25 ns before the pulse needs full
-  output. The output rises to 4.0 to 5.8 dB over its final value just after the release and
+  output. The output rises to 4.0 to 5.7 dB over its final value just after the release and
   settles within 1 dB by the wake-up time, because the bias servo overshoots.
 - Keep the available drive at or below 10 dBm, and the load within 3:1 of 100 ohm (Absolute
   limits). The output into a mismatched load is held down by the loop, so it is not the output
@@ -126,14 +126,23 @@ stepped once from -20 to 0 dBm after the release.
 Protection
 ~~~~~~~~~~
 
-The loop acts well before the rated load needs it. Into 100 ohm it first acts at a collector
-crest of 1.28 V at tt, 1.23 V at slow_cold, 1.20 V at slow_hot, 1.28 V at fast_hot and 1.30 V
-at fast_cold (onset_vce_v of the compress runs in the CI run of commit 3f46446), at -6 to 0 dBm
-of drive, and holds the crest near those levels to 10 dBm. With its sense and clamps disabled
-the same bench peaks at 1.29 V (slow_hot) to 1.58 V (fast_cold), so the protection costs the
-rated load up to 2.8 dB of Psat and 16 points of PAE (doc/notes.rst, Trip point and wake-up
-envelope). Into 3:1 the hold before the 1 dB step is 1.34 to 1.56 V (vce_hold_v, phases 90 and
-135 of the same run).
+The loop acts before the rated load needs it. Into 100 ohm it first acts at a collector crest
+of 1.28 V at tt, 1.28 V at slow_cold, 1.18 V at slow_hot, 1.19 V at fast_hot and 1.30 V at
+fast_cold (onset_vce_v of the compress runs in the CI run of commit 5147727), at -4 to -1 dBm
+of drive, and holds the crest near those levels to 10 dBm. The sense divider, rsil over rppd,
+puts the trip high at the slow corner and when cold, where the rated load needs the swing, and
+low at the fast corner and when hot, where the steering has least authority. With its sense
+and clamps disabled the same bench peaks at 1.29 V (slow_hot) to 1.58 V (fast_cold), so the
+protection costs the rated load 0.9 to 2.0 dB of Psat and 4 to 15 points of PAE at tt,
+slow_cold, slow_hot and fast_cold (``make protect-cost`` on commit c15affb, doc/notes.rst, PAE
+at P1dB at high supply). Into 3:1 the hold before the 1 dB step is 1.38 to 1.47 V (vce_hold_v,
+phases 90 and 135 of the same CI run).
+
+PAE at P1dB is least at high supply, where the extra supply sits across the lower devices. Read
+on drive steps that settle before P1dB (the onset bench), it is at least 12.7 % at every
+crossing of 1.425 and 1.575 V with -40 and 105 C for typical, slow and fast transistors, the
+least at fast transistors, 1.575 V and 105 C, and 14.9 % for slow transistors at 1.575 V and
+-40 C (row pae_p1db_cold_high_supply).
 
 In power-down with drive present, the output stays at least 30 dB below the awake output into
 the same 3:1 load (row isolation, at least 20 dB). Without drive the bias clamp holds the lower
@@ -143,7 +152,7 @@ devices off. A drive present in power-down turns the off pair on at its crests, 
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 3f46446, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 5147727, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
@@ -153,30 +162,30 @@ extracted by Magic.
 =================================  ============================================================================  =====  =====  =====  =====  ============================
 Characteristic                     Condition                                                                     Min    Typ    Max    Unit   Source
 =================================  ============================================================================  =====  =====  =====  =====  ============================
-Small-signal gain                  Sdd21                                                                         10.3   14.0   16.5   dB     sparam, extracted layout
+Small-signal gain                  Sdd21                                                                         10.4   14.0   16.5   dB     sparam, extracted layout
 Stability factor mu                least from 1 to 30 GHz                                                        1.036  1.036  1.036         sparam, extracted layout
-Saturated output power             6 dBm available input                                                         13.1   15.0   16.1   dBm    compress, extracted layout
-Output power at 1 dB compression                                                                                 10.9   14.2   15.9   dBm    compress, extracted layout
-Power-added efficiency at P1dB                                                                                   11.9   15.5   16.3   \%     compress, extracted layout
-Second harmonic                    6 dBm available input                                                         -65.2  -59.8  -57.7  dBc    compress, extracted layout
-Third harmonic                     6 dBm available input                                                         -23.2  -19.9  -17.9  dBc    compress, extracted layout
-DC power at Psat                   6 dBm available input                                                         122    178    238    mW     compress, extracted layout
-Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.212  1.295  1.366  V      compress, extracted layout
-Detector output at Psat            6 dBm available input                                                         0.774  0.928  1.040  V      compress, extracted layout
-Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                20.8   24.0   31.9   dB     compress, extracted layout
-Detector slope                     least over the detector range                                                 2.044  5.845  7.459  mV/dB  compress, extracted layout
+Saturated output power             6 dBm available input                                                         13.4   15.0   15.6   dBm    compress, extracted layout
+Output power at 1 dB compression                                                                                 13.1   14.1   14.9   dBm    compress, extracted layout
+Power-added efficiency at P1dB                                                                                   12.7   15.4   19.7   \%     compress, extracted layout
+Second harmonic                    6 dBm available input                                                         -64.8  -60.2  -57.2  dBc    compress, extracted layout
+Third harmonic                     6 dBm available input                                                         -22.6  -19.9  -17.6  dBc    compress, extracted layout
+DC power at Psat                   6 dBm available input                                                         123    179    248    mW     compress, extracted layout
+Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.203  1.294  1.357  V      compress, extracted layout
+Detector output at Psat            6 dBm available input                                                         0.830  0.925  0.978  V      compress, extracted layout
+Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                24.0   24.0   31.4   dB     compress, extracted layout
+Detector slope                     least over the detector range                                                 2.052  5.846  7.299  mV/dB  compress, extracted layout
 Quiescent current                  no drive                                                                      10.24  11.45  12.69  mA     idle, extracted layout
 DC power in power-down             105 C, 1.575 V, no drive                                                      0.019  0.020  0.025  uW     idle, extracted layout
-Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.5   ns     wakeup, extracted layout
-Model Psat less transistor Psat    6 dBm available input                                                         -0.12  -0.03  -0.00  dB     model, extracted layout
-Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.2   ns     model_wake, extracted layout
+Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.6   ns     wakeup, extracted layout
+Model Psat less transistor Psat    6 dBm available input                                                         -0.11  -0.03  -0.00  dB     model, extracted layout
+Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.3   ns     model_wake, extracted layout
 Collector current gain imbalance   tt, mean and 3 sigma of 10 samples                                            -0.85  -0.06  0.74   dB     imbalance, extracted layout
 Collector current phase imbalance  tt, mean and 3 sigma of 10 samples                                            -3.1   0.8    4.7    deg    imbalance, extracted layout
-Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.366  1.449  1.494  V      mismatch, extracted layout
-Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  9.8    9.8    10.8   dBm    mismatch, extracted layout
-Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.035  0.196  0.196         mismatch, extracted layout
-Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  31.5   39.4   42.2   dB     mismatch, extracted layout
-Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.71   1.88   2.65   mA     mismatch, extracted layout
+Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.411  1.470  1.485  V      mismatch, extracted layout
+Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  10.3   10.3   10.7   dBm    mismatch, extracted layout
+Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.057  0.162  0.162         mismatch, extracted layout
+Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  33.3   39.7   42.1   dB     mismatch, extracted layout
+Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.74   2.08   2.62   mA     mismatch, extracted layout
 =================================  ============================================================================  =====  =====  =====  =====  ============================
 
 The power-down row is at 105 C and 1.575 V at each corner, with the reference current off. The
@@ -185,7 +194,7 @@ mean and 3 sigma of ten fixed-seed mismatch samples, and is not a limit. H2 and 
 the differential output over the same periods of the 6 dBm step of compress as Psat. compress
 runs with no mismatch, so its H2 is not that of a real pair. The mismatched load rows are
 from the mismatch bench at tt, slow_cold and fast_cold at -40 C and 1.575 V, on phases 90 and
-135 of the 3:1 load, typ being tt; the fast_hot corner of the 3:1 rating is in Absolute
+135 of the 3:1 load, typ being tt. The fast_hot corner of the 3:1 rating is in Absolute
 limits. The detector range is the widest run of compress steps over which vdet rises by at
 least 2 mV/dB of output power, and its least slope is the least over that run.
 
@@ -206,7 +215,7 @@ The gain peaks near 10 GHz and is within 3 dB of its peak over a narrower band t
 .. image:: keepa_wakeup.png
 
 Output after the release of pd at -40 dBm, against an identical amplifier held awake, from the
-wakeup bench. The output rises 4 to 5 dB past its final value (5.2 dB at tt, 4.0 dB at
+wakeup bench. The output rises 4 to 6 dB past its final value (5.2 dB at tt, 4.0 dB at
 slow_hot), because the bias servo's lead capacitor charges while the servo slews after
 release and then holds the core current high (row wake_overshoot, open).
 
@@ -216,10 +225,10 @@ vdet against output power at tt and the two extreme corners, from the compress s
 same run, and below it the spread: the output power that each corner needs to give the vdet
 of tt, less that of tt, over the range where every curve rises. With no drive vdet rests at
 113 to 175 mV over the corners (143 mV at tt), the standing shift of the followers' bases. By
-the 2 mV/dB slope, the range runs from -11.0 to 13.0 dBm of output at tt (24.0 dB), and is
-narrowest at slow_cold, -10.7 to 10.1 dBm (20.8 dB), where the top is the drive at which the
-loop starts to act at the rated load; at fast_cold it is 31.9 dB. At the same vdet, from 0.2
-to 0.87 V, slow_hot needs 0.14 dB less to 2.2 dB more output than tt, and fast_cold 0.37 to
+the 2 mV/dB slope, the range runs from -11.0 to 12.9 dBm of output at tt (24.0 dB), the
+narrowest of the corners, where the top is the drive at which the loop starts to act at the
+rated load. At slow_cold it is 25.6 dB and at fast_cold 31.4 dB. At the same vdet, from 0.15
+to 0.87 V, slow_hot needs 0.21 dB less to 2.2 dB more output than tt, and fast_cold 0.38 to
 6.0 dB less, the largest offsets at the foot.
 
 Envelope model
@@ -248,16 +257,16 @@ keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
 each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
 the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
-is from the CI run of commit 3f46446.
+is from the CI run of commit 5147727.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
-tt         15.05              15.01        -0.03       19.3                  19.3
-slow_cold  13.11              13.05        -0.06       24.5                  25.2
-slow_hot   13.38              13.26        -0.12       24.5                  24.6
-fast_hot   16.15              16.14        -0.02       16.2                  15.6
-fast_cold  15.67              15.67        -0.00       14.6                  14.5
+tt         15.02              14.98        -0.03       19.3                  19.3
+slow_cold  14.65              14.56        -0.09       24.6                  25.3
+slow_hot   13.20              13.09        -0.11       24.5                  24.6
+fast_hot   15.48              15.44        -0.04       16.1                  15.6
+fast_cold  15.59              15.59        -0.00       14.6                  14.5
 =========  =================  ===========  ==========  ====================  ==============
 
 .. image:: keepa_model.png
@@ -274,13 +283,13 @@ block fits of the same signoff run.
 
 - A train of 120 keyed pulses at 6 dBm (doc/records/model_pulses_CORNER.txt), with widths of
   100 ns to 1 us and gaps of 100 ns to 3 us in a seeded order. Every pulse at every corner
-  came within 1 dB of its flat top in the model's wake-up time (14.6 to 25.4 ns at 0.1 ns
+  came within 1 dB of its flat top in the model's wake-up time (14.6 to 25.3 ns at 0.1 ns
   sampling), and the output was zero at the end of every gap. The model's bias keeps no memory
   of earlier pulses, so the record checks the keying of the model rather than any pulse-to-pulse
   effect of the circuit.
 - The AM-AM curve from -30 to 6 dBm in 0.25 dB steps (doc/records/model_amam_CORNER.txt), with
-  the model's vdet beside it. At tt the model's gain rises from 14.0 dB at -30 dBm to 16.6 dB
-  at -7 dBm and falls to 10.6 dB at 6 dBm. The plot above draws it at three corners.
+  the model's vdet beside it. At tt the model's gain rises from 13.9 dB at -30 dBm to 17.0 dB
+  at -7 dBm and falls to 9.0 dB at 6 dBm. The plot above draws it at three corners.
 
 Layout
 ------
@@ -300,9 +309,10 @@ Not covered
 - The input and output transformers are models with no layout, and the extraction is
   capacitance only, so the wiring's inductance is the design values held in circuits/keepa.spice.
 - The crossings of the corners (fast transistors with slow passives and the reverse, hot at low
-  supply, cold at high supply) were run by ``make crossings`` outside CI, with the steering loop
-  in place, and doc/notes.rst keeps their table (Crossings with the steering loop). The
-  mismatch bench is not run at the crossings.
+  supply, cold at high supply) were run by ``make crossings`` outside CI on commit c15affb,
+  and the onset bench by ``make pae-crossings`` at each supply and temperature crossing for
+  tt, slow and fast transistors. doc/notes.rst keeps their tables (Crossings with the steering
+  loop, PAE at P1dB at high supply). The mismatch bench is not run at the crossings.
 - keepa_detector and the macro's top level are not drawn yet.
 - The 3:1 rating covers drive changed in 1 dB steps, not a larger step while awake (Absolute
   limits). Noise and load pull were not run.

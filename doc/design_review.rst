@@ -9,7 +9,7 @@ again (U1 to U5). The clamp as built departs from that plan, and one more reader
 specification, the plan, the detector's netlist and its notes, without simulating (X1 to X6). The built clamp,
 run on a clean clone and into 3:1, gave Z1 to Z6, and the plan for current steering was read by one more reader
 who had no part in it (Y1 to Y5). The landed loop, run on a clean clone and on copies with its
-sense and clamps disabled, gave P1 to P5, and the plan for its trip point was read by one more
+sense and clamps disabled, gave P1 to P5, a crossing of supply and temperature gave P6, and the plan for its trip point was read by one more
 reader who had no part in it (Q1 to Q5). Each row gives
 the failing case they showed, how bad it is, what we changed, and the bench or run that now covers
 it. A bench named here prints its figure at every locked corner unless the row says otherwise.
@@ -396,7 +396,8 @@ it. A bench named here prints its figure at every locked corner unless the row s
        1.61 V into 3:1 at fast_hot).
      - high
      - Open, as P1. The onset and the hold are now printed, so the wander is read at every
-       corner. The one-material trip held 3:1 at fast_hot under 1.6 V.
+       corner. The one-material trip, and since P6 the landed sense, hold 3:1 at fast_hot
+       under 1.6 V.
      - onset_vce_v on compress, vce_hold_v on mismatch; rows vce_soa_mismatch and
        vce_soa_mismatch_hot; ``make mismatch``.
    * - P3
@@ -417,12 +418,18 @@ it. A bench named here prints its figure at every locked corner unless the row s
      - low
      - The rows' descriptions say so; the figure is conservative.
      - Rows device_current and device_current_mismatch.
+   * - P6
+     - PAE at P1dB was 8.9 % for slow transistors at 1.575 V and -40 C, which the 3 ns steps of
+       compress misread.
+     - high
+     - Sense divider rsil over rppd, which raises the slow, cold trip, read on a settled bench.
+     - Row pae_p1db_cold_high_supply (onset bench); ``make pae-crossings``.
    * - Q1
      - A divider of two resistor materials spreads the trip by about 115 mV over the kit's
        corners.
      - high
-     - Open, as P1: the landed sense is still rsil over rhigh. The rppd sense of commit
-       ca9e41d moved its onset from 1.38 V (fast_hot) to 1.49 V (fast_cold).
+     - Open, as P1. The landed sense is rsil over rppd (P6), whose spread raises the trip at
+       the slow corners and lowers it at the fast ones.
      - Onset printed by compress at every corner.
    * - Q2
      - A hold at the row's limit leaves no room for the crest rise after a 1 dB step.

@@ -221,7 +221,7 @@ core and bias block were drawn, found vce_soa missed at fast_cold_slow_passives 
 slow_cold_high_supply (1.65 V), which step 3 above mended. The second case is now the project
 row vce_soa_cold_high_supply, which holds compress at 1.575 V and -40 C for each process (CI
 budget, below). The first one differs from fast_cold only in its passives, which a row cannot
-select. The table is from the last run, with both drawn blocks extracted and the changes of
+select. The table is from the run with both drawn blocks extracted and the changes of
 Retune for the drawn core below.
 
 .. list-table::
@@ -326,12 +326,10 @@ Crossings with the steering loop
 
 ``make crossings`` ran again with keepa_detector, the steering and its loop in place, on commit
 9755c0c. Its compress runs missed det_range at fast_cold_slow_passives (18.97 dB), which the
-detector's standing shift mended (Detector foot at the crossings, below). The compress rows
-below are from ``signoff sim signoff/crossings/keepa_crossings.toml compress`` at each crossing
-in a copy of the tree with that shift, the circuits of commit 09abc4e; the sparam, idle,
-bias_loop and wakeup rows are from the ``make crossings`` run, whose circuits differ from
-09abc4e only in that resistor of the detector's replica. The mismatch bench is not run at the
-crossings.
+detector's standing shift mended (Detector foot at the crossings, below). The table is from
+``make crossings`` on commit c15affb, with the sense divider of PAE at P1dB at high supply, and
+its onset runs are at -40 C and 1.575 V in each crossing, as the row takes them. The mismatch
+bench is not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +341,11 @@ crossings.
      - ss, 1.575 V, -40 C
      - hbt bcs, res wcs, cap bcs, 1.575 V, -40 C
    * - gain
-     - 16.46 dB
-     - 10.31 dB
-     - 12.47 dB
-     - 14.70 dB
-     - 16.41 dB
+     - 16.39 dB
+     - 10.48 dB
+     - 12.56 dB
+     - 14.59 dB
+     - 16.35 dB
    * - mu
      - 1.036
      - 1.036
@@ -355,16 +353,16 @@ crossings.
      - 1.036
      - 1.036
    * - cm_mu
-     - 1.032
+     - 1.033
      - 1.035
      - 1.035
      - 1.035
-     - 1.024
+     - 1.026
    * - cm_stability
      - 0.059
-     - 0.055
-     - 0.057
-     - 0.061
+     - 0.054
+     - 0.056
+     - 0.062
      - 0.047
    * - mu_steered
      - 1.036
@@ -379,65 +377,89 @@ crossings.
      - 1.035
      - 1.035
    * - cm_stability_steered
-     - 0.060
+     - 0.059
      - 0.055
      - 0.056
      - 0.061
-     - 0.049
+     - 0.047
    * - flatness
-     - 6.53 dB (missed)
-     - 4.37 dB (missed)
-     - 7.04 dB (missed)
-     - 6.53 dB (missed)
-     - 7.96 dB (missed)
+     - 6.45 dB (missed)
+     - 4.43 dB (missed)
+     - 7.14 dB (missed)
+     - 6.54 dB (missed)
+     - 7.86 dB (missed)
    * - output_network_loss
      - 0.86 dB
-     - 1.03 dB
-     - 0.95 dB
+     - 1.02 dB
+     - 0.94 dB
      - 0.92 dB
      - 0.87 dB
    * - psat
-     - 15.06 dBm
-     - 13.87 dBm
-     - 15.66 dBm
-     - 13.71 dBm
-     - 15.05 dBm
+     - 15.97 dBm
+     - 13.39 dBm
+     - 14.79 dBm
+     - 14.91 dBm
+     - 15.70 dBm
    * - pae_p1db
-     - 11.9 %
-     - 17.8 %
-     - 19.1 %
-     - 9.3 %
-     - 14.2 %
+     - 16.3 %
+     - 15.5 %
+     - 14.4 %
+     - 15.1 %
+     - 17.4 %
+   * - pae_p1db_cold_high_supply
+     - 15.1 %
+     - 14.5 %
+     - 14.6 %
+     - 14.9 %
+     - 17.3 %
+   * - psat_budget
+     - 15.97 dBm
+     - 13.39 dBm (missed)
+     - 14.79 dBm
+     - 14.91 dBm
+     - 15.70 dBm
+   * - pae_p1db_budget
+     - 16.3 % (missed)
+     - 15.5 % (missed)
+     - 14.4 % (missed)
+     - 15.1 % (missed)
+     - 17.4 %
    * - vce_soa
-     - 1.26 V
-     - 1.24 V
-     - 1.27 V
-     - 1.29 V
-     - 1.30 V
+     - 1.310 V
+     - 1.220 V
+     - 1.226 V
+     - 1.333 V
+     - 1.354 V
    * - vce_soa_cold_high_supply
-     - 1.26 V
-     - 1.38 V
-     - 1.37 V
-     - 1.29 V
-     - 1.30 V
+     - 1.310 V
+     - 1.375 V
+     - 1.357 V
+     - 1.333 V
+     - 1.354 V
    * - device_current
-     - 1.55 mA
-     - 0.55 mA
-     - 1.12 mA
-     - 1.17 mA
-     - 1.45 mA
+     - 2.15 mA
+     - 0.68 mA
+     - 1.42 mA
+     - 1.50 mA
+     - 2.06 mA
    * - det_range
-     - 28.8 dB
-     - 20.5 dB
-     - 28.3 dB
-     - 21.1 dB
-     - 29.8 dB
+     - 31.81 dB
+     - 20.05 dB
+     - 27.49 dB
+     - 23.55 dB
+     - 33.06 dB
    * - wakeup
-     - 17.1 ns
+     - 17.2 ns
      - 21.6 ns
      - 17.5 ns
-     - 20.2 ns
-     - 14.5 ns
+     - 20.3 ns
+     - 14.6 ns
+   * - wake_overshoot
+     - 1.88 dB (missed)
+     - 5.70 dB (missed)
+     - 6.43 dB (missed)
+     - 4.15 dB (missed)
+     - 2.04 dB (missed)
    * - bias_loop
      - 62.3 deg
      - 62.6 deg
@@ -451,11 +473,11 @@ crossings.
      - 0.012 uA
      - 0.016 uA
    * - quiescent
-     - 10.44 mA
-     - 12.16 mA (missed)
-     - 12.41 mA (missed)
-     - 10.46 mA
-     - 10.44 mA
+     - 10.45 mA
+     - 12.19 mA (missed)
+     - 12.43 mA (missed)
+     - 10.48 mA
+     - 10.45 mA
    * - powerdown_vce
      - 1.575 V
      - 1.575 V
@@ -469,11 +491,14 @@ crossings.
      - 0.72 V
      - 0.87 V
 
-Every row is met at every crossing but the stretch row flatness and quiescent at the two hot
-crossings (12.16 and 12.42 mA). The quiescent row holds at tt only, where the specification
-sets that budget, and the hot corners draw more because the core's current rises with
-temperature (Safe swing of the upper device). pd_current and powerdown_vce are taken at 105 C
-and 1.575 V, and vce_soa_cold_high_supply at -40 C and 1.575 V, in each crossing.
+Every locked row is met at every crossing but the stretch row flatness and quiescent at the
+two hot crossings (12.19 and 12.43 mA). The quiescent row holds at tt only, where the
+specification sets that budget, and the hot corners draw more because the core's current
+rises with temperature (Safe swing of the upper device). The project rows psat_budget,
+pae_p1db_budget and wake_overshoot miss at the crossings as at the corners, and signoff/pending
+lists them. det_range keeps 0.05 dB at slow_hot_fast_passives, where the loop starts to act
+at the rated load. pd_current and powerdown_vce are taken at 105 C and 1.575 V, and
+vce_soa_cold_high_supply at -40 C and 1.575 V, in each crossing.
 
 
 P1dB and Psat in the compress measurement
@@ -1517,9 +1542,9 @@ coefficients to stay flat, which ties it to the two materials.
 We built a trip of one material and a wake-up hold (commit ca9e41d) and ran them at every
 corner. Together they met the budgets for Psat and PAE, the 3:1 rating at fast_hot and a
 wake-up without overshoot, but row clamp_ringdown, met before, read 4.45 at slow_cold, phase 90.
-The wake-up hold on the landed loop alone read 0.353 at tt, phase 135. Neither landed: the
-detector stays that of commit 3de6703, and rows psat_budget, pae_p1db_budget, wake_overshoot
-and vce_soa_mismatch_hot stay open (signoff/pending) with the attempts below.
+The wake-up hold on the landed loop alone read 0.353 at tt, phase 135. Neither landed, and the
+detector stayed that of commit 3de6703 until the sense divider of PAE at P1dB at high supply,
+below.
 
 One-material trip
 ~~~~~~~~~~~~~~~~~
@@ -1750,34 +1775,316 @@ largest envelope over the final value after release on the wakeup bench, stays o
 acts only without drive, or a mismatch record long enough for the hold to end before the step,
 is what is left to try; the second costs CI time that it does not have today.
 
+PAE at P1dB at high supply
+--------------------------
+
+The PAE row holds at every corner, and the specification's corners cross its supply and
+temperature ranges with each process. For slow transistors at 1.575 V and -40 C the macro of
+commit b32d51f gave 8.9 % at P1dB, under the row's 9 %. Its loop started to steer at -7 dBm of
+drive, where the upper crest reached 1.22 V, and then held the crest near 1.23 V while the DC
+current rose from 49 to 70 mA, so the gain fell 1 dB under its small-signal value at -3.4 dBm
+of drive and 10.2 dBm of output. The cascode bases follow vdd, so at 1.575 V the extra supply
+sits across the lower devices, and the same output costs more DC power than at 1.425 V.
+
+The compress bench did not show it. Its 3 ns steps end before the loop settles at its onset,
+so P1dB was interpolated across the onset: compress at that condition read 9.3 %, with the
+output of a step next to P1dB still falling by 0.39 dB between the halves of its window.
+compress now prints that change as p1db_settle_db. The onset bench (benches/onset.spice) steps
+the drive by 0.5 dB from -7 to -1 dBm and by 1 dB from 0 to 5 dBm, 5 ns a step, and its
+measurement fails when either step next to P1dB moves by more than 0.05 dB within its window.
+Row pae_p1db_cold_high_supply reads it at slow_cold, -40 C and 1.575 V. On the circuits of
+commit b32d51f it read 8.88 % (p1db_settle_db -0.006 dB).
+
+Sense divider
+~~~~~~~~~~~~~
+
+The first probes were hand-run decks on the cells of a ``signoff sim`` run (extracted core and
+bias block) at ss with the kit's worst-case passives, 1.575 V and -40 C, with the drive stepped
+by 0.25 to 0.5 dB near the onset, 8 ns a step. The loop, not the clamp, costs the PAE there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - PAE at P1dB
+     - Vce peak over the sweep to 6 dBm
+   * - commit b32d51f
+     - 8.9 %
+     - 1.26 V
+   * - collector clamps held off
+     - 7.1 %
+     - 1.36 V
+   * - sense devices held off, clamps in place
+     - 23.3 %
+     - 1.38 V
+   * - both held off
+     - 28.2 %
+     - 1.60 V
+
+The sense divider was rsil over rhigh, whose ratio rises 0.54 %/K and so flattens the trip over
+temperature, but falls by about 9 % at the worst-case passives, so the slow corners tripped low.
+We changed one arm at a time, each case with the same probe and, where named, the mismatch
+bench's deck at fast_hot, phase 90:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense divider
+     - PAE at P1dB, ss, 1.575 V, -40 C
+     - 3:1 at fast_hot, phase 90
+   * - 600 ohm rsil over 1.26 kohm rhigh (commit b32d51f)
+     - 8.92 %
+     - 1.614 V
+   * - rsil 5 % longer
+     - 9.62 %
+     - 1.623 V
+   * - a third of the upper arm in rppd
+     - 9.13 %
+     - not run
+   * - upper arm in rppd
+     - 10.26 %
+     - 1.514 V
+   * - lower arm in rppd (landed)
+     - 14.85 %
+     - 1.534 V
+
+A longer upper arm lifts the trip at every corner, the hot ones too. rppd in the upper arm
+leaves the ratio to rhigh's coefficient alone, so the trip falls fast with temperature: with
+3 ns steps at ss, 1.575 V and 105 C its PAE at P1dB fell from 14.0 to 10.3 %. rppd in the lower
+arm (1.25 kohm, 1 um by 4.6 um) gives rsil over rppd, which rises 0.31 %/K and moves by
++3.6 % at the worst-case passives and -4.4 % at the best case. The trip then rises at the slow
+corner and when cold, where the rated load needs the swing, and falls at the fast corner and
+when hot, where the steering has least authority. The clamp keeps its rsil over rhigh divider.
+
+The landed divider, from ``make pae-crossings`` (the onset bench at each crossing of the supply
+and temperature ranges for tt, slow_cold and fast_cold, each with its corner's passives) and
+the onset runs of ``make crossings``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Supply, temperature
+     - PAE at P1dB
+     - P1dB out
+     - Psat
+     - p1db_settle_db
+   * - tt
+     - 1.425 V, -40 C
+     - 18.7 %
+     - 13.8 dBm
+     - 15.0 dBm
+     - 0.002 dB
+   * - tt
+     - 1.425 V, 105 C
+     - 15.4 %
+     - 13.9 dBm
+     - 14.4 dBm
+     - 0.008 dB
+   * - tt
+     - 1.575 V, -40 C
+     - 14.8 %
+     - 13.9 dBm
+     - 15.4 dBm
+     - 0.002 dB
+   * - tt
+     - 1.575 V, 105 C
+     - 13.2 %
+     - 14.4 dBm
+     - 15.0 dBm
+     - 0.005 dB
+   * - ss, worst-case passives
+     - 1.425 V, -40 C
+     - 19.4 %
+     - 13.3 dBm
+     - 14.6 dBm
+     - 0.002 dB
+   * - ss, worst-case passives
+     - 1.425 V, 105 C
+     - 15.3 %
+     - 13.3 dBm
+     - 13.3 dBm
+     - -0.030 dB
+   * - ss, worst-case passives
+     - 1.575 V, -40 C
+     - 14.9 %
+     - 13.4 dBm
+     - 14.9 dBm
+     - -0.003 dB
+   * - ss, worst-case passives
+     - 1.575 V, 105 C
+     - 13.1 %
+     - 13.8 dBm
+     - 14.2 dBm
+     - 0.012 dB
+   * - ff, best-case passives
+     - 1.425 V, -40 C
+     - 16.1 %
+     - 13.9 dBm
+     - 14.6 dBm
+     - 0.001 dB
+   * - ff, best-case passives
+     - 1.425 V, 105 C
+     - 14.4 %
+     - 14.4 dBm
+     - 14.8 dBm
+     - 0.004 dB
+   * - ff, best-case passives
+     - 1.575 V, -40 C
+     - 14.6 %
+     - 13.1 dBm
+     - 15.6 dBm
+     - 0.003 dB
+   * - ff, best-case passives
+     - 1.575 V, 105 C
+     - 12.7 %
+     - 15.0 dBm
+     - 15.5 dBm
+     - 0.005 dB
+   * - ff, worst-case passives
+     - 1.575 V, -40 C
+     - 15.1 %
+     - 12.4 dBm
+     - 16.0 dBm
+     - -0.049 dB
+   * - ss, best-case passives
+     - 1.575 V, -40 C
+     - 14.5 %
+     - 13.8 dBm
+     - 14.6 dBm
+     - 0.002 dB
+   * - ff, best-case HBTs and capacitors, worst-case resistors
+     - 1.575 V, -40 C
+     - 17.2 %
+     - 14.1 dBm
+     - 15.7 dBm
+     - -0.016 dB
+
+Every crossing holds the row's 9 %, the least 12.7 % at fast transistors, 1.575 V and 105 C.
+p1db_settle_db is at most 0.03 dB but for fast transistors with worst-case passives, where the
+loop acts near P1dB and the steps next to it move by 0.049 dB, just inside the measurement's
+0.05 dB. Hot, the steps in deep compression drift by 0.01 to 0.04 dB within 2.5 ns. A first
+cut of the bench, which stepped from 0 to 3 and 6 dBm above its fine steps, read P1dB between
+3 and 6 dBm there, where a 0.02 dB limit failed (0.073 dB at ss, 1.425 V, 105 C), so the bench
+now steps by 1 dB up to 5 dBm and allows 0.05 dB.
+
+``make mismatch`` on commit c15affb gave, in each cell, vce_peak_v over the record, vce_hold_v
+(9 to 11 ns, before the 1 dB step), the 6 dBm macro's pout_dbm and the peak current an emitter
+of the clamp and steering devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - 0
+     - 1.383 V, 1.350 V, 11.5 dBm, 1.63 mA
+     - 1.463 V, 1.455 V, 13.1 dBm, 2.83 mA
+     - 1.477 V, 1.477 V, 13.3 dBm, 2.09 mA
+   * - 45
+     - 1.392 V, 1.327 V, 12.1 dBm, 1.69 mA
+     - 1.471 V, 1.449 V, 12.2 dBm, 2.25 mA
+     - 1.576 V, 1.530 V, 12.4 dBm, 2.80 mA
+   * - 90
+     - 1.411 V, 1.379 V, 11.8 dBm, 1.60 mA
+     - 1.485 V, 1.432 V, 10.9 dBm, 2.55 mA
+     - 1.534 V, 1.472 V, 11.3 dBm, 2.29 mA
+   * - 135
+     - 1.407 V, 1.384 V, 10.7 dBm, 1.74 mA
+     - 1.472 V, 1.409 V, 10.7 dBm, 2.62 mA
+     - 1.484 V, 1.459 V, 11.0 dBm, 2.05 mA
+   * - 180
+     - 1.395 V, 1.315 V, 10.9 dBm, 1.70 mA
+     - 1.413 V, 1.397 V, 11.8 dBm, 1.98 mA
+     - 1.455 V, 1.439 V, 12.2 dBm, 1.95 mA
+   * - 225
+     - 1.379 V, 1.353 V, 12.6 dBm, 2.08 mA
+     - 1.383 V, 1.374 V, 13.9 dBm, 1.45 mA
+     - 1.354 V, 1.342 V, 14.3 dBm, 1.76 mA
+   * - 270
+     - 1.431 V, 1.374 V, 12.1 dBm, 2.55 mA
+     - 1.379 V, 1.358 V, 14.1 dBm, 1.65 mA
+     - 1.333 V, 1.313 V, 14.3 dBm, 1.81 mA
+   * - 315
+     - 1.413 V, 1.331 V, 11.5 dBm, 2.42 mA
+     - 1.403 V, 1.381 V, 13.5 dBm, 2.00 mA
+     - 1.398 V, 1.387 V, 13.8 dBm, 2.04 mA
+
+Every phase holds under 1.6 V for that sequence, fast_hot at phase 45 by 24 mV, and fast_hot at
+phase 90, which read 1.614 V with rsil over rhigh, now reads 1.534 V. The worst cold cell is
+1.485 V (fast_cold, phase 90), against 1.494 V before.
+``make protect-cost`` on commit c15affb gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Psat, protected and disabled
+     - Difference
+     - PAE at P1dB, protected and disabled
+     - Difference
+   * - tt
+     - 15.00, 16.56 dBm
+     - -1.56 dB
+     - 15.4, 26.4 %
+     - -11.0 points
+   * - slow_cold
+     - 14.58, 15.86 dBm
+     - -1.28 dB
+     - 19.7, 27.4 %
+     - -7.7 points
+   * - slow_hot
+     - 13.37, 14.23 dBm
+     - -0.86 dB
+     - 15.4, 19.5 %
+     - -4.1 points
+   * - fast_cold
+     - 15.59, 17.55 dBm
+     - -1.96 dB
+     - 14.6, 29.4 %
+     - -14.8 points
+
+The divider gives back 1.5 dB of Psat at slow_cold, where the loop used to cost 2.8 dB, and
+takes 0.16 dB more at slow_hot, so the loop still acts at the rated load at every corner and
+rows psat_budget (13.37 dBm at slow_hot) and pae_p1db_budget (12.7 % at fast_hot, compress at
+that corner) stay open. The row for PAE at P1dB itself keeps 3.7 points at every crossing.
+
 Open items
 ----------
 
 - The gain is within 3 dB of its peak over a narrower band than 8 to 12 GHz (stretch row
   flatness). The input match is a high-Q resonance of the base capacitance, and the one
   attempt to lower that Q broke the gain row (Flatness, above).
-- cm_mu has 0.017 of margin at fast_cold on the extracted core (CI run of commit 87d5ee3).
-- The gain at slow_hot keeps 0.34 dB of margin over the gain row, with the steering devices
+- cm_mu has 0.017 of margin at fast_cold on the extracted core (CI run of commit 5147727).
+- The gain at slow_hot keeps 0.36 dB of margin over the gain row, with the steering devices
   and the detector's load on the output pins.
-- vce_soa_mismatch_hot misses at fast_hot, phase 90 (1.614 V), and the clamp there carries
-  3.09 mA an emitter (Current steering and protection loop, above).
-- The protection still acts at the rated load, so psat_budget and pae_p1db_budget miss at the
-  slow corners, and each pulse still starts with a 4 to 6 dB gain step (wake_overshoot). The
+- The protection still acts at the rated load, so psat_budget misses at slow_hot and
+  pae_p1db_budget at every corner but slow_cold, and each pulse still starts with a 4 to 6 dB
+  gain step (wake_overshoot). The
   one-material trip and the wake-up hold of commit ca9e41d met all three and the 3:1 rating,
   but the hold keeps the loop moving through the mismatch bench's 1 dB step, where
   clamp_ringdown then misses (Trip point and wake-up envelope, above).
 - With the one-material trip, the peak of the mismatch record came at its last sample at every
   fast_hot phase, so the 18 ns record may end before the hold has settled.
 - The crossings were not rerun with the one-material trip or the wake-up hold. The landed
-  circuits are those of the crossings table above (Crossings with the steering loop).
+  circuits are those of the crossings table above (Crossings with the steering loop, commit
+  c15affb).
+- Into 3:1 at fast_hot, phase 45 keeps 24 mV under 1.6 V (make mismatch on commit c15affb),
+  and the rating covers drive changed in 1 dB steps only: a step from -20 to 0 dBm while awake
+  reaches 1.82 V at fast_cold, phase 90, before the loop engages, and with 10 dBm held at
+  phase 45 the vdet followers' reverse Vbe reaches 2.07 V (fast_cold) and 2.55 V (fast_hot),
+  past the card's 1.6 V, in hand-run copies of the mismatch deck.
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
-- det_range has 0.8 dB of margin at slow_cold and 0.5 dB at the crossing
-  slow_hot_fast_passives, where the top of the run is the drive at which the loop starts to act
-  at the rated load.
+- det_range has 4.0 dB of margin at tt and 0.05 dB at the crossing slow_hot_fast_passives,
+  where the top of the run is the drive at which the loop starts to act at the rated load.
 - keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
   drawn.
-- The CI run of commit 3f46446 on a clean clone with an empty HOME took 29 min 52 s and ended
-  SIGNOFF OPEN for keepa, on vce_soa_mismatch_hot, psat_budget, pae_p1db_budget and
-  wake_overshoot, which signoff/pending lists; keepa_core and keepa_bias ended SIGNOFF PASS,
-  and the faults check of keepa passed 5 of 5. The 30-minute budget has no room left for the
-  drawn keepa_detector.
+- The CI run of commit 5147727 on a clean clone with an empty HOME took 29 min 34 s and ended
+  SIGNOFF OPEN for keepa, on psat_budget, pae_p1db_budget and wake_overshoot, which
+  signoff/pending lists. keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of
+  keepa passed 5 of 5. keepa's spec check took 1660 s. Its onset run took 664 s beside the
+  mismatch runs, which start after the locked rows' runs, and the whole run came out 18 s under
+  that of commit 3f46446, inside the machine's spread. The 30-minute
+  budget has no room left for the drawn keepa_detector.

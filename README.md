@@ -38,7 +38,7 @@ detector.
 | keepa_core | circuits/keepa_core.spice | 8 + 8 npn13G2 (Nx = 10) a side, 10 ohm in each upper base, 1.15 ohm common emitter resistor, 0.1 pF snubbers at the lower collectors, 115 ohm cascode base feed, damped bypass, 2.3 pF at the upper bases |
 | keepa_bias | circuits/keepa_bias.spice | one-emitter replica npn13G2 servo, lead network, power-down clamps and inverters |
 | keepa_output | circuits/keepa_output.spice | output transformer, 0.46 pF collector tuning, damped centre-tap bypass |
-| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rhigh Vce sense (its divider's DC design point about 1.45 V; compress prints the RF onset) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins, their bases on a replica diode and 8 kohm shift, that hold the larger peak at vdet; all biased from pd |
+| keepa_detector | circuits/keepa_detector.spice | per side a compensated rsil over rppd Vce sense (its divider's DC design point about 1.45 V at 27 C, higher at the slow corner and cold; compress prints the RF onset) into a loop node, a switch pair that raises the steering node and sinks from the cascode base, seven npn13G2 (Nx = 10) steering devices from the upper emitter to vdd with damped decoupling; a Vbe-multiplier clamp (Nx = 10) as the backstop; emitter followers on the output pins, their bases on a replica diode and 8 kohm shift, that hold the larger peak at vdet; all biased from pd |
 | keepa_xfmr | circuits/keepa_xfmr.spice | coupled-inductor model, k = 0.8, Q = 10 at 10 GHz, DC resistance as its own element |
 | keepa (model) | model/keepa.sv, model/keepa_wake.sv | timed real-number envelope model and its bias share after release, fitted at each corner by the model and model_wake benches (scripts/model.tcl, benches/model) |
 
@@ -46,71 +46,82 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 3f46446 in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 5147727 in
 a clean clone with an empty HOME. keepa_core and keepa_bias ran as their extracted layouts
 (capacitance only) in every row, and keepa_input, keepa_output and keepa_detector as
 schematics, because the transformer networks are models and the detector is not drawn yet.
 Worst is the worst figure over the corners that the row names. signoff ends SIGNOFF OPEN on
-it, because vce_soa_mismatch_hot and the project rows psat_budget, pae_p1db_budget and
-wake_overshoot are missed and listed in signoff/pending.
+it, because the project rows psat_budget, pae_p1db_budget and wake_overshoot are missed and
+listed in signoff/pending.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | psat_typical | at least 11 dBm | 15.0 dBm | tt | met |
-| psat | at least 11 dBm | 13.1 dBm | slow_cold | met |
-| gain | at least 10 dB | 10.34 dB | slow_hot | met |
+| psat | at least 11 dBm | 13.4 dBm | slow_hot | met |
+| gain | at least 10 dB | 10.36 dB | slow_hot | met |
 | mu | at least 1 | 1.036 | fast_hot | met |
-| pae_p1db | at least 9 % | 11.9 % | slow_cold | met |
-| wakeup | at most 50 ns | 24.5 ns | slow_hot | met |
+| pae_p1db | at least 9 % | 12.7 % | fast_hot | met |
+| pae_p1db_cold_high_supply | at least 9 % | 14.9 % | slow_cold at -40 C, 1.575 V, settled steps | met |
+| wakeup | at most 50 ns | 24.6 ns | slow_cold | met |
 | pd_current | at most 10 uA | 0.016 uA | fast_hot at 105 C, 1.575 V | met |
 | quiescent | at most 12 mA | 11.45 mA | tt | met |
 | bias_loop | at least 45 deg | 56.2 deg | fast_cold | met |
-| model_psat | within 1 dB | -0.12 dB | slow_hot | met |
-| vce_soa | at most 1.6 V | 1.37 V | fast_cold, whole sweep to 10 dBm | met |
-| vce_soa_cold_high_supply | at most 1.6 V | 1.30 V | tt at -40 C, 1.575 V | met |
-| vce_soa_mismatch | at most 1.6 V | 1.494 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
-| vce_soa_mismatch_hot | at most 1.6 V | 1.614 V | fast_hot, 3:1 load, phase 90 | missed, pending |
-| clamp_ringdown | at most 0.3 | 0.196 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
-| device_current_mismatch | at most 3 mA | 2.65 mA | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | met |
-| isolation | at least 20 dB | 31.5 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
-| device_current | at most 3 mA | 1.71 mA | fast_cold | met |
-| det_range | at least 20 dB | 20.8 dB | slow_cold | met |
+| model_psat | within 1 dB | -0.11 dB | slow_hot | met |
+| vce_soa | at most 1.6 V | 1.36 V | fast_cold, whole sweep to 10 dBm | met |
+| vce_soa_cold_high_supply | at most 1.6 V | 1.33 V | slow_cold at -40 C, 1.575 V | met |
+| vce_soa_mismatch | at most 1.6 V | 1.485 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| vce_soa_mismatch_hot | at most 1.6 V | 1.534 V | fast_hot, 3:1 load, phase 90 | met |
+| clamp_ringdown | at most 0.3 | 0.162 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| device_current_mismatch | at most 3 mA | 2.62 mA | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| isolation | at least 20 dB | 33.3 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| device_current | at most 3 mA | 1.86 mA | fast_hot | met |
+| det_range | at least 20 dB | 24.0 dB | tt | met |
 | powerdown_vce | at most 1.6 V | 1.575 V | every corner at 105 C, 1.575 V | met |
 | cm_stability | at most 0.3 | 0.062 | slow_cold | met |
 | cm_mu | at least 1 | 1.017 | fast_cold | met |
 | mu_steered | at least 1 | 1.036 | fast_cold, 1.2 mA held | met |
 | cm_mu_steered | at least 1 | 1.035 | fast_cold, 1.2 mA held | met |
-| cm_stability_steered | at most 0.3 | 0.068 | slow_hot, 1.2 mA held | met |
+| cm_stability_steered | at most 0.3 | 0.067 | slow_hot, 1.2 mA held | met |
 | output_network_loss | at most 1.3 dB | 0.97 dB | slow_hot | met |
 | iref_headroom | at least 0.3 V | 0.56 V | slow_cold | met |
 | model_wakeup | at most 50 ns | 25.3 ns | slow_cold | met |
-| psat_budget | at least 13.8 dBm | 13.08 dBm | slow_cold | missed, pending |
-| pae_p1db_budget | at least 17 % | 11.9 % | slow_cold | missed, pending |
-| wake_overshoot | at most 1 dB | 5.75 dB | fast_hot | missed, pending |
-| flatness (stretch) | at most 3 dB | 7.48 dB | fast_cold | missed |
-| vce_peak (stretch) | at most 1.6 V | 1.37 V | fast_cold | met |
+| psat_budget | at least 13.8 dBm | 13.37 dBm | slow_hot | missed, pending |
+| pae_p1db_budget | at least 17 % | 12.7 % | fast_hot | missed, pending |
+| wake_overshoot | at most 1 dB | 5.70 dB | fast_hot | missed, pending |
+| flatness (stretch) | at most 3 dB | 7.49 dB | fast_cold | missed |
+| vce_peak (stretch) | at most 1.6 V | 1.36 V | fast_cold | met |
 | imbalance_gain | none | -0.85 to 0.74 dB (mean and 3 sigma) | tt, 10 samples | reported |
 | imbalance_phase | none | -3.1 to 4.7 deg (mean and 3 sigma) | tt, 10 samples | reported |
 
 The five planted circuit faults are caught in that run: an emitter resistor left under the
 replica fails quiescent (13.67 mA at tt), the replica collector clamp left out fails
-pd_current (55.0 uA at fast_hot), one clamp divider tied to vss in place of the upper emitter
+pd_current (55.1 uA at fast_hot), one clamp divider tied to vss in place of the upper emitter
 fails pd_current (1244 uA at fast_hot), a bias feed decoupling capacitor ten times too large
 fails the model's row model_wakeup (64.8 ns at slow_cold), and a steering node that rests on
-vdd, so the steering devices are never off, fails gain (4.85 dB at slow_hot).
+vdd, so the steering devices are never off, fails gain (4.87 dB at slow_hot).
 signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
 bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
 fails LVS. The three configurations run at once, and the whole CI run (`bash .ci/run` on a
-clean clone with an empty HOME) took 29 min 52 s on 8 cores, with one run of the unit tests
+clean clone with an empty HOME) took 29 min 34 s on 8 cores, with one run of the unit tests
 sharing the machine for its first 3 minutes.
 
+PAE at P1dB is read twice. compress steps the drive by 1 dB, 3 ns a step, and near the loop's
+onset its steps end before the loop settles. The onset bench steps by 0.5 dB through the onset,
+5 ns a step, and fails unless both steps next to P1dB settle within 0.05 dB. Row
+pae_p1db_cold_high_supply takes it for slow transistors at -40 C and 1.575 V, where the extra
+supply sits across the lower devices and PAE is least. `make pae-crossings` runs it at each
+crossing of the supply and temperature ranges for tt, slow and fast transistors: the least is
+12.7 %, fast transistors at 1.575 V and 105 C (doc/notes.rst, PAE at P1dB at high supply).
+
 compress prints the upper Vce at the step where the loop first acts (onset_vce_v): 1.28 V at
-tt, 1.23 V at slow_cold, 1.20 V at slow_hot, 1.28 V at fast_hot and 1.30 V at fast_cold, while
-with its sense and clamps disabled the same bench peaks at 1.29 V (slow_hot) to 1.58 V
-(fast_cold), so the loop still acts at the rated load. mismatch prints the hold before the 1 dB step
-(vce_hold_v), 1.34 to 1.56 V. doc/notes.rst (Trip point and wake-up envelope) keeps a trip of
-one resistor material and a wake-up hold that met the budget rows and wake_overshoot but broke
-clamp_ringdown, so neither landed.
+tt, 1.28 V at slow_cold, 1.18 V at slow_hot, 1.19 V at fast_hot and 1.30 V at fast_cold. The
+sense divider is rsil over rppd, so the trip rises at the slow corner and when cold and falls
+at the fast corner and when hot. With its sense and clamps disabled the same bench peaks at
+1.29 V (slow_hot) to 1.58 V (fast_cold), so the loop still acts at the rated load and costs
+0.9 to 2.0 dB of Psat (`make protect-cost` on commit c15affb). mismatch prints the hold before
+the 1 dB step (vce_hold_v), 1.38 to 1.47 V. doc/notes.rst (Trip point and wake-up envelope)
+keeps a trip of one resistor material and a wake-up hold that met the budget rows and
+wake_overshoot but broke clamp_ringdown, so neither landed.
 
 Into a 3:1 load, released with 6 or 10 dBm present and then stepped by 1 dB, the loop holds
 every phase for that sequence at the cold corners and at fast_hot (105 C, 1.575 V), the worst
@@ -118,16 +129,17 @@ every phase for that sequence at the cold corners and at fast_hot (105 C, 1.575 
 awake is not covered: a step from -20 to 0 dBm at fast_cold, phase 90, reaches 1.82 V before
 the loop engages. doc/notes.rst (PAE at P1dB at high supply) keeps the table of all eight phases.
 
-The crossings of the locked corners are run by `make crossings`, outside CI. They were rerun
-with the steering loop in place; every row is met there but the stretch row flatness and
-quiescent at the two hot crossings, a row that holds at tt only. doc/notes.rst (Crossings with
-the steering loop) keeps the table.
+The crossings of the locked corners are run by `make crossings`, outside CI, last on commit
+c15affb. Every locked row is met there but the stretch row flatness and quiescent at the two
+hot crossings, a row that holds at tt only, and the project rows psat_budget, pae_p1db_budget
+and wake_overshoot miss there as at the corners. doc/notes.rst (Crossings with the steering
+loop) keeps the table.
 
 ## Curves
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the CI run of commit 3f46446.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit 5147727.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), as is the detector output, and the wake-up at tt and slow_hot, the
 slowest corner. The
@@ -200,7 +212,8 @@ vdet with 10 kohm and 2 pF.
 make          # the benches at tt and their results tables; fails on a row missed at tt that signoff/pending does not list
 make layout   # GDS of the drawn blocks in build/gds
 make pictures # doc/*_layout.png from that GDS
-make -j5 crossings # every bench but imbalance at the crossings, outside CI
+make -j5 crossings # sparam, compress, onset, idle, bias_loop and wakeup at the crossings, outside CI
+make -j8 pae-crossings # the onset bench at each supply and temperature crossing for tt, slow and fast
 make -j8 mismatch  # all eight phases of the 3:1 load at slow_cold and fast_cold (1.575 V, -40 C) and fast_hot
 make -j4 protect-cost # compress at tt, slow_cold, slow_hot and fast_cold with and without the active protection
 make -j4 strap     # sparam and the worst mismatch phase with the cascode-base strap at 12.5 and 50 pH
