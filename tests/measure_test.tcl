@@ -44,10 +44,11 @@ check "second sweep block after a blank line fails" {
 # (ic_clamp_p, ic_clamp_n, ic_steer_p, ic_steer_n, in A), a mean added to each side's
 # steering current (steer_mean_p, steer_mean_n, in A), the loop drive (loop, in V, with a
 # 10 GHz ripple of a tenth of it), the output's drift over the plateau after its first
-# third (drift, in dB/ns), and spikes as a list of {time level} on vce_p. Vce is a clipped tone on 1.6 V whose flat top is its peak. Each collector current
-# is a clipped tone too, with its flat top at the peak and its floor at -0.2 of it, the n side
-# half a period after the p side. With steer_wave sine, the steering currents are plain tones
-# of the given peak, as a capacitive current with no mean.
+# third (drift, in dB/ns), and spikes as a list of {time level} on vce_p. Vce is a clipped
+# tone on 1.6 V whose flat top is its peak. Each collector current is a clipped tone too,
+# with its flat top at the peak and its floor at -0.2 of it, the n side half a period after
+# the p side. With steer_wave sine, the steering currents are plain tones of the given peak,
+# as a capacitive current with no mean.
 proc compress_record {path pins_dbm gains_db pdcs_mw {rs 100} {rl 100} {detector {}}} {
     set omega [expr {2 * $::pi * 10e9}]
     set count [llength $pins_dbm]
