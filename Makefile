@@ -36,8 +36,10 @@ typical: layout
 	tclsh scripts/typical.tcl signoff/keepa.toml signoff/pending $$statuses
 
 # LAYOUT
-# Each block's Magic script reads the npn13G2 sizes that it names from build/npn.
-layout: $(LAYOUTS:%=build/gds/%.gds) | $(MAGIC_HOME)
+# Each block's Magic script reads the npn13G2 sizes that it names from build/npn. Each GDS then
+# passes layout/widespace.py, the spacing beside wide metal lines, which the kit's deck runs but
+# finds nothing of between two separate lines.
+layout: $(LAYOUTS:%=build/widespace/%.txt) | $(MAGIC_HOME)
 
 $(MAGIC_HOME):
 	@mkdir -p $@
@@ -56,11 +58,17 @@ build/magic/%.gds: layout/%.tcl $$(call npn_cells,$$*) | $(MAGIC_HOME)
 	$(MAGIC) $< < /dev/null > build/magic/$*.log 2>&1
 	@test -s $@ || { tail -n 20 build/magic/$*.log; exit 1; }
 
-.PRECIOUS: build/npn/%.gds build/magic/%.gds
+.PRECIOUS: build/npn/%.gds build/magic/%.gds build/gds/%.gds
 
 build/gds/%.gds: build/magic/%.gds layout/extblock.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/extblock.py -rd source=$< -rd target=$@
+
+build/widespace/%.txt: build/gds/%.gds layout/widespace.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	@$(KLAYOUT) -r layout/widespace.py -rd gds=$< -rd cell=$* > $@.part 2>&1; status=$$?; cat $@.part; \
+	  test $$status = 0 && mv $@.part $@
 
 # committed pictures of the drawn blocks
 pictures: $(LAYOUTS:%=doc/%_layout.png)

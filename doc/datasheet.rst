@@ -296,7 +296,7 @@ Layout
 
 .. image:: keepa_core_layout.png
 
-keepa_core, 428 um by 76 um. Both rows hold eight npn13G2 a side in A B B A order, each upper
+keepa_core, 412 um by 77 um. Both rows hold eight npn13G2 a side in A B B A order, each upper
 device over the lower one of its side. The upper emitters mp and mn are pins for keepa_detector.
 
 .. image:: keepa_bias_layout.png

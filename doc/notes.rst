@@ -670,6 +670,15 @@ Figures below are from ``signoff extract signoff/keepa_core.toml keepa_core`` an
   needs 1.64 um (TM1.b). The mid strap stays under 10 um tall, the emitter strap stops
   0.6 um short of it, and the collector pads start 1.7 um above the top plates of the local
   capacitors.
+- The kit's KLayout deck reports no violation of the rules for the space beside a wide line
+  (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) between two separate lines: it measures each line against
+  the metal's own wide part, and KLayout's default shielding drops those pairs. Run unshielded
+  by layout/widespace.py, the rules found the Metal2 of each upper base resistor 0.235 um
+  below the upper emitter's Metal2 (M2.e asks 0.24 um beside lines over 0.39 um wide), and
+  the two 8 um collector tracks 4 um apart over the whole row (TM2.bR asks 5 um beside
+  TopMetal2 over 5 um wide for a run over 50 um). The resistor's Metal2 now ends 0.24 um
+  below, and the cn track lies 1 um higher, so the core is 77 um tall. make layout runs
+  the check on both blocks and fails on a violation.
 - The first drawn core loaded each lower base with 136 fF and 154 fF to vss and 39 fF
   between them, against the 20 fF that the schematic estimated, and the small-signal gain at
   tt fell by 3 dB. The lower bases now leave their devices by one 3 um neck each, the tracks

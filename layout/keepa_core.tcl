@@ -33,7 +33,8 @@ set rbu_y 5.6
 set cb_line [list [expr {$rbu_y - $rbu_l / 2.0 - 0.425}] [expr {$rbu_y - $rbu_l / 2.0 - 0.055}]]
 set cb_strap {5.6 11.3}
 set cp_track [list [expr {$upper_y + 5.8}] [expr {$upper_y + 13.8}]]
-set cn_track [list [expr {$upper_y + 17.8}] [expr {$upper_y + 25.8}]]
+# 5 um above cp: TopMetal2 lines over 5 um wide, side by side for more than 50 um (TM2.bR)
+set cn_track [list [expr {$upper_y + 18.8}] [expr {$upper_y + 26.8}]]
 set shield_bottom -10.0
 set resistor_y -12.0
 set bypass_top -18.0
@@ -159,11 +160,13 @@ for {set column 0} {$column < $columns} {incr column} {
     # upper base resistor: bottom terminal on the cb line, top terminal up to the base strip
     generated xrbu$side$number($column) sg13g2::rppd $middle $rbu_y w $rbu_w l $rbu_l bar 0
     lassign [terminal $rbu_w $rbu_l $middle $rbu_y top] x1 y1 x2 y2
-    rect metal2 $x1 $y1 $x2 [expr {$upper_y - 1.02}]
+    # The Metal2 ends 0.24 um below the upper emitter's, the spacing of lines wider than
+    # 0.39 um (M2.e); the Metal1 goes on to the base bar.
+    rect metal2 $x1 $y1 $x2 [expr {$upper_y - 1.025}]
     set x1 [expr {max($x1, $left)}]
     set x2 [expr {min($x2, $right)}]
     rect metal1 [expr {$x1 - 0.05}] [expr {$upper_y - 1.9}] [expr {$x2 + 0.05}] [expr {$upper_y - 1.02}]
-    rect via1 [expr {$x1 + 0.06}] [expr {$upper_y - 1.84}] [expr {$x2 - 0.06}] [expr {$upper_y - 1.08}]
+    rect via1 [expr {$x1 + 0.06}] [expr {$upper_y - 1.84}] [expr {$x2 - 0.06}] [expr {$upper_y - 1.085}]
 
     # upper collector up to its track; an n collector passes under the cp track in a neck
     set bottom [expr {$upper_y + 1.02}]

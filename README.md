@@ -171,7 +171,7 @@ doc/notes.rst describes the placement.
 
 ![keepa_bias layout](doc/keepa_bias_layout.png)
 
-keepa_core is drawn by layout/keepa_core.tcl, 428 um by 76 um. Both rows hold eight
+keepa_core is drawn by layout/keepa_core.tcl, 412 um by 77 um. Both rows hold eight
 npn13G2 a side in A B B A order, each upper device over the lower one of its side, with the
 upper base resistors in a band between the rows. The emitter strap, the emitter and bypass
 resistors and the bypass capacitors lie below, and the collector tracks above.
@@ -187,6 +187,13 @@ drawn.
 
 The picture is drawn by `make pictures` from the GDS that `make layout` builds, and is
 committed with it. No GDS is committed.
+
+`make layout` also runs layout/widespace.py on each block: the kit's rules for the space beside
+a wide metal line (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, TM2.bR), with the values
+of the kit's technology file, and it fails on any violation. The kit's KLayout deck runs these
+rules too, but measures each against the metal's own wide part with KLayout's default
+shielding, and here that finds nothing between two separate lines. Both blocks pass it, and
+`make test` builds the layout first, so a violation fails CI.
 
 signoff/pending lists every open item with its reason, and doc/notes.rst keeps the failures
 met on the way. doc/design_review.rst is the review table of the plan.
@@ -210,7 +217,7 @@ vdet with 10 kohm and 2 pF.
 
 ```
 make          # the benches at tt and their results tables; fails on a row missed at tt that signoff/pending does not list
-make layout   # GDS of the drawn blocks in build/gds
+make layout   # GDS of the drawn blocks in build/gds, and their space beside wide lines
 make pictures # doc/*_layout.png from that GDS
 make -j5 crossings # sparam, compress, onset, idle, bias_loop and wakeup at the crossings, outside CI
 make -j8 pae-crossings # the onset bench at each supply and temperature crossing for tt, slow and fast
