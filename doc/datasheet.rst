@@ -110,10 +110,10 @@ Load                                             3:1          any phase at 1.575
 ================================================ ============ ========================================
 
 The upper device is safe at 1.6 V only while its base is held at low impedance, which the
-cascode-base bypass and the 25 pH strap to it provide. ``make mismatch`` on commit c15affb ran
+cascode-base bypass and the 25 pH strap to it provide. ``make mismatch`` on commit 4d647f8 ran
 all eight phases of a 3:1 load at slow_cold and fast_cold (-40 C, 1.575 V) and at fast_hot,
 each released with 6 and 10 dBm present and then stepped by 1 dB. Every phase holds for that
-sequence, the worst 1.576 V at fast_hot, phase 45, and 1.485 V at fast_cold, phase 90
+sequence, the worst 1.579 V at fast_hot, phase 45, and 1.484 V at fast_cold, phase 90
 (doc/notes.rst, PAE at P1dB at high supply).
 
 The rating does not cover a larger drive step while awake. At fast_cold, phase 90, a step from
@@ -128,7 +128,7 @@ Protection
 
 The loop acts before the rated load needs it. Into 100 ohm it first acts at a collector crest
 of 1.28 V at tt, 1.28 V at slow_cold, 1.18 V at slow_hot, 1.19 V at fast_hot and 1.30 V at
-fast_cold (onset_vce_v of the compress runs in the CI run of commit 5147727), at -4 to -1 dBm
+fast_cold (onset_vce_v of the compress runs in the CI run of commit 4d647f8), at -4 to -1 dBm
 of drive, and holds the crest near those levels to 10 dBm. The sense divider, rsil over rppd,
 puts the trip high at the slow corner and when cold, where the rated load needs the swing, and
 low at the fast corner and when hot, where the steering has least authority. With its sense
@@ -152,7 +152,7 @@ devices off. A drive present in power-down turns the off pair on at its crests, 
 Electrical characteristics
 --------------------------
 
-The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 5147727, written by
+The table is from ``signoff run signoff/keepa.toml`` in the CI run of commit 4d647f8, written by
 ``make plots`` (scripts/characteristics.tcl). Min and max are taken over the five corners, and
 typ is tt. keepa_core and keepa_bias ran as their layouts extracted by Magic (capacitance
 only) in every bench, and keepa_input, keepa_output and keepa_detector as schematics. signoff's own table
@@ -167,25 +167,25 @@ Stability factor mu                least from 1 to 30 GHz                       
 Saturated output power             6 dBm available input                                                         13.4   15.0   15.6   dBm    compress, extracted layout
 Output power at 1 dB compression                                                                                 13.1   14.1   14.9   dBm    compress, extracted layout
 Power-added efficiency at P1dB                                                                                   12.7   15.4   19.7   \%     compress, extracted layout
-Second harmonic                    6 dBm available input                                                         -64.8  -60.2  -57.2  dBc    compress, extracted layout
-Third harmonic                     6 dBm available input                                                         -22.6  -19.9  -17.6  dBc    compress, extracted layout
+Second harmonic                    6 dBm available input                                                         -64.0  -59.9  -56.9  dBc    compress, extracted layout
+Third harmonic                     6 dBm available input                                                         -22.6  -19.8  -17.6  dBc    compress, extracted layout
 DC power at Psat                   6 dBm available input                                                         123    179    248    mW     compress, extracted layout
-Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.203  1.294  1.357  V      compress, extracted layout
-Detector output at Psat            6 dBm available input                                                         0.830  0.925  0.978  V      compress, extracted layout
+Cascode Vce peak                   -40 to 10 dBm available input, worst step                                     1.203  1.295  1.358  V      compress, extracted layout
+Detector output at Psat            6 dBm available input                                                         0.829  0.924  0.976  V      compress, extracted layout
 Detector range                     widest run of output power with vdet rising by 2 mV/dB or more                24.0   24.0   31.4   dB     compress, extracted layout
-Detector slope                     least over the detector range                                                 2.052  5.846  7.299  mV/dB  compress, extracted layout
+Detector slope                     least over the detector range                                                 2.052  5.839  7.296  mV/dB  compress, extracted layout
 Quiescent current                  no drive                                                                      10.24  11.45  12.69  mA     idle, extracted layout
 DC power in power-down             105 C, 1.575 V, no drive                                                      0.019  0.020  0.025  uW     idle, extracted layout
 Wake-up time                       pd release to within 1 dB                                                     14.6   19.3   24.6   ns     wakeup, extracted layout
 Model Psat less transistor Psat    6 dBm available input                                                         -0.11  -0.03  -0.00  dB     model, extracted layout
 Model wake-up time                 pd release to within 1 dB                                                     14.5   19.3   25.3   ns     model_wake, extracted layout
 Collector current gain imbalance   tt, mean and 3 sigma of 10 samples                                            -0.85  -0.06  0.74   dB     imbalance, extracted layout
-Collector current phase imbalance  tt, mean and 3 sigma of 10 samples                                            -3.1   0.8    4.7    deg    imbalance, extracted layout
-Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.411  1.470  1.485  V      mismatch, extracted layout
-Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  10.3   10.3   10.7   dBm    mismatch, extracted layout
-Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.057  0.162  0.162         mismatch, extracted layout
-Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  33.3   39.7   42.1   dB     mismatch, extracted layout
-Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.74   2.08   2.62   mA     mismatch, extracted layout
+Collector current phase imbalance  tt, mean and 3 sigma of 10 samples                                            -3.0   0.9    4.7    deg    imbalance, extracted layout
+Cascode Vce peak, mismatched load  -40 C, 1.575 V, 3:1 load, worst phase                                         1.412  1.469  1.484  V      mismatch, extracted layout
+Output power, mismatched load      6 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase                  10.2   10.2   10.7   dBm    mismatch, extracted layout
+Loop ringdown, mismatched load     -40 C, 1.575 V, 3:1 load, worst phase                                         0.059  0.151  0.151         mismatch, extracted layout
+Isolation, mismatched load         pd high, 6 and 10 dBm available input, -40 C, 1.575 V, 3:1 load, worst phase  33.2   39.7   42.1   dB     mismatch, extracted layout
+Clamp and steering current         peak an emitter over the record, -40 C, 1.575 V, 3:1 load, worst phase        1.74   2.07   2.62   mA     mismatch, extracted layout
 =================================  ============================================================================  =====  =====  =====  =====  ============================
 
 The power-down row is at 105 C and 1.575 V at each corner, with the reference current off. The
@@ -210,7 +210,7 @@ the compress bench of the same run.
 
 Differential S-parameters and the stability factor mu from 1 to 30 GHz, from the sparam bench.
 The gain peaks near 10 GHz and is within 3 dB of its peak over a narrower band than 8 to
-12 GHz, so the stretch row flatness is missed (7.48 dB of droop at fast_cold).
+12 GHz, so the stretch row flatness is missed (7.50 dB of droop at fast_cold).
 
 .. image:: keepa_wakeup.png
 
@@ -228,7 +228,7 @@ of tt, less that of tt, over the range where every curve rises. With no drive vd
 the 2 mV/dB slope, the range runs from -11.0 to 12.9 dBm of output at tt (24.0 dB), the
 narrowest of the corners, where the top is the drive at which the loop starts to act at the
 rated load. At slow_cold it is 25.6 dB and at fast_cold 31.4 dB. At the same vdet, from 0.15
-to 0.87 V, slow_hot needs 0.21 dB less to 2.2 dB more output than tt, and fast_cold 0.38 to
+to 0.86 V, slow_hot needs 0.21 dB less to 2.2 dB more output than tt, and fast_cold 0.39 to
 6.0 dB less, the largest offsets at the foot.
 
 Envelope model
@@ -257,16 +257,16 @@ keepa_fit.txt and the bias share to keepa_wake.txt, which the model reads at the
 The table gives Psat in dBm and the wake-up time in ns of the transistors and of the model at
 each corner, from the model benches and the wakeup row of the same run. Row model_psat holds
 the difference within 1 dB, and row model_wakeup holds the model's wake-up to 50 ns. The table
-is from the CI run of commit 5147727.
+is from the CI run of commit 4d647f8.
 
 =========  =================  ===========  ==========  ====================  ==============
 Corner     Psat, transistors  Psat, model  Difference  Wake-up, transistors  Wake-up, model
 =========  =================  ===========  ==========  ====================  ==============
-tt         15.02              14.98        -0.03       19.3                  19.3
+tt         15.01              14.98        -0.03       19.3                  19.3
 slow_cold  14.65              14.56        -0.09       24.6                  25.3
 slow_hot   13.20              13.09        -0.11       24.5                  24.6
-fast_hot   15.48              15.44        -0.04       16.1                  15.6
-fast_cold  15.59              15.59        -0.00       14.6                  14.5
+fast_hot   15.47              15.43        -0.04       16.1                  15.6
+fast_cold  15.58              15.57        -0.00       14.6                  14.5
 =========  =================  ===========  ==========  ====================  ==============
 
 .. image:: keepa_model.png

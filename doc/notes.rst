@@ -1977,7 +1977,7 @@ cut of the bench, which stepped from 0 to 3 and 6 dBm above its fine steps, read
 3 and 6 dBm there, where a 0.02 dB limit failed (0.073 dB at ss, 1.425 V, 105 C), so the bench
 now steps by 1 dB up to 5 dBm and allows 0.05 dB.
 
-``make mismatch`` on commit c15affb gave, in each cell, vce_peak_v over the record, vce_hold_v
+``make mismatch`` on commit 4d647f8 gave, in each cell, vce_peak_v over the record, vce_hold_v
 (9 to 11 ns, before the 1 dB step), the 6 dBm macro's pout_dbm and the peak current an emitter
 of the clamp and steering devices:
 
@@ -1989,41 +1989,42 @@ of the clamp and steering devices:
      - fast_cold
      - fast_hot
    * - 0
-     - 1.383 V, 1.350 V, 11.5 dBm, 1.63 mA
-     - 1.463 V, 1.455 V, 13.1 dBm, 2.83 mA
-     - 1.477 V, 1.477 V, 13.3 dBm, 2.09 mA
+     - 1.384 V, 1.351 V, 11.5 dBm, 1.64 mA
+     - 1.464 V, 1.455 V, 13.1 dBm, 2.84 mA
+     - 1.478 V, 1.478 V, 13.3 dBm, 2.09 mA
    * - 45
-     - 1.392 V, 1.327 V, 12.1 dBm, 1.69 mA
-     - 1.471 V, 1.449 V, 12.2 dBm, 2.25 mA
-     - 1.576 V, 1.530 V, 12.4 dBm, 2.80 mA
+     - 1.391 V, 1.328 V, 12.1 dBm, 1.69 mA
+     - 1.470 V, 1.449 V, 12.2 dBm, 2.26 mA
+     - 1.579 V, 1.532 V, 12.4 dBm, 2.83 mA
    * - 90
-     - 1.411 V, 1.379 V, 11.8 dBm, 1.60 mA
-     - 1.485 V, 1.432 V, 10.9 dBm, 2.55 mA
-     - 1.534 V, 1.472 V, 11.3 dBm, 2.29 mA
+     - 1.412 V, 1.381 V, 11.8 dBm, 1.60 mA
+     - 1.484 V, 1.431 V, 10.9 dBm, 2.55 mA
+     - 1.532 V, 1.471 V, 11.2 dBm, 2.27 mA
    * - 135
-     - 1.407 V, 1.384 V, 10.7 dBm, 1.74 mA
-     - 1.472 V, 1.409 V, 10.7 dBm, 2.62 mA
-     - 1.484 V, 1.459 V, 11.0 dBm, 2.05 mA
+     - 1.407 V, 1.385 V, 10.6 dBm, 1.74 mA
+     - 1.470 V, 1.409 V, 10.7 dBm, 2.62 mA
+     - 1.482 V, 1.457 V, 11.0 dBm, 2.05 mA
    * - 180
-     - 1.395 V, 1.315 V, 10.9 dBm, 1.70 mA
-     - 1.413 V, 1.397 V, 11.8 dBm, 1.98 mA
-     - 1.455 V, 1.439 V, 12.2 dBm, 1.95 mA
+     - 1.395 V, 1.316 V, 10.9 dBm, 1.70 mA
+     - 1.412 V, 1.397 V, 11.8 dBm, 1.97 mA
+     - 1.454 V, 1.438 V, 12.2 dBm, 1.95 mA
    * - 225
-     - 1.379 V, 1.353 V, 12.6 dBm, 2.08 mA
-     - 1.383 V, 1.374 V, 13.9 dBm, 1.45 mA
-     - 1.354 V, 1.342 V, 14.3 dBm, 1.76 mA
+     - 1.378 V, 1.354 V, 12.6 dBm, 2.06 mA
+     - 1.383 V, 1.374 V, 13.9 dBm, 1.44 mA
+     - 1.354 V, 1.341 V, 14.3 dBm, 1.76 mA
    * - 270
-     - 1.431 V, 1.374 V, 12.1 dBm, 2.55 mA
-     - 1.379 V, 1.358 V, 14.1 dBm, 1.65 mA
-     - 1.333 V, 1.313 V, 14.3 dBm, 1.81 mA
+     - 1.430 V, 1.375 V, 12.1 dBm, 2.55 mA
+     - 1.379 V, 1.359 V, 14.1 dBm, 1.65 mA
+     - 1.335 V, 1.314 V, 14.3 dBm, 1.81 mA
    * - 315
-     - 1.413 V, 1.331 V, 11.5 dBm, 2.42 mA
-     - 1.403 V, 1.381 V, 13.5 dBm, 2.00 mA
-     - 1.398 V, 1.387 V, 13.8 dBm, 2.04 mA
+     - 1.411 V, 1.330 V, 11.5 dBm, 2.41 mA
+     - 1.403 V, 1.382 V, 13.5 dBm, 2.00 mA
+     - 1.399 V, 1.389 V, 13.8 dBm, 2.04 mA
 
-Every phase holds under 1.6 V for that sequence, fast_hot at phase 45 by 24 mV, and fast_hot at
-phase 90, which read 1.614 V with rsil over rhigh, now reads 1.534 V. The worst cold cell is
-1.485 V (fast_cold, phase 90), against 1.494 V before.
+Every phase holds under 1.6 V for that sequence, fast_hot at phase 45 by 21 mV, and fast_hot at
+phase 90, which read 1.614 V with rsil over rhigh, now reads 1.532 V. The worst cold cell is
+1.484 V (fast_cold, phase 90), against 1.494 V with rsil over rhigh. On commit c15affb, before
+the cn track moved 1 um away from cp, the same cells read 1.576, 1.534 and 1.485 V.
 ``make protect-cost`` on commit c15affb gave:
 
 .. list-table::
@@ -2080,20 +2081,21 @@ Open items
 - The crossings were not rerun with the one-material trip or the wake-up hold. The landed
   circuits are those of the crossings table above (Crossings with the steering loop, commit
   c15affb).
-- Into 3:1 at fast_hot, phase 45 keeps 24 mV under 1.6 V (make mismatch on commit c15affb),
+- Into 3:1 at fast_hot, phase 45 keeps 21 mV under 1.6 V (make mismatch on commit 4d647f8),
   and the rating covers drive changed in 1 dB steps only: a step from -20 to 0 dBm while awake
   reaches 1.82 V at fast_cold, phase 90, before the loop engages, and with 10 dBm held at
   phase 45 the vdet followers' reverse Vbe reaches 2.07 V (fast_cold) and 2.55 V (fast_hot),
-  past the card's 1.6 V, in hand-run copies of the mismatch deck.
+  past the card's 1.6 V, in hand-run copies of the mismatch deck on commit c15affb.
 - powerdown_vce is 1.575 V, the supply, 25 mV under the card's 1.6 V.
 - det_range has 4.0 dB of margin at tt and 0.05 dB at the crossing slow_hot_fast_passives,
   where the top of the run is the drive at which the loop starts to act at the rated load.
 - keepa_detector is a schematic with estimated wire loads, and the macro's top level is not
   drawn.
-- The CI run of commit 5147727 on a clean clone with an empty HOME took 29 min 34 s and ended
-  SIGNOFF OPEN for keepa, on psat_budget, pae_p1db_budget and wake_overshoot, which
-  signoff/pending lists. keepa_core and keepa_bias ended SIGNOFF PASS, and the faults check of
-  keepa passed 5 of 5. keepa's spec check took 1660 s. Its onset run took 664 s beside the
-  mismatch runs, which start after the locked rows' runs, and the whole run came out 18 s under
-  that of commit 3f46446, inside the machine's spread. The 30-minute
-  budget has no room left for the drawn keepa_detector.
+- The CI run of commit 4d647f8 on a clean clone with an empty HOME took 45 min 13 s
+  (312 CPU-minutes) and ended SIGNOFF OPEN for keepa, on psat_budget, pae_p1db_budget and
+  wake_overshoot, which signoff/pending lists. keepa_core and keepa_bias ended SIGNOFF PASS,
+  and the faults check of keepa passed 5 of 5. keepa's spec check took 2598 s. The same run of
+  commit 5147727 took 29 min 34 s (195 CPU-minutes, spec check 1660 s) on another day, and
+  compress at tt, run side by side for both layouts, wrote the same number of time points
+  within 0.3 % (README, Results), so the machine's speed sets the time. The 30-minute budget
+  is not met on a machine this slow, and has no room left for the drawn keepa_detector.

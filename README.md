@@ -46,7 +46,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 5147727 in
+The table is from `signoff run signoff/keepa.toml`, the run that CI makes, on commit 4d647f8 in
 a clean clone with an empty HOME. keepa_core and keepa_bias ran as their extracted layouts
 (capacitance only) in every row, and keepa_input, keepa_output and keepa_detector as
 schematics, because the transformer networks are models and the detector is not drawn yet.
@@ -69,11 +69,11 @@ listed in signoff/pending.
 | model_psat | within 1 dB | -0.11 dB | slow_hot | met |
 | vce_soa | at most 1.6 V | 1.36 V | fast_cold, whole sweep to 10 dBm | met |
 | vce_soa_cold_high_supply | at most 1.6 V | 1.33 V | slow_cold at -40 C, 1.575 V | met |
-| vce_soa_mismatch | at most 1.6 V | 1.485 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
-| vce_soa_mismatch_hot | at most 1.6 V | 1.534 V | fast_hot, 3:1 load, phase 90 | met |
-| clamp_ringdown | at most 0.3 | 0.162 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
+| vce_soa_mismatch | at most 1.6 V | 1.484 V | fast_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| vce_soa_mismatch_hot | at most 1.6 V | 1.532 V | fast_hot, 3:1 load, phase 90 | met |
+| clamp_ringdown | at most 0.3 | 0.151 | tt at -40 C, 1.575 V, 3:1 load, phase 135 | met |
 | device_current_mismatch | at most 3 mA | 2.62 mA | fast_cold at -40 C, 1.575 V, 3:1 load, phase 135 | met |
-| isolation | at least 20 dB | 33.3 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
+| isolation | at least 20 dB | 33.2 dB | slow_cold at -40 C, 1.575 V, 3:1 load, phase 90 | met |
 | device_current | at most 3 mA | 1.86 mA | fast_hot | met |
 | det_range | at least 20 dB | 24.0 dB | tt | met |
 | powerdown_vce | at most 1.6 V | 1.575 V | every corner at 105 C, 1.575 V | met |
@@ -88,10 +88,10 @@ listed in signoff/pending.
 | psat_budget | at least 13.8 dBm | 13.37 dBm | slow_hot | missed, pending |
 | pae_p1db_budget | at least 17 % | 12.7 % | fast_hot | missed, pending |
 | wake_overshoot | at most 1 dB | 5.70 dB | fast_hot | missed, pending |
-| flatness (stretch) | at most 3 dB | 7.49 dB | fast_cold | missed |
+| flatness (stretch) | at most 3 dB | 7.50 dB | fast_cold | missed |
 | vce_peak (stretch) | at most 1.6 V | 1.36 V | fast_cold | met |
 | imbalance_gain | none | -0.85 to 0.74 dB (mean and 3 sigma) | tt, 10 samples | reported |
-| imbalance_phase | none | -3.1 to 4.7 deg (mean and 3 sigma) | tt, 10 samples | reported |
+| imbalance_phase | none | -3.0 to 4.7 deg (mean and 3 sigma) | tt, 10 samples | reported |
 
 The five planted circuit faults are caught in that run: an emitter resistor left under the
 replica fails quiescent (13.67 mA at tt), the replica collector clamp left out fails
@@ -102,8 +102,12 @@ vdd, so the steering devices are never off, fails gain (4.87 dB at slow_hot).
 signoff/keepa_core.toml and signoff/keepa_bias.toml end SIGNOFF PASS, with core_psat and
 bias_wakeup met at every corner, and the layout fault (eight lower bases off their track)
 fails LVS. The three configurations run at once, and the whole CI run (`bash .ci/run` on a
-clean clone with an empty HOME) took 29 min 34 s on 8 cores, with one run of the unit tests
-sharing the machine for its first 3 minutes.
+clean clone with an empty HOME) took 45 min 13 s on 8 cores (312 CPU-minutes), with one run of
+the unit tests sharing the machine at its start. The same run of commit 5147727 took
+29 min 34 s (195 CPU-minutes) on another day. The work did not grow: `signoff sim` of compress
+at tt, run side by side on this machine for commit 4d647f8 and for commit 2777278, whose
+circuits and layout are those of 5147727, wrote 100719 and 100773 time points at 27 C and
+119309 and 119574 at -40 C, in 1109 and 1089 CPU-seconds.
 
 PAE at P1dB is read twice. compress steps the drive by 1 dB, 3 ns a step, and near the loop's
 onset its steps end before the loop settles. The onset bench steps by 0.5 dB through the onset,
@@ -125,9 +129,9 @@ wake_overshoot but broke clamp_ringdown, so neither landed.
 
 Into a 3:1 load, released with 6 or 10 dBm present and then stepped by 1 dB, the loop holds
 every phase for that sequence at the cold corners and at fast_hot (105 C, 1.575 V), the worst
-1.576 V at fast_hot, phase 45 (`make mismatch` on commit c15affb). A larger drive step while
+1.579 V at fast_hot, phase 45 (`make mismatch` on commit 4d647f8). A larger drive step while
 awake is not covered: a step from -20 to 0 dBm at fast_cold, phase 90, reaches 1.82 V before
-the loop engages. doc/notes.rst (PAE at P1dB at high supply) keeps the table of all eight phases.
+the loop engages (a hand-run copy of the mismatch deck on commit c15affb). doc/notes.rst (PAE at P1dB at high supply) keeps the table of all eight phases.
 
 The crossings of the locked corners are run by `make crossings`, outside CI, last on commit
 c15affb. Every locked row is met there but the stretch row flatness and quiescent at the two
@@ -139,7 +143,7 @@ loop) keeps the table.
 
 `make plots` runs `make model-records`, then draws the curves below from the data of a finished
 signoff run and writes build/datasheet/characteristics.rst, the table of min, typ and max over
-the five corners that doc/datasheet.rst holds. These are from the CI run of commit 5147727.
+the five corners that doc/datasheet.rst holds. These are from the CI run of commit 4d647f8.
 Compression and S-parameters are shown at tt and at the corners of lowest and highest gain
 (slow_hot and fast_cold), as is the detector output, and the wake-up at tt and slow_hot, the
 slowest corner. The
@@ -242,7 +246,7 @@ make test     # unit tests of the measurements beside the layout and signoff run
 | make, patch | the Makefile, the planted faults |
 | IHP SG13G2 PDK | models under $PDK_ROOT/ihp-sg13g2 |
 | Magic (8.3) | layout/*.tcl, the drawn blocks from the kit's generators |
-| KLayout (0.30) | the npn13G2 PCell, EXTBlock on rppd, layout pictures |
+| KLayout (0.30) | the npn13G2 PCell, EXTBlock on rppd, the space beside wide lines, layout pictures |
 | netgen | LVS inside signoff |
 | signoff | the project's sign-off command |
 
