@@ -87,14 +87,14 @@ def main():
         lines = metals[metal]
         half = units(width / 2.0)
         wide = lines.sized(-half).sized(half)
-        # as in the kit's deck: a parallel run of more than the rule's, wide lines of at least its width
+        # as in the kit's deck: a parallel run of more than the rule's, beside a line wider than its width
         pairs = lines.separation_check(wide, units(space), False, pya.Region.Euclidian, None,
                                        units(run + 0.001), None, False)
         # A place is found from both sides when both lines are wide: the pairs' areas are merged,
         # and each area keeps the least space of its pairs.
         places = []
         for area in pairs.polygons().merged().each():
-            inside = [pair.distance() for pair in pairs.each() if pair.polygon(0).bbox().overlaps(area.bbox())]
+            inside = [pair.distance() for pair in pairs.each() if area.touches(pair.polygon(0))]
             centre = area.bbox().to_dtype(dbu).center()
             places.append((round(centre.x, 4), round(centre.y, 4), round(min(inside) * dbu, 3)))
         places.sort()
