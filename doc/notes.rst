@@ -1511,6 +1511,10 @@ rows, gives 1370 s, the measured spec time. We then made these changes:
   against the same 1.6 V.
 - The project rows now list the mismatch rows first, so their runs start right after the locked
   rows' runs. The same list schedule gives 1235 s in that order with the old times.
+- vce_soa_cold_high_supply's two compress runs at -40 C and 1.575 V (520 to 540 s each in the
+  CI run of commit 4d647f8) came after the eight mismatch runs and started at 1237 and 1424 s,
+  so the second ended the spec check at 1966 s. Its row now comes between the onset row and
+  the mismatch rows, so the project's runs start longest first.
 - ``make test`` runs the unit tests (81 s on one core) beside the sign-off, and the three
   configurations at once, so keepa_core's five compress runs and keepa_bias's five wakeup runs
   fill the cores that keepa's run leaves idle. The list schedule of all three gives about
