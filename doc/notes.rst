@@ -1514,7 +1514,10 @@ rows, gives 1370 s, the measured spec time. We then made these changes:
 - vce_soa_cold_high_supply's two compress runs at -40 C and 1.575 V (520 to 540 s each in the
   CI run of commit 4d647f8) came after the eight mismatch runs and started at 1237 and 1424 s,
   so the second ended the spec check at 1966 s. Its row now comes between the onset row and
-  the mismatch rows, so the project's runs start longest first.
+  the mismatch rows, so the project's runs start longest first. In the CI run of commit
+  3dd61a4 they started at 1038 and 1043 s, and the spec check took 1924 s. That whole run took
+  33 min 42 s and 240 CPU-minutes, so on 8 cores no order of the runs brings it under 30
+  minutes on that day's machine: that takes less simulation, not another order.
 - ``make test`` runs the unit tests (81 s on one core) beside the sign-off, and the three
   configurations at once, so keepa_core's five compress runs and keepa_bias's five wakeup runs
   fill the cores that keepa's run leaves idle. The list schedule of all three gives about

@@ -108,6 +108,10 @@ the unit tests sharing the machine at its start. The same run of commit 5147727 
 at tt, run side by side on this machine for commit 4d647f8 and for commit 2777278, whose
 circuits and layout are those of 5147727, wrote 100719 and 100773 time points at 27 C and
 119309 and 119574 at -40 C, in 1109 and 1089 CPU-seconds.
+The CI run of commit 3dd61a4, which since 4d647f8 changes the order in which signoff starts
+the project's runs and how layout/widespace.py groups its pairs, took 33 min 42 s
+(240 CPU-minutes; a `make` at nice 19 on another clone ran beside it), with the same verdicts: over the 30-minute aim, which at that day's speed
+takes less simulation, since 240 CPU-minutes fill 8 cores for 30 minutes.
 
 PAE at P1dB is read twice. compress steps the drive by 1 dB, 3 ns a step, and near the loop's
 onset its steps end before the loop settles. The onset bench steps by 0.5 dB through the onset,
